@@ -1,0 +1,61 @@
+# barim
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/barim.toml
+CONFIGS := $(wildcard signoff/*.toml)
+STAMP := build/.setup
+
+.PHONY: all setup modulator test pytest signoff tables headroom loop bench pending clean
+
+all: modulator
+
+# install the project's Python packages
+$(STAMP): requirements.txt
+	@command -v ngspice >/dev/null || { echo "error: ngspice is not on PATH"; exit 1; }
+	@command -v $(SIGNOFF) >/dev/null || { echo "error: the signoff command is not on PATH"; exit 1; }
+	@test -d "$$PDK_ROOT/ihp-sg13g2" || { echo "error: PDK_ROOT does not hold ihp-sg13g2"; exit 1; }
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@mkdir -p build && touch $@
+
+setup: $(STAMP)
+
+# run the whole modulator at typical and print its density and power
+modulator: $(STAMP)
+	$(SIGNOFF) sim $(CONFIG) modulator_dc --corner typical
+
+# run the project's own tests, then sign-off on every configuration
+test: pytest pending signoff
+
+pytest: $(STAMP)
+	$(PYTHON) -m pytest -q tests
+
+signoff: $(STAMP)
+	@for config in $(CONFIGS); do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  echo "== signoff run $$config"; \
+	  $(SIGNOFF) run $$config || exit 1; \
+	done
+
+pending:
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+# one bench at one corner: make bench BENCH=int1_gain CORNER=typical
+BENCH ?= int1_gain
+CORNER ?= typical
+bench: $(STAMP)
+	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# regenerate design tables and plots
+tables: $(STAMP)
+	$(PYTHON) design/devices.py
+
+headroom: $(STAMP)
+	$(PYTHON) design/headroom.py
+
+loop: $(STAMP)
+	$(PYTHON) design/loop.py --plot doc/plots/loop_coefficients.png
+
+clean:
+	rm -rf build
