@@ -1,0 +1,252 @@
+#!/usr/bin/env python3
+# Pair supply headroom
+
+import argparse
+import hashlib
+import pathlib
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+from devices import CORNERS, ROOT, TABLES  # noqa: E402
+
+SCRIPT = "design/headroom.py"
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+
+ROWS = (
+    ("slow", "slow: ss, -40 C"),
+    ("typical", "typical: tt, 27 C"),
+    ("fast", "fast: ff, 85 C"),
+    ("fast_low_supply", "crossing: ff, 85 C"),
+)
+
+
+class TableError(RuntimeError):
+    pass
+
+
+# Device tables
+
+def load_table(path):
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise TableError(f"{path} is missing (run design/devices.py first)")
+    lines = path.read_text().splitlines()
+    if len(lines) < 3 or not lines[0].startswith("#"):
+        raise TableError(f"{path}: expected a comment line, a header and data")
+    header = lines[1].split(",")
+    for column in ("corner", "l_um", "vgs_v", "id_ua_per_um"):
+        if column not in header:
+            raise TableError(f"{path}: header has no {column} column")
+    corner_column = header.index("corner")
+    length_column = header.index("l_um")
+    vgs_column = header.index("vgs_v")
+    current_column = header.index("id_ua_per_um")
+
+    points = {}
+    for number, line in enumerate(lines[2:], 3):
+        fields = line.split(",")
+        if len(fields) != len(header):
+            raise TableError(f"{path}:{number}: expected {len(header)} fields, got {len(fields)}")
+        try:
+            length = float(fields[length_column])
+            vgs = float(fields[vgs_column])
+            current = float(fields[current_column])
+        except ValueError:
+            raise TableError(f"{path}:{number}: cannot read {line!r}") from None
+        if not (np.isfinite(vgs) and np.isfinite(current)):
+            raise TableError(f"{path}:{number}: value is not finite")
+        points.setdefault((fields[corner_column], length), []).append((vgs, current))
+
+    curves = {}
+    for key, values in points.items():
+        values = np.array(values)
+        if values.shape[0] < 3 or np.any(np.diff(values[:, 0]) <= 0):
+            raise TableError(f"{path}: {key} needs at least 3 points with VGS rising")
+        curves[key] = (values[:, 0], values[:, 1])
+    return {"curves": curves, "comment": lines[0].lstrip("# ").strip()}
+
+
+def curve(table, corner, length):
+    key = (corner, length)
+    if key not in table["curves"]:
+        lengths = sorted({length for name, length in table["curves"] if name == corner})
+        raise TableError(f"no {corner} curve at L = {length} um (table has {lengths or 'no such corner'})")
+    return table["curves"][key]
+
+
+# Trip point
+
+def thermal_voltage(temperature_c):
+    return BOLTZMANN * (temperature_c + 273.15) / CHARGE
+
+
+def needed_vddi(temperature_c, swing=0.3, vx_ut=(3.0, 4.0), cascode_ut=4.0):
+    ut = thermal_voltage(temperature_c)
+    return tuple(swing + 2 * (vx + cascode_ut) * ut for vx in vx_ut)
+
+
+def gate_voltage(device_curve, width_um, current):
+    vgs, id_per_w = device_curve
+    drain = np.asarray(id_per_w) * width_um * 1e-6
+    if np.any(drain <= 0) or np.any(np.diff(drain) <= 0):
+        raise TableError("drain current in the table must be positive and rise with VGS")
+    if not drain[0] <= current <= drain[-1]:
+        raise TableError(f"{current:.3g} A lies outside the table ({drain[0]:.3g} to {drain[-1]:.3g} A)")
+    return float(np.interp(np.log(current), np.log(drain), vgs))
+
+
+def pair_voltage(n_curve, n_width, p_curve, p_width, current):
+    return gate_voltage(n_curve, n_width, current) + gate_voltage(p_curve, p_width, current)
+
+
+def pair_current(n_curve, n_width, p_curve, p_width, level, iterations=80):
+    low = max(n_curve[1][0] * n_width, p_curve[1][0] * p_width) * 1e-6
+    high = min(n_curve[1][-1] * n_width, p_curve[1][-1] * p_width) * 1e-6
+    span = (pair_voltage(n_curve, n_width, p_curve, p_width, low),
+            pair_voltage(n_curve, n_width, p_curve, p_width, high))
+    if not span[0] <= level <= span[1]:
+        raise TableError(f"pair level {level:.3f} V lies outside what the tables reach ({span[0]:.3f} to {span[1]:.3f} V)")
+
+    # Bisect on the logarithm because the current spans decades
+    for _ in range(iterations):
+        middle = np.sqrt(low * high)
+        if pair_voltage(n_curve, n_width, p_curve, p_width, middle) < level:
+            low = middle
+        else:
+            high = middle
+    return float(np.sqrt(low * high))
+
+
+def headroom_row(corner_name, nmos, pmos, settings):
+    corner = CORNERS[corner_name]
+    n_curve = curve(nmos, corner_name, settings.ln)
+    p_curve = curve(pmos, corner_name, settings.lp)
+    pair = (n_curve, settings.wn, p_curve, settings.wp)
+    current = settings.current_ua * 1e-6
+
+    fed = pair_voltage(*pair, current)
+    available = corner.vdd - settings.feed_drop
+    needed = needed_vddi(corner.temperature, settings.swing, settings.vx_ut, settings.cascode_ut)
+
+    # Settle vddi where the feed runs out or the clamp takes over
+    held = min(fed, available)
+    held_current = current if fed <= available else pair_current(*pair, held)
+    if held < settings.clamp:
+        held = settings.clamp
+        held_current = pair_current(*pair, held)
+    clamp_current = pair_current(*pair, settings.clamp)
+
+    return {"corner": corner_name, "vdd": corner.vdd, "temperature": corner.temperature, "fed": fed,
+            "available": available, "needed_low": needed[0], "needed_high": needed[1], "held": held,
+            "pair_current": held_current, "clamp_current": clamp_current,
+            "clamp_lifts": settings.clamp > min(fed, available), "closes": window_closes(needed, held)}
+
+
+def window_closes(needed, held):
+    return max(needed) <= held
+
+
+# Output
+
+def table_digest(paths):
+    digest = hashlib.sha256()
+    for path in paths:
+        digest.update(pathlib.Path(path).read_bytes())
+    return digest.hexdigest()[:12]
+
+
+def rst_table(header, rows):
+    widths = [max(len(cell) for cell in column) for column in zip(header, *rows)]
+    rule = "  ".join("=" * width for width in widths)
+    lines = [rule, "  ".join(cell.ljust(width) for cell, width in zip(header, widths)).rstrip(), rule]
+    lines += ["  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows]
+    lines.append(rule)
+    return "\n".join(lines)
+
+
+def render_rst(rows, settings, source, digest):
+    labels = dict(ROWS)
+    header = ["Corner", "vdd (V)", f"vddi at {settings.current_ua:g} uA (V)", "vddi available (V)",
+              "vddi needed (V)", "vddi held (V)", "Pair current (uA)", "Current at clamp (uA)", "Window"]
+    body = []
+    for row in rows:
+        body.append([labels[row["corner"]], f"{row['vdd']:.2f}", f"{row['fed']:.3f}", f"{row['available']:.3f}",
+                     f"{row['needed_low']:.3f} to {row['needed_high']:.3f}",
+                     f"{row['held']:.3f}" + (" (clamp)" if row["clamp_lifts"] else ""),
+                     f"{row['pair_current'] * 1e6:.2f}", f"{row['clamp_current'] * 1e6:.2f}",
+                     "closes" if row["closes"] else "open"])
+    sentence = (f"This table was made by {SCRIPT} for NMOS W = {settings.wn:g} um L = {settings.ln:g} um and "
+                f"PMOS W = {settings.wp:g} um L = {settings.lp:g} um at a {settings.current_ua:g} uA trip current, "
+                f"a {settings.feed_drop:g} V feed drop and a {settings.clamp:g} V clamp, from the device tables "
+                f"that design/devices.py made with {source} (digest {digest}).")
+    return "\n".join([f".. Generated by {SCRIPT} from design/tables, do not edit by hand.", "",
+                      rst_table(header, body), "", sentence, ""])
+
+
+def csv_rows(rows):
+    header = ["corner", "vdd_v", "temp_c", "vddi_fed_v", "vddi_available_v", "vddi_needed_low_v",
+              "vddi_needed_high_v", "vddi_held_v", "pair_current_ua", "clamp_current_ua", "closes"]
+    lines = [",".join(header)]
+    for row in rows:
+        lines.append(",".join([row["corner"], f"{row['vdd']:g}", f"{row['temperature']:g}", f"{row['fed']:.4f}",
+                               f"{row['available']:.4f}", f"{row['needed_low']:.4f}", f"{row['needed_high']:.4f}",
+                               f"{row['held']:.4f}", f"{row['pair_current'] * 1e6:.4g}",
+                               f"{row['clamp_current'] * 1e6:.4g}", "yes" if row["closes"] else "no"]))
+    return lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Headroom of the inverter pair supply vddi.")
+    parser.add_argument("--wn", type=float, default=4.0, help="NMOS input device width in um")
+    parser.add_argument("--wp", type=float, default=8.0, help="PMOS input device width in um")
+    parser.add_argument("--ln", type=float, default=0.5, help="NMOS input device length in um")
+    parser.add_argument("--lp", type=float, default=0.5, help="PMOS input device length in um")
+    parser.add_argument("--current-ua", type=float, default=6.0, help="fed trip current per inverter in uA")
+    parser.add_argument("--feed-drop", type=float, default=0.15, help="saturation drop of the PMOS feed in V")
+    parser.add_argument("--clamp", type=float, default=0.78, help="floor clamp level in V")
+    parser.add_argument("--swing", type=float, default=0.3, help="output swing per side in Vpp")
+    parser.add_argument("--vx-ut", type=float, nargs=2, default=(3.0, 4.0), metavar=("LOW", "HIGH"),
+                        help="regulated drain distance from its rail in UT")
+    parser.add_argument("--cascode-ut", type=float, default=4.0, help="cascode saturation voltage in UT")
+    parser.add_argument("--tables", type=pathlib.Path, default=TABLES, help="folder of the device tables")
+    parser.add_argument("--csv", type=pathlib.Path, help="headroom CSV (default TABLES/headroom.csv)")
+    parser.add_argument("--rst", type=pathlib.Path, default=ROOT / "doc" / "headroom.rst", help="RST output")
+    settings = parser.parse_args(argv)
+
+    paths = [settings.tables / "mos_nmos.csv", settings.tables / "mos_pmos.csv"]
+    print(f"reading {paths[0]} and {paths[1]}")
+    nmos, pmos = (load_table(path) for path in paths)
+    source = nmos["comment"].rsplit(", ", 1)[-1]
+
+    rows = []
+    for corner_name, label in ROWS:
+        row = headroom_row(corner_name, nmos, pmos, settings)
+        rows.append(row)
+        print(f"{label}, {row['vdd']:.2f} V: vddi {row['fed']:.3f} V at {settings.current_ua:g} uA, "
+              f"{row['available']:.3f} V available, {row['needed_low']:.3f} to {row['needed_high']:.3f} V needed, "
+              f"held {row['held']:.3f} V at {row['pair_current'] * 1e6:.2f} uA, "
+              f"{row['clamp_current'] * 1e6:.2f} uA at the clamp, {'closes' if row['closes'] else 'open'}")
+
+    digest = table_digest(paths)
+    csv_path = settings.csv or settings.tables / "headroom.csv"
+    comment = (f"# Made by {SCRIPT} for Wn = {settings.wn:g} um Ln = {settings.ln:g} um Wp = {settings.wp:g} um "
+               f"Lp = {settings.lp:g} um at {settings.current_ua:g} uA, feed drop {settings.feed_drop:g} V, "
+               f"clamp {settings.clamp:g} V, device tables {digest}")
+    csv_path.parent.mkdir(parents=True, exist_ok=True)
+    csv_path.write_text("\n".join([comment] + csv_rows(rows)) + "\n")
+    print(f"wrote {csv_path}")
+    settings.rst.parent.mkdir(parents=True, exist_ok=True)
+    settings.rst.write_text(render_rst(rows, settings, source, digest))
+    print(f"wrote {settings.rst}")
+    return 0 if all(row["closes"] for row in rows) else 2
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except TableError as error:
+        print(f"headroom.py: {error}", file=sys.stderr)
+        sys.exit(1)
