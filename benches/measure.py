@@ -115,12 +115,19 @@ def modulator_dc(path, vdd, start):
 
 
 def startup(path, vdd, start, nodes, tolerance):
+    """Clocks after the ramp until every node, read at the end of both phases, has settled."""
     table = read_table(path)
-    time = column(table, "time")
-    edges = rising_edges(time, column(table, "v(clk)"), vdd / 2, start)
-    # read each node just before the clock rises, at the end of p2 when x1 is valid
-    moments = edges[1:] - 0.02 * PERIOD
-    samples = [values_at(time, column(table, node), moments) for node in nodes]
+    time, clock = column(table, "time"), column(table, "v(clk)")
+    rises = rising_edges(time, clock, vdd / 2, start)
+    falls = rising_edges(time, -clock, -vdd / 2, start)
+    count = min(len(rises), len(falls)) - 1
+    if count < 2:
+        raise MeasureError("too few clocks after the ramp")
+    # read each node just before each edge, where the phase that ends has settled
+    samples = []
+    for edges in (rises, falls):
+        moments = edges[1:count + 1] - 0.02 * PERIOD
+        samples += [values_at(time, column(table, node), moments) for node in nodes]
     return {"clocks": settled_clock(samples, tolerance)}
 
 

@@ -129,3 +129,20 @@ def test_command_line_prints_figures_and_fails_on_bad_input(tmp_path, capsys):
     # 48 + 0.7 - 0.2 + 0.5 uW
     assert "power_uw = 49" in printed
     assert measure.main(["modulator_dc", str(CASES / "garbled_wrdata.txt"), "--vdd", "1.2", "--start", "0"]) == 1
+
+
+def test_startup_counts_clocks_from_the_ramp_and_reads_both_phases(tmp_path):
+    period, points, clocks = 500e-9, 100, 60
+    time = np.arange(clocks * points) * period / points
+    clock = np.where((time % period) < period / 2, VDD, 0.0)
+    clock[0] = 0.0
+    number = time // period
+    # a node that settles after 10 clocks when read in the high phase and after 20 in the low phase
+    high = (time % period) < period / 2
+    node = np.where(high, np.where(number < 10, 0.1, 0.0), np.where(number < 20, 0.1, 0.0))
+    write_table(tmp_path / "start.txt", {"time": time, "v(clk)": clock, "v(node)": node})
+    figures = measure.startup(tmp_path / "start.txt", VDD, 0.0, ["v(node)"], 0.005)
+    assert figures["clocks"] == 20
+    # counting starts at the first rising edge after the ramp, here the one that opens clock 6
+    figures = measure.startup(tmp_path / "start.txt", VDD, 5.25 * period, ["v(node)"], 0.005)
+    assert figures["clocks"] == 14

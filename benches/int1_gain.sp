@@ -1,0 +1,144 @@
+* int1 inverter gain over the output swing
+
+.lib cornerMOSlv.lib mos_tt
+.lib cornerCAP.lib cap_typ
+.lib cornerRES.lib res_typ
+.include ../cells/tgate.spice
+.include ../cells/booster_n.spice
+.include ../cells/booster_p.spice
+.include ../cells/bias.spice
+.include ../cells/cinv.spice
+.include ../cells/int1.spice
+.include ../cells/int2.spice
+
+.param vdd=1.2
+.options method=gear reltol=1e-6 vntol=1e-9
+
+* supply and bias
+vdd vdd 0 {vdd}
+ibias vdd ibias 1u
+xbias ibias vbp vbn vgn vtn vdd 0 bias
+
+* references
+vrefp refp_source 0 0.7
+rrefp refp_source refp 50
+crefp refp 0 10p
+vrefn refn_source 0 0.2
+rrefn refn_source refn 50
+crefn refn 0 10p
+vvcm vcm_source 0 0.3
+rvcm vcm_source vcm 50
+cvcm vcm 0 10p
+
+* phases, 2 MHz, p1 while the clock is high
+vp1 p1 0 pulse(0 {vdd} 5n 1n 1n 239n 500n)
+vp1b p1b 0 pulse({vdd} 0 5n 1n 1n 239n 500n)
+vp1a p1a 0 pulse(0 {vdd} 5n 1n 1n 236n 500n)
+vp1ab p1ab 0 pulse({vdd} 0 5n 1n 1n 236n 500n)
+vp2 p2 0 pulse(0 {vdd} 255n 1n 1n 239n 500n)
+vp2b p2b 0 pulse({vdd} 0 255n 1n 1n 239n 500n)
+vp2a p2a 0 pulse(0 {vdd} 255n 1n 1n 236n 500n)
+vp2ab p2ab 0 pulse({vdd} 0 255n 1n 1n 236n 500n)
+
+* charge steps, one clock each
+* Clocks 0 to 5 hold the state at the trip point while vddi and the boosters settle, 6 and 7 move half P down by 0.1 V and 0.05 V, 8 to 10 move it up by 0.1 V each.
+.param first=3u
+vinp inp_source 0 pwl(0 0.7 {first-2n} 0.7 {first} 0.2 {first+498n} 0.2 {first+500n} 0.45 {first+998n} 0.45 {first+1u} 0.7)
+vinn inn_source 0 pwl(0 0.2 {first-2n} 0.2 {first} 0.7 {first+498n} 0.7 {first+500n} 0.45 {first+998n} 0.45 {first+1u} 0.2)
+rinp inp_source inp 1k
+rinn inn_source inn 1k
+vd d 0 pwl(0 {vdd} {first+1099n} {vdd} {first+1100n} 0)
+vdb db 0 pwl(0 0 {first+1099n} 0 {first+1100n} {vdd})
+
+* known vddi change with no output step
+* A 10 uA pulse into vddi during p2 of clock 5 gives each half's gate shift per volt of vddi. The opposite pulse on p1 of clock 6 puts vddi back before the steps.
+ivddi 0 xint1.vddi pwl(0 0 {first-245n} 0 {first-244n} 10u {first-6n} 10u {first-5n} 0 {first+5n} 0 {first+6n} -10u {first+244n} -10u {first+245n} 0)
+
+* integrator under test, loaded by int2
+xint1 inp inn x1p x1n refp refn vcm d db p1 p1b p1a p1ab p2 p2b p2a p2ab vbp vbn vgn vtn vdd 0 int1
+xint2 x1p x1n x2p x2n refp refn vcm d db p1 p1b p1a p1ab p2 p2b p2a p2ab vbp vbn vgn vtn vdd 0 int2
+cload_p x2p 0 20f
+cload_n x2n 0 20f
+
+.control
+save v(x1p) v(x1n) v(xint1.gp) v(xint1.gn) v(xint1.vddi) v(xint1.xinv_p.dn) v(xint1.xinv_p.dp) v(xint1.xinv_n.dn) v(xint1.xinv_n.dp)
+tran 1n 5.5u
+
+* sample at the end of p1 and of p2 in each clock used
+let reference_offset = 240n
+let end_offset = 494n
+let failed = 0
+foreach clock 5 7 10
+  let t_ref = $clock * 500n + reference_offset
+  let t_end = $clock * 500n + end_offset
+  foreach node x1p x1n xint1.gp xint1.gn xint1.vddi
+    let start_{$clock}_$node = -1e30
+    let stop_{$clock}_$node = -1e30
+    meas tran start_{$clock}_$node find v($node) at=$&t_ref
+    meas tran stop_{$clock}_$node find v($node) at=$&t_end
+  end
+end
+foreach clock 7 10
+  let t_end = $clock * 500n + end_offset
+  foreach node xint1.xinv_p.dn xint1.xinv_p.dp xint1.xinv_n.dn xint1.xinv_n.dp
+    let stop_{$clock}_$node = -1e30
+    meas tran stop_{$clock}_$node find v($node) at=$&t_end
+  end
+end
+
+* remove each half's own vddi sensitivity
+foreach half p n
+  let shift_{$half} = (stop_5_xint1.g{$half} - start_5_xint1.g{$half}) / (stop_5_xint1.vddi - start_5_xint1.vddi)
+  foreach clock 7 10
+    let trip = start_{$clock}_xint1.g{$half} + shift_{$half} * (stop_{$clock}_xint1.vddi - start_{$clock}_xint1.vddi)
+    let swing_{$clock}_{$half} = stop_{$clock}_x1{$half} - trip
+    let gain_{$clock}_{$half} = swing_{$clock}_{$half} / (trip - stop_{$clock}_xint1.g{$half})
+  end
+end
+
+* check every sample
+let lowest = 1e30
+foreach clock 5 7 10
+  foreach node x1p x1n xint1.gp xint1.gn xint1.vddi
+    if start_{$clock}_$node < -1e29
+      let failed = 1
+    end
+    if stop_{$clock}_$node < -1e29
+      let failed = 1
+    end
+  end
+end
+
+* print gains and conditions
+if failed = 0
+  echo "vddi_shift_p = $&shift_p"
+  echo "vddi_shift_n = $&shift_n"
+  foreach clock 7 10
+    foreach half p n
+      let gain = gain_{$clock}_{$half}
+      let gain_db = 0
+      if gain > 0
+        let gain_db = 20 * log10(gain)
+      end
+      if gain_db < lowest
+        let lowest = gain_db
+      end
+      echo "gain_{$clock}_{$half}_db = $&gain_db"
+      let swing = swing_{$clock}_{$half}
+      echo "swing_{$clock}_{$half} = $&swing"
+      let vds = stop_{$clock}_x1{$half} - stop_{$clock}_xint1.xinv_{$half}.dn
+      echo "vds_ncas_{$clock}_{$half} = $&vds"
+      let vds = stop_{$clock}_xint1.xinv_{$half}.dp - stop_{$clock}_x1{$half}
+      echo "vds_pcas_{$clock}_{$half} = $&vds"
+    end
+    let common_mode = (stop_{$clock}_x1p + stop_{$clock}_x1n) / 2
+    echo "common_mode_$clock = $&common_mode"
+    let supply = stop_{$clock}_xint1.vddi
+    echo "vddi_{$clock} = $&supply"
+  end
+  echo "min_db = $&lowest"
+else
+  echo "int1_gain: a sample is missing, no figure printed"
+end
+.endc
+.end

@@ -1,0 +1,24 @@
+* PMOS cascode booster
+
+.subckt booster_p out sense vgp vtp vbn refresh refreshb hold holdb vddi vdd vss
+
+* common-source stage and load
+xamp out gate vddi vddi sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 0.5 uA, L kept short so its VSG leaves room below vddi
+xload out vbn vss vss sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ half of the 1u/4u ibias diode, 0.5 uA
+
+* level shift and flying capacitor
+xshift sense gate cap_cmim w=11.5u l=11.5u $ 200 fF, ten times the gate load
+xfly bottom top cap_cmim w=8.1u l=8.1u $ 100 fF, half of the level shift
+
+* charge flying capacitor between vgp and vtp
+xhold_top top vgp hold holdb vdd vss tgate
+xhold_bottom bottom vtp hold holdb vdd vss tgate
+
+* share charge with level shift
+xrefresh_top top gate refresh refreshb vdd vss tgate
+xrefresh_bottom bottom sense refresh refreshb vdd vss tgate
+
+* wire loads
+cw_gate gate vss 2f
+cw_out out vss 3f
+.ends booster_p
