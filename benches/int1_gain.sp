@@ -51,7 +51,7 @@ vd d 0 pwl(0 {vdd} {first+1099n} {vdd} {first+1100n} 0)
 vdb db 0 pwl(0 0 {first+1099n} 0 {first+1100n} {vdd})
 
 * known vddi change with no output step
-* A 10 uA pulse into vddi during p2 of clock 5 gives each half's gate shift per volt of vddi. The opposite pulse on p1 of clock 6 puts vddi back before the steps.
+* Clock 4 gives each half's gate shift over one clock with no output step, which holds the booster refresh offset. A 10 uA pulse into vddi during p2 of clock 5 adds a known vddi change, and the opposite pulse on p1 of clock 6 puts vddi back before the steps.
 ivddi 0 xint1.vddi pwl(0 0 {first-245n} 0 {first-244n} 10u {first-6n} 10u {first-5n} 0 {first+5n} 0 {first+6n} -10u {first+244n} -10u {first+245n} 0)
 
 * integrator under test, loaded by int2
@@ -68,7 +68,7 @@ tran 1n 5.5u
 let reference_offset = 240n
 let end_offset = 494n
 let failed = 0
-foreach clock 5 7 10
+foreach clock 4 5 7 10
   let t_ref = $clock * 500n + reference_offset
   let t_end = $clock * 500n + end_offset
   foreach node x1p x1n xint1.gp xint1.gn xint1.vddi
@@ -88,9 +88,14 @@ end
 
 * remove each half's own vddi sensitivity
 foreach half p n
-  let shift_{$half} = (stop_5_xint1.g{$half} - start_5_xint1.g{$half}) / (stop_5_xint1.vddi - start_5_xint1.vddi)
+  let quiet_gate = stop_4_xint1.g{$half} - start_4_xint1.g{$half}
+  let quiet_supply = stop_4_xint1.vddi - start_4_xint1.vddi
+  let moved_gate = stop_5_xint1.g{$half} - start_5_xint1.g{$half}
+  let moved_supply = stop_5_xint1.vddi - start_5_xint1.vddi
+  let shift_{$half} = (moved_gate - quiet_gate) / (moved_supply - quiet_supply)
+  let offset_{$half} = quiet_gate - shift_{$half} * quiet_supply
   foreach clock 7 10
-    let trip = start_{$clock}_xint1.g{$half} + shift_{$half} * (stop_{$clock}_xint1.vddi - start_{$clock}_xint1.vddi)
+    let trip = start_{$clock}_xint1.g{$half} + offset_{$half} + shift_{$half} * (stop_{$clock}_xint1.vddi - start_{$clock}_xint1.vddi)
     let swing_{$clock}_{$half} = stop_{$clock}_x1{$half} - trip
     let gain_{$clock}_{$half} = swing_{$clock}_{$half} / (trip - stop_{$clock}_xint1.g{$half})
   end
@@ -98,12 +103,14 @@ end
 
 * check every sample
 let lowest = 1e30
-foreach clock 5 7 10
+foreach clock 4 5 7 10
   foreach node x1p x1n xint1.gp xint1.gn xint1.vddi
-    if start_{$clock}_$node < -1e29
+    let first = start_{$clock}_$node
+    let last = stop_{$clock}_$node
+    if first < -1e29
       let failed = 1
     end
-    if stop_{$clock}_$node < -1e29
+    if last < -1e29
       let failed = 1
     end
   end
@@ -113,6 +120,8 @@ end
 if failed = 0
   echo "vddi_shift_p = $&shift_p"
   echo "vddi_shift_n = $&shift_n"
+  echo "clock_offset_p = $&offset_p"
+  echo "clock_offset_n = $&offset_n"
   foreach clock 7 10
     foreach half p n
       let gain = gain_{$clock}_{$half}
