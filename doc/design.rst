@@ -49,3 +49,38 @@ about 1.6 uA there, far below the 4.3 uA that the settling budget needs. The arc
 fallback, a replica-driven n-well bias of the PMOS input devices without trim, or a longer
 input device whose threshold is lower in this process, is the next step. Both misses are
 listed in ``signoff/pending``.
+
+Loop stability
+--------------
+
+Each integrator holds two kinds of feedback loop: the main loop of each inverter, closed
+through Ci in the integration phase and through the autozero switch in the sampling phase,
+and the four booster loops that regulate the cascode sources (``dn`` and ``dp``). The
+``stability`` bench (``benches/stability.sp``) shows them in the clocked circuit itself,
+so each loop is judged at the operating point that the running integrators really have,
+with every switch, refresh capacitor and held charge in place. No DC operating point of a
+switched network is needed.
+
+The bench runs int1 loaded by int2, and int2 loaded by the comparator, with the state held
+near the middle of both swings. From the fifth clock on, each phase carries one small
+current step into one loop's own node, held for 125 ns and removed before the advanced
+phase falls:
+
+==============================  ===========================================  ============
+Loop                            Node kicked                                  Step
+==============================  ===========================================  ============
+main, integration phase         both outputs, opposite signs, then the same  0.3 uA, int2 0.1 uA
+main, sampling phase            both inverter inputs, opposite signs         0.3 uA, int2 0.1 uA
+NMOS booster, both phases       ``dn`` of the P half's inverter              0.1 uA, int2 0.05 uA
+PMOS booster, both phases       ``dp`` of the P half's inverter              0.1 uA, int2 0.05 uA
+==============================  ===========================================  ============
+
+The deck runs the whole transient twice, once with every step at zero and once with the
+steps, and the difference of the two runs is each loop's own response, free of the
+switching transients underneath. ``benches/ringing.py`` reads each response over 120 ns.
+It takes the final value from the last fifth of the window and compares the overshoot with
+the first swing, and the swing back with the overshoot. The larger of the two ratios gives
+the damping ratio and the phase margin of the two-pole loop that rings the same way.
+Below an overshoot of 0.5% the margin is printed as 72 degrees, which means "at least 72".
+This is an estimate, not a loop-gain measurement. It cannot tell a loop with a real third
+pole from a two-pole loop of the same ringing.

@@ -31,3 +31,32 @@ of pair supply at 6 uA at ss, -40 C, while the feed leaves 0.93 V, so the pair d
 1.6 uA. The cause is the minimum length, whose threshold is 0.1 to 0.16 V higher than at
 0.5 um in this process (reverse short-channel effect). The fix, a longer input device or the
 n-well bias fallback, is not made yet.
+
+Stability bench
+---------------
+
+The first stability bench was a Python program that flattened the netlist, cut each loop
+and held every stored charge with inductors for an AC analysis. It stopped in its first
+transient at every corner. It is replaced by a plain deck that kicks each loop in the
+running transient (``doc/design.rst``, Loop stability).
+
+The first kicks were 1 V steps through small capacitors into the summing nodes and the
+booster gates. They made the watched node jump at once, and that forced jump was read as
+the first swing. For int2's NMOS booster the ratio of the overshoot to that jump gave
+22 degrees while the next pair of extrema gave about 60 degrees, so the figure depended on
+the reading rather than on the loop. The kicks are now current steps into each loop's own
+node, which move the node without a jump, and the reading takes the worse of the two
+ratios.
+
+int2 gain bench start
+---------------------
+
+The first int2_gain deck measured at clocks 7 and 10, as int1_gain does, and read 58.8 dB at
+typical. Each booster's level-shift capacitor starts about 190 mV from its refresh level
+and the flying capacitor closes only a third of that error per refresh, so ``dn`` still
+moved 2 mV per clock at clock 10 and the quiet clock's gate offset differed from the step
+clocks' by 20 to 40 uV, against a gate change of about 130 uV at 60 dB. The deck now holds
+the state for 14 clocks before its quiet clock, after which the offset is steady within
+3 uV, and reads 60.56 dB. A rerun at reltol 1e-7 and vntol 1e-10 gave 60.546 dB.
+int1_gain uses the same booster cell and still measures at clocks 7 and 10; whether its
+figure moves with a longer hold has not been checked.

@@ -1,0 +1,164 @@
+* int2 inverter gain over the output swing
+
+.lib cornerMOSlv.lib mos_tt
+.lib cornerCAP.lib cap_typ
+.lib cornerRES.lib res_typ
+.include ../cells/tgate.spice
+.include ../cells/booster_n.spice
+.include ../cells/booster_p.spice
+.include ../cells/bias.spice
+.include ../cells/comparator.spice
+.include ../cells/cinv.spice
+.include ../cells/int2.spice
+
+.param vdd=1.2
+.options method=gear reltol=1e-6 vntol=1e-9
+
+* feed supply and bias
+vdd vdd 0 {vdd}
+ibias vdd ibias 1u
+xbias ibias vbp vbn vgn vtn vdd 0 bias
+
+* feed the references
+vrefp refp_source 0 0.7
+rrefp refp_source refp 50
+crefp refp 0 10p
+vrefn refn_source 0 0.2
+rrefn refn_source refn 50
+crefn refn 0 10p
+vvcm vcm_source 0 0.3
+rvcm vcm_source vcm 50
+cvcm vcm 0 10p
+
+* clock the phases at 2 MHz, p1 while the clock is high
+vp1 p1 0 pulse(0 {vdd} 5n 1n 1n 239n 500n)
+vp1b p1b 0 pulse({vdd} 0 5n 1n 1n 239n 500n)
+vp1a p1a 0 pulse(0 {vdd} 5n 1n 1n 236n 500n)
+vp1ab p1ab 0 pulse({vdd} 0 5n 1n 1n 236n 500n)
+vp2 p2 0 pulse(0 {vdd} 255n 1n 1n 239n 500n)
+vp2b p2b 0 pulse({vdd} 0 255n 1n 1n 239n 500n)
+vp2a p2a 0 pulse(0 {vdd} 255n 1n 1n 236n 500n)
+vp2ab p2ab 0 pulse({vdd} 0 255n 1n 1n 236n 500n)
+
+* step x1 and hold the DAC bit
+* A level set in the gap after p1 of clock k-1 is sampled on its p2 and lands on p1 of clock k. Each clock moves x2p by a2 (x1p - x1n) / 2, less b2 (refp - refn) / 2 at d = 1 or plus it at d = 0, so 0.1 V across x1 holds the state at d = 1.
+* Clocks 1 to 15 hold the state, 16 and 17 move half P down by 0.1 V and 0.05 V, and 18 to 20 move it up by 0.1 V each. The hold is long because each booster level shift starts from the operating point and closes a third of its error per refresh, and the quiet clock's gate offset must match that of the step clocks.
+* x1 starts equal on both sides, so the first p1, whose plates start from the operating point, integrates nothing differential.
+.param first=8u
+vx1p x1p_source 0 pwl(0 0.40 248n 0.40 250n 0.45 {first-252n} 0.45 {first-250n} 0.25 {first+248n} 0.25 {first+250n} 0.35 {first+748n} 0.35 {first+750n} 0.55)
+vx1n x1n_source 0 pwl(0 0.40 248n 0.40 250n 0.35 {first-252n} 0.35 {first-250n} 0.55 {first+248n} 0.55 {first+250n} 0.45 {first+748n} 0.45 {first+750n} 0.25)
+rx1p x1p_source x1p 1k
+rx1n x1n_source x1n 1k
+vd d 0 pwl(0 {vdd} {first+748n} {vdd} {first+750n} 0)
+vdb db 0 pwl(0 0 {first+748n} 0 {first+750n} {vdd})
+
+* add a known vddi change with no output step
+* Clock 14 gives each half's gate shift over one clock with no output step. A 2 uA pulse into vddi during p1 of clock 15 adds a known vddi change, and the opposite pulse on the following p2 takes most of it back before the steps.
+ivddi 0 xint2.vddi pwl(0 0 {first-495n} 0 {first-494n} 2u {first-256n} 2u {first-255n} 0 {first-245n} 0 {first-244n} -2u {first-6n} -2u {first-5n} 0)
+
+* load int2 with the comparator
+xint2 x1p x1n x2p x2n refp refn vcm d db p1 p1b p1a p1ab p2 p2b p2a p2ab vbp vbn vgn vtn vdd 0 int2
+xcomp x2p x2n p1a d_cmp db_cmp vdd 0 comparator
+
+.control
+save v(x2p) v(x2n) v(xint2.gp) v(xint2.gn) v(xint2.vddi) v(xint2.xinv_p.dn) v(xint2.xinv_p.dp) v(xint2.xinv_n.dn) v(xint2.xinv_n.dp)
+tran 1n 10.25u
+
+* sample at the end of autozero and of integration
+* The end sample is taken 2 ns before p1a falls, because the comparator's kickback disturbs both outputs from then on.
+let reference_offset = -10n
+let end_offset = 240n
+let failed = 0
+foreach clock 14 15 17 20
+  let t_ref = $clock * 500n + reference_offset
+  let t_end = $clock * 500n + end_offset
+  foreach node x2p x2n xint2.gp xint2.gn xint2.vddi
+    let start_{$clock}_$node = -1e30
+    let stop_{$clock}_$node = -1e30
+    meas tran start_{$clock}_$node find v($node) at=$&t_ref
+    meas tran stop_{$clock}_$node find v($node) at=$&t_end
+  end
+end
+foreach clock 17 20
+  let t_end = $clock * 500n + end_offset
+  foreach node xint2.xinv_p.dn xint2.xinv_p.dp xint2.xinv_n.dn xint2.xinv_n.dp
+    let stop_{$clock}_$node = -1e30
+    meas tran stop_{$clock}_$node find v($node) at=$&t_end
+  end
+end
+
+* check every sample
+foreach clock 14 15 17 20
+  foreach node x2p x2n xint2.gp xint2.gn xint2.vddi
+    let first_sample = start_{$clock}_$node
+    let last_sample = stop_{$clock}_$node
+    if first_sample < -1e29
+      let failed = 1
+    end
+    if last_sample < -1e29
+      let failed = 1
+    end
+  end
+end
+foreach clock 17 20
+  foreach node xint2.xinv_p.dn xint2.xinv_p.dp xint2.xinv_n.dn xint2.xinv_n.dp
+    let last_sample = stop_{$clock}_$node
+    if last_sample < -1e29
+      let failed = 1
+    end
+  end
+end
+
+* remove each half's own vddi sensitivity
+if failed = 0
+  foreach half p n
+    let quiet_gate = stop_14_xint2.g{$half} - start_14_xint2.g{$half}
+    let quiet_supply = stop_14_xint2.vddi - start_14_xint2.vddi
+    let moved_gate = stop_15_xint2.g{$half} - start_15_xint2.g{$half}
+    let moved_supply = stop_15_xint2.vddi - start_15_xint2.vddi
+    let shift_{$half} = (moved_gate - quiet_gate) / (moved_supply - quiet_supply)
+    let offset_{$half} = quiet_gate - shift_{$half} * quiet_supply
+    foreach clock 17 20
+      let trip = start_{$clock}_xint2.g{$half} + offset_{$half} + shift_{$half} * (stop_{$clock}_xint2.vddi - start_{$clock}_xint2.vddi)
+      let swing_{$clock}_{$half} = stop_{$clock}_x2{$half} - trip
+      let gain_{$clock}_{$half} = swing_{$clock}_{$half} / (trip - stop_{$clock}_xint2.g{$half})
+    end
+  end
+end
+
+* print gains and conditions
+if failed = 0
+  let lowest = 1e30
+  echo "vddi_shift_p = $&shift_p"
+  echo "vddi_shift_n = $&shift_n"
+  echo "clock_offset_p = $&offset_p"
+  echo "clock_offset_n = $&offset_n"
+  foreach clock 17 20
+    foreach half p n
+      let gain = gain_{$clock}_{$half}
+      let gain_db = 0
+      if gain > 0
+        let gain_db = 20 * log10(gain)
+      end
+      if gain_db < lowest
+        let lowest = gain_db
+      end
+      echo "gain_{$clock}_{$half}_db = $&gain_db"
+      let swing = swing_{$clock}_{$half}
+      echo "swing_{$clock}_{$half} = $&swing"
+      let vds = stop_{$clock}_x2{$half} - stop_{$clock}_xint2.xinv_{$half}.dn
+      echo "vds_ncas_{$clock}_{$half} = $&vds"
+      let vds = stop_{$clock}_xint2.xinv_{$half}.dp - stop_{$clock}_x2{$half}
+      echo "vds_pcas_{$clock}_{$half} = $&vds"
+    end
+    let common_mode = (stop_{$clock}_x2p + stop_{$clock}_x2n) / 2
+    echo "common_mode_$clock = $&common_mode"
+    let supply = stop_{$clock}_xint2.vddi
+    echo "vddi_{$clock} = $&supply"
+  end
+  echo "min_db = $&lowest"
+else
+  echo "int2_gain: a sample is missing, no figure printed"
+end
+.endc
+.end
