@@ -14,7 +14,6 @@ from measure import MeasureError, column, read_table  # noqa: E402
 WINDOW = 120e-9           # the kick lasts 125 ns and ends before the advanced phase falls
 FLOOR = 0.005             # overshoot below this share of the first swing is not told from none
 SMALLEST = 1e-4           # V, a kick response below this did not arrive
-RESOLVED = 2e-5           # V, the least overshoot whose own decrement is read
 TAIL = 0.2                # share of the window that gives the final value
 
 
@@ -50,11 +49,10 @@ def ringing(time, response, start, window=WINDOW, floor=FLOOR):
     """Overshoot ratio and phase margin of a response that begins at start.
 
     The final value is the mean of the last TAIL of the window. The first swing is the largest
-    distance from it, the overshoot the largest distance on the other side after that swing,
-    and the swing back the largest distance on the first side after the overshoot. The ratio
-    is the larger of overshoot over first swing and swing back over overshoot, so a second
-    mode that rings longer than the first swing shows. Below floor it is taken as floor, so a
-    well-damped loop reads as the margin at floor and never more.
+    distance from it, and the overshoot the largest distance on the other side after that
+    swing. Their ratio gives the damping of the two-pole loop that rings the same way. Below
+    floor it is taken as floor, so a well-damped loop reads as the margin at floor and never
+    more.
     """
     inside = (time >= start) & (time <= start + window)
     if np.count_nonzero(inside) < 50:
@@ -71,13 +69,9 @@ def ringing(time, response, start, window=WINDOW, floor=FLOOR):
     if np.max(np.abs(error[tail])) > 0.02 * swing:
         raise MeasureError(f"the response at {start * 1e9:.1f} ns is still moving at the end of its window")
 
-    # overshoot, then the swing back
-    over_index = first + int(np.argmax(-sign * error[first:]))
-    overshoot = float(-sign * error[over_index])
+    # overshoot against the first swing
+    overshoot = float(np.max(-sign * error[first:]))
     ratio = overshoot / swing
-    if overshoot >= max(RESOLVED, 0.05 * swing) and not tail[over_index]:
-        back = float(np.max(sign * error[over_index:][~tail[over_index:]]))
-        ratio = max(ratio, back / overshoot)
     ratio = max(ratio, floor)
     if ratio >= 1:
         return ratio, 0.0
@@ -99,28 +93,46 @@ def cases(quiet, kicked):
 
 
 def margins(quiet, kicked, window=WINDOW, floor=FLOOR):
-    """Phase margin of every case, from the difference between the kicked and the quiet run."""
-    results = {}
+    """Phase margin of every case, from the difference between the kicked and the quiet run.
+
+    Returns the judged cases and, apart, the reason why each other case could not be judged.
+    """
+    results, failures = {}, {}
+    time = column(kicked, "time")
     for name in cases(quiet, kicked):
-        time = column(kicked, "time")
         start = kick_time(time, column(kicked, f"kick_{name}"))
-        grid = np.linspace(start, start + window, 2601)
         for table in (quiet, kicked):
             if column(table, "time")[-1] < start + window:
                 raise MeasureError(f"the run ends before the window of {name} does")
+        grid = np.linspace(start, start + window, 2601)
         difference = (np.interp(grid, time, column(kicked, f"resp_{name}"))
                       - np.interp(grid, column(quiet, "time"), column(quiet, f"resp_{name}")))
-        results[name] = (start,) + ringing(grid, difference, start, window, floor)
-    return results
+        try:
+            results[name] = (start,) + ringing(grid, difference, start, window, floor)
+        except MeasureError as error:
+            failures[name] = str(error)
+    return results, failures
 
 
-def worst(results, prefix):
-    """The case with the smallest margin among those whose name starts with prefix."""
-    chosen = {name: value for name, value in results.items() if name.startswith(prefix)}
-    if not chosen:
-        raise MeasureError(f"no case starts with {prefix}")
-    name = min(chosen, key=lambda key: chosen[key][2])
-    return name, chosen[name][2]
+class Unjudged(MeasureError):
+    """A case of the group was measured but could not be judged."""
+
+
+def worst(results, failures, prefix, phase=""):
+    """Name and margin of the weakest case whose name starts with prefix and holds phase.
+
+    A group with a case that could not be judged has no worst case.
+    """
+    def chosen(table):
+        return {name: value for name, value in table.items() if name.startswith(prefix) and phase in name}
+    unjudged = chosen(failures)
+    if unjudged:
+        raise Unjudged(f"{', '.join(sorted(unjudged))} not judged")
+    judged = chosen(results)
+    if not judged:
+        raise MeasureError(f"no case starts with {prefix}" + (f" in the {phase} phase" if phase else ""))
+    name = min(judged, key=lambda key: judged[key][2])
+    return name, judged[name][2]
 
 
 def main(argv=None):
@@ -132,25 +144,39 @@ def main(argv=None):
     try:
         print(f"reading {args.quiet} and {args.kicked}")
         quiet, kicked = read_table(args.quiet), read_table(args.kicked)
-        results = margins(quiet, kicked, args.window)
-        for name, (start, ratio, margin) in results.items():
-            print(f"kick {name} at {start * 1e9:.1f} ns: overshoot {ratio:.4f}")
-            print(f"pm_{name} = {margin:.4g}")
-        figures = {}
-        for group in ("main", "booster"):
-            for phase in ("integration", "autozero"):
-                name, margin = worst({key: value for key, value in results.items() if phase in key}, group)
-                figures[f"{group}_{phase}_pm_deg"] = margin
-            name, margin = worst(results, group)
-            print(f"worst {group} loop: {name}")
-            figures[f"{group}_pm_deg"] = margin
-        for node in ("vddi1", "vddi2", "x1p", "x1n", "x2p", "x2n"):
-            first = min(start for start, _, _ in results.values())
-            figures[f"{node}_at_first_kick"] = float(np.interp(first, column(kicked, "time"), column(kicked, node)))
+        results, failures = margins(quiet, kicked, args.window)
+        time = column(kicked, "time")
+        first = min(start for start, _, _ in results.values()) if results else time[-1]
+        operating = {f"{node}_at_first_kick": float(np.interp(first, time, column(kicked, node)))
+                     for node in ("vddi1", "vddi2", "x1p", "x1n", "x2p", "x2n")}
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
+    if not results:
+        print("error: no kick response could be judged", file=sys.stderr)
+        return 1
+
+    # report each case, then the worst of each group
+    for name, reason in failures.items():
+        print(f"error: {name}: {reason}", file=sys.stderr)
+    for name, (start, ratio, margin) in results.items():
+        print(f"kick {name} at {start * 1e9:.1f} ns: overshoot {ratio:.4f}")
+        print(f"pm_{name} = {margin:.4g}")
+    for group in ("main", "booster"):
+        for phase in ("integration", "autozero", ""):
+            figure = f"{group}_{phase}_pm_deg" if phase else f"{group}_pm_deg"
+            try:
+                name, margin = worst(results, failures, group, phase)
+            except Unjudged as error:
+                print(f"error: {figure} not printed: {error}", file=sys.stderr)
+                continue
+            except MeasureError as error:
+                print(f"error: {error}", file=sys.stderr)
+                return 1
+            print(f"{figure} = {margin:.6g}")
+            if not phase:
+                print(f"worst {group} loop: {name}")
+    for name, value in operating.items():
         print(f"{name} = {value:.6g}")
     return 0
 

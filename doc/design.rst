@@ -78,9 +78,12 @@ PMOS booster, both phases       ``dp`` of the P half's inverter              0.1
 The deck runs the whole transient twice, once with every step at zero and once with the
 steps, and the difference of the two runs is each loop's own response, free of the
 switching transients underneath. ``benches/ringing.py`` reads each response over 120 ns.
-It takes the final value from the last fifth of the window and compares the overshoot with
-the first swing, and the swing back with the overshoot. The larger of the two ratios gives
-the damping ratio and the phase margin of the two-pole loop that rings the same way.
-Below an overshoot of 0.5% the margin is printed as 72 degrees, which means "at least 72".
+It takes the final value from the last fifth of the window, the first swing as the largest
+distance from it, and the overshoot as the largest distance on the other side after that
+swing. Their ratio gives the damping ratio and the phase margin of the two-pole loop that
+rings the same way. Below an overshoot of 0.5% the margin is printed as 72 degrees, which
+means "at least 72". A response that still moves by more than 2% of its first swing in the
+last fifth of its window is not judged, and the worst figure of its group is then not
+printed, so its row fails as not measured.
 This is an estimate, not a loop-gain measurement. It cannot tell a loop with a real third
 pole from a two-pole loop of the same ringing.

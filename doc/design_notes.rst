@@ -45,8 +45,10 @@ booster gates. They made the watched node jump at once, and that forced jump was
 the first swing. For int2's NMOS booster the ratio of the overshoot to that jump gave
 22 degrees while the next pair of extrema gave about 60 degrees, so the figure depended on
 the reading rather than on the loop. The kicks are now current steps into each loop's own
-node, which move the node without a jump, and the reading takes the worse of the two
-ratios.
+node, which move the node without a jump, and the reading is the plain overshoot ratio.
+A second reading, the next swing over the overshoot, was tried and dropped, because at
+slow a slower second mode of int2's NMOS booster made that ratio exceed one and read as
+0 degrees although the response settles.
 
 int2 gain bench start
 ---------------------

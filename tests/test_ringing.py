@@ -65,19 +65,6 @@ def test_falling_step_and_impulse_read_the_same():
     assert kicked == pytest.approx(rising, abs=1.0)
 
 
-def test_a_longer_second_ring_sets_the_ratio():
-    # a fast settling first swing with a small, lightly damped ring behind it
-    time = np.linspace(0, START + ringing.WINDOW, 6000)
-    after = np.clip(time - START, 0, None)
-    omega, zeta = 2 * math.pi * 60e6, 0.25
-    damped = omega * math.sqrt(1 - zeta ** 2)
-    ring = 1.5e-3 * np.exp(-zeta * omega * after) * np.sin(damped * after)
-    response = -3e-3 * np.exp(-after / 0.3e-9) * (time >= START) + ring
-    ratio, margin = ringing.ringing(time, response, START)
-    assert ratio == pytest.approx(math.exp(-math.pi * zeta / math.sqrt(1 - zeta ** 2)), rel=0.1)
-    assert margin == pytest.approx(margin_of(zeta), abs=2)
-
-
 def test_a_well_damped_loop_reads_at_the_floor():
     time, response = second_order_step(1.5)
     ratio, margin = ringing.ringing(time, response, START)
@@ -146,6 +133,30 @@ def test_worst_case_in_both_orders(tmp_path, capsys, order):
     assert float(printed["main_pm_deg"]) == pytest.approx(margin_of(0.45), abs=1)
     assert float(printed["booster_pm_deg"]) == pytest.approx(margin_of(0.55), abs=1)
     assert float(printed["booster_autozero_pm_deg"]) == pytest.approx(margin_of(0.65), abs=1)
+
+
+def test_an_unjudged_case_withholds_its_group(tmp_path, capsys):
+    zetas = {"main_int1_integration": 0.5, "main_int1_autozero_p": 0.5, "booster_int1_n_integration": 0.5, "booster_int1_n_autozero": 0.6}
+    quiet, kicked = write_runs(tmp_path, zetas)
+    # flatten the kicked response of one main case so that it cannot be judged
+    lines = kicked.read_text().splitlines()
+    names = lines[0].split()
+    index = names.index("resp_main_int1_autozero_p")
+    quiet_rows = [row.split() for row in quiet.read_text().splitlines()[1:]]
+    quiet_time = np.array([float(row[0]) for row in quiet_rows])
+    quiet_values = np.array([float(row[index]) for row in quiet_rows])
+    rows = [row.split() for row in lines[1:]]
+    for row in rows:
+        row[index] = f"{np.interp(float(row[0]), quiet_time, quiet_values):.12e}"
+    kicked.write_text("\n".join([lines[0]] + [" ".join(row) for row in rows]) + "\n")
+    assert ringing.main([str(quiet), str(kicked)]) == 0
+    captured = capsys.readouterr()
+    printed = dict(line.split(" = ") for line in captured.out.splitlines() if " = " in line)
+    assert "main_pm_deg" not in printed
+    assert "main_autozero_pm_deg" not in printed
+    assert float(printed["main_integration_pm_deg"]) == pytest.approx(margin_of(0.5), abs=1)
+    assert float(printed["booster_pm_deg"]) == pytest.approx(margin_of(0.5), abs=1)
+    assert "main_int1_autozero_p" in captured.err
 
 
 def test_bad_runs_fail(tmp_path):

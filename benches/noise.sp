@@ -1,0 +1,237 @@
+* In-band input-referred noise estimate
+
+.lib cornerMOSlv.lib mos_tt
+.lib cornerCAP.lib cap_typ
+.lib cornerRES.lib res_typ
+.include ../cells/tgate.spice
+.include ../cells/booster_n.spice
+.include ../cells/booster_p.spice
+.include ../cells/bias.spice
+.include ../cells/cinv.spice
+.include ../cells/int1.spice
+.include ../cells/int2.spice
+
+.param vdd=1.2
+.param period=500n edge=1n high=239n advance=3n late=194n
+.param osr=250
+.csparam period={period}
+.csparam advance={advance}
+.csparam late={late}
+.csparam osr={osr}
+
+* Select Sparse, because KLU breaks .noise.
+.options sparse reltol=1e-4
+
+* supply and bias
+vdd vdd 0 {vdd}
+ibias vdd ibias 1u
+xbias ibias vbp vbn vgn vtn vdd 0 bias
+
+* references
+* The bench's source resistors are made silent, because the noise of the references belongs to whatever drives them.
+vrefp refp_source 0 dc 0.7 ac 1
+rrefp refp_source refp 50 noisy=0
+crefp refp 0 10p
+vrefn refn_source 0 0.2
+rrefn refn_source refn 50 noisy=0
+crefn refn 0 10p
+vvcm vcm_source 0 0.3
+rvcm vcm_source vcm 50 noisy=0
+cvcm vcm 0 10p
+
+* phases, 2 MHz, p1 while the clock is high
+* The run starts inside int1's integration phase, so its first operating point already has every floating node held. Each dc value is that phase's level, which op and noise use.
+vp1 p1 0 dc 0 pulse(0 {vdd} {late+10n} {edge} {edge} {high} {period})
+vp1b p1b 0 dc {vdd} pulse({vdd} 0 {late+10n} {edge} {edge} {high} {period})
+vp1a p1a 0 dc 0 pulse(0 {vdd} {late+10n} {edge} {edge} {high-advance} {period})
+vp1ab p1ab 0 dc {vdd} pulse({vdd} 0 {late+10n} {edge} {edge} {high-advance} {period})
+vp2 p2 0 dc {vdd} pulse({vdd} 0 {late} {edge} {edge} {period-high-2*edge} {period})
+vp2b p2b 0 dc 0 pulse(0 {vdd} {late} {edge} {edge} {period-high-2*edge} {period})
+vp2a p2a 0 dc {vdd} pulse({vdd} 0 {late-advance} {edge} {edge} {period-high-2*edge+advance} {period})
+vp2ab p2ab 0 dc 0 pulse(0 {vdd} {late-advance} {edge} {edge} {period-high-2*edge+advance} {period})
+
+* input against the reference it meets, so the state holds
+vinp inp_source 0 0.7
+vinn inn_source 0 0.2
+rinp inp_source inp 1k noisy=0
+rinn inn_source inn 1k noisy=0
+vd d 0 {vdd}
+vdb db 0 0
+
+* integrator under test, loaded by int2
+xint1 inp inn x1p x1n refp refn vcm d db p1 p1b p1a p1ab p2 p2b p2a p2ab vbp vbn vgn vtn vdd 0 int1
+xint2 x1p x1n x2p x2n refp refn vcm d db p1 p1b p1a p1ab p2 p2b p2a p2ab vbp vbn vgn vtn vdd 0 int2
+cload_p x2p 0 20f
+cload_n x2n 0 20f
+
+* holds on the capacitors that float in int1's integration phase
+* Ci1 and Cc1 hold the summing node and the inverter input, and close the main loop at DC through fp, which p2 ties to x1p. Each level shift holds its booster's gate. No two holds form a loop.
+* Each is an inductor in series with a DC source across one capacitor, so it fixes the stored voltage at DC and is open at every noise frequency. The starting values only set the transient's first point, and the control block replaces them with the transient's end-of-phase values before op.
+* The inductors are 1 GH in the transient and 1 TH from op on. With 1 TH on int2's booster holds, gear stops at the first time point.
+lhold_ci1_p xint1.xp hold_ci1_p 1G
+vhold_ci1_p hold_ci1_p xint1.fp dc -0.07
+lhold_ci1_n xint1.xn hold_ci1_n 1G
+vhold_ci1_n hold_ci1_n xint1.fn dc -0.07
+lhold_cc1_p xint1.xp hold_cc1_p 1G
+vhold_cc1_p hold_cc1_p xint1.gp dc -0.07
+lhold_cc1_n xint1.xn hold_cc1_n 1G
+vhold_cc1_n hold_cc1_n xint1.gn dc -0.07
+lhold_shift1_pn xint1.xinv_p.xboost_n.gate hold_shift1_pn 1G
+vhold_shift1_pn hold_shift1_pn xint1.xinv_p.dn dc 0.17
+lhold_shift1_pp xint1.xinv_p.dp hold_shift1_pp 1G
+vhold_shift1_pp hold_shift1_pp xint1.xinv_p.xboost_p.gate dc 0.29
+lhold_shift1_nn xint1.xinv_n.xboost_n.gate hold_shift1_nn 1G
+vhold_shift1_nn hold_shift1_nn xint1.xinv_n.dn dc 0.17
+lhold_shift1_np xint1.xinv_n.dp hold_shift1_np 1G
+vhold_shift1_np hold_shift1_np xint1.xinv_n.xboost_p.gate dc 0.29
+
+* holds in int2, which autozeroes and refreshes in that phase
+lhold_ci2_p xint2.xp hold_ci2_p 1G
+vhold_ci2_p hold_ci2_p xint2.fp dc -0.07
+lhold_ci2_n xint2.xn hold_ci2_n 1G
+vhold_ci2_n hold_ci2_n xint2.fn dc -0.07
+lhold_shift2_pn xint2.xinv_p.xboost_n.gate hold_shift2_pn 1G
+vhold_shift2_pn hold_shift2_pn xint2.xinv_p.dn dc 0.17
+lhold_shift2_pp xint2.xinv_p.dp hold_shift2_pp 1G
+vhold_shift2_pp hold_shift2_pp xint2.xinv_p.xboost_p.gate dc 0.29
+lhold_shift2_nn xint2.xinv_n.xboost_n.gate hold_shift2_nn 1G
+vhold_shift2_nn hold_shift2_nn xint2.xinv_n.dn dc 0.17
+lhold_shift2_np xint2.xinv_n.dp hold_shift2_np 1G
+vhold_shift2_np hold_shift2_np xint2.xinv_n.xboost_p.gate dc 0.29
+
+* differential voltage across Ci1, the stored state
+estate_p state_p 0 xint1.fp xint1.xp 1
+estate_n state_p state xint1.fn xint1.xn 1
+
+.control
+save v(x1p) v(x1n) v(x2p) v(x2n) v(xint1.xp) v(xint1.xn) v(xint1.fp) v(xint1.fn) v(xint1.gp) v(xint1.gn) v(xint1.vddi)
+save v(xint1.xinv_p.dn) v(xint1.xinv_p.dp) v(xint1.xinv_n.dn) v(xint1.xinv_n.dp) v(xint1.xinv_p.cn) v(xint1.xinv_p.cp) v(xint1.xinv_n.cn) v(xint1.xinv_n.cp)
+save v(xint1.xinv_p.xboost_n.gate) v(xint1.xinv_p.xboost_p.gate) v(xint1.xinv_n.xboost_n.gate) v(xint1.xinv_n.xboost_p.gate)
+save v(xint2.xp) v(xint2.xn) v(xint2.fp) v(xint2.fn) v(xint2.vddi) v(xint2.xinv_p.dn) v(xint2.xinv_p.dp) v(xint2.xinv_n.dn) v(xint2.xinv_n.dp)
+save v(xint2.xinv_p.xboost_n.gate) v(xint2.xinv_p.xboost_p.gate) v(xint2.xinv_n.xboost_n.gate) v(xint2.xinv_n.xboost_p.gate)
+let stop = 8 * period + late
+tran 1n $&stop
+set tran_plot = $curplot
+
+* read the end of the last integration phase
+let moment = 8 * period + late - 5n
+let failed = 0
+foreach node x1p x1n x2p x2n xint1.xp xint1.xn xint1.fp xint1.fn xint1.gp xint1.gn xint1.vddi xint1.xinv_p.dn xint1.xinv_p.dp xint1.xinv_n.dn xint1.xinv_n.dp xint1.xinv_p.cn xint1.xinv_p.cp xint1.xinv_n.cn xint1.xinv_n.cp xint1.xinv_p.xboost_n.gate xint1.xinv_p.xboost_p.gate xint1.xinv_n.xboost_n.gate xint1.xinv_n.xboost_p.gate xint2.xp xint2.xn xint2.fp xint2.fn xint2.vddi xint2.xinv_p.dn xint2.xinv_p.dp xint2.xinv_n.dn xint2.xinv_n.dp xint2.xinv_p.xboost_n.gate xint2.xinv_p.xboost_p.gate xint2.xinv_n.xboost_n.gate xint2.xinv_n.xboost_p.gate
+  let end_$node = -1e30
+  meas tran end_$node find v($node) at=$&moment
+  if end_$node < -1e29
+    let failed = 1
+  end
+end
+
+if failed = 0
+
+  * impose each stored voltage at DC
+  delete all
+  let held = end_xint1.xp - end_xint1.fp
+  alter vhold_ci1_p dc = $&held
+  let held = end_xint1.xn - end_xint1.fn
+  alter vhold_ci1_n dc = $&held
+  let held = end_xint1.xp - end_xint1.gp
+  alter vhold_cc1_p dc = $&held
+  let held = end_xint1.xn - end_xint1.gn
+  alter vhold_cc1_n dc = $&held
+  let held = end_xint1.xinv_p.xboost_n.gate - end_xint1.xinv_p.dn
+  alter vhold_shift1_pn dc = $&held
+  let held = end_xint1.xinv_p.dp - end_xint1.xinv_p.xboost_p.gate
+  alter vhold_shift1_pp dc = $&held
+  let held = end_xint1.xinv_n.xboost_n.gate - end_xint1.xinv_n.dn
+  alter vhold_shift1_nn dc = $&held
+  let held = end_xint1.xinv_n.dp - end_xint1.xinv_n.xboost_p.gate
+  alter vhold_shift1_np dc = $&held
+  let held = end_xint2.xp - end_xint2.fp
+  alter vhold_ci2_p dc = $&held
+  let held = end_xint2.xn - end_xint2.fn
+  alter vhold_ci2_n dc = $&held
+  let held = end_xint2.xinv_p.xboost_n.gate - end_xint2.xinv_p.dn
+  alter vhold_shift2_pn dc = $&held
+  let held = end_xint2.xinv_p.dp - end_xint2.xinv_p.xboost_p.gate
+  alter vhold_shift2_pp dc = $&held
+  let held = end_xint2.xinv_n.xboost_n.gate - end_xint2.xinv_n.dn
+  alter vhold_shift2_nn dc = $&held
+  let held = end_xint2.xinv_n.dp - end_xint2.xinv_n.xboost_p.gate
+  alter vhold_shift2_np dc = $&held
+
+  * restore the full inductance for op and noise
+  foreach hold ci1_p ci1_n cc1_p cc1_n shift1_pn shift1_pp shift1_nn shift1_np ci2_p ci2_n shift2_pn shift2_pp shift2_nn shift2_np
+    alter lhold_$hold = 1T
+  end
+
+  * compare the operating point with the transient
+  op
+  let worst = 0
+  foreach node x1p x1n x2p x2n xint1.xp xint1.xn xint1.fp xint1.fn xint1.gp xint1.gn xint1.vddi xint1.xinv_p.dn xint1.xinv_p.dp xint1.xinv_n.dn xint1.xinv_n.dp xint1.xinv_p.cn xint1.xinv_p.cp xint1.xinv_n.cn xint1.xinv_n.cp xint1.xinv_p.xboost_n.gate xint1.xinv_p.xboost_p.gate xint1.xinv_n.xboost_n.gate xint1.xinv_n.xboost_p.gate xint2.xp xint2.xn xint2.fp xint2.fn xint2.vddi xint2.xinv_p.dn xint2.xinv_p.dp xint2.xinv_n.dn xint2.xinv_n.dp xint2.xinv_p.xboost_n.gate xint2.xinv_p.xboost_p.gate xint2.xinv_n.xboost_n.gate xint2.xinv_n.xboost_p.gate
+    let at_dc = v($node)
+    let in_transient = {$tran_plot}.end_$node
+    let difference = 1000 * (at_dc - in_transient)
+    echo "operating point of $node: op $&at_dc V, transient $&in_transient V, difference $&difference mV"
+    if abs(difference) > worst
+      let worst = abs(difference)
+    end
+  end
+  echo "op_worst_mv = $&worst"
+
+  * record the conditions and the netlist's capacitors
+  let temperature = @rrefp[temp]
+  let autozero_interval = period / 2 + advance
+  echo "temperature $&temperature" > noise_values.txt
+  echo "osr $&osr" >> noise_values.txt
+  echo "period $&period" >> noise_values.txt
+  echo "autozero_interval $&autozero_interval" >> noise_values.txt
+  foreach half p n
+    let capacitance = @c.xint1.xcs_{$half}.c1[capacitance]
+    echo "cs1_$half $&capacitance" >> noise_values.txt
+    let capacitance = @c.xint1.xci_{$half}1.c1[capacitance] + @c.xint1.xci_{$half}2.c1[capacitance] + @c.xint1.xci_{$half}3.c1[capacitance] + @c.xint1.xci_{$half}4.c1[capacitance] + @c.xint1.xci_{$half}5.c1[capacitance]
+    echo "ci1_$half $&capacitance" >> noise_values.txt
+    let capacitance = @c.xint1.xcm_{$half}p.c1[capacitance] + @c.xint1.xcm_{$half}n.c1[capacitance]
+    echo "cm1_$half $&capacitance" >> noise_values.txt
+    let capacitance = @c.xint1.xcc_{$half}.c1[capacitance]
+    echo "cc1_$half $&capacitance" >> noise_values.txt
+    foreach booster n p
+      let capacitance = @c.xint1.xinv_{$half}.xboost_{$booster}.xshift.c1[capacitance]
+      echo "shift1_{$half}{$booster} $&capacitance" >> noise_values.txt
+      let capacitance = @c.xint1.xinv_{$half}.xboost_{$booster}.xfly.c1[capacitance]
+      echo "fly1_{$half}{$booster} $&capacitance" >> noise_values.txt
+    end
+    let capacitance = @c.xint2.xcs_{$half}.c1[capacitance]
+    echo "cs2_$half $&capacitance" >> noise_values.txt
+    let capacitance = @c.xint2.xci_{$half}1.c1[capacitance] + @c.xint2.xci_{$half}2.c1[capacitance]
+    echo "ci2_$half $&capacitance" >> noise_values.txt
+    let capacitance = @c.xint2.xcm_{$half}p.c1[capacitance] + @c.xint2.xcm_{$half}n.c1[capacitance]
+    echo "cm2_$half $&capacitance" >> noise_values.txt
+    let capacitance = @c.xint2.xcc_{$half}.c1[capacitance]
+    echo "cc2_$half $&capacitance" >> noise_values.txt
+    let capacitance = @c.xint2.xcd_{$half}.c1[capacitance]
+    echo "cd2_$half $&capacitance" >> noise_values.txt
+  end
+
+  * find how far each level shift moves its inverter's trip point
+  * A 1 mHz source on one hold gives the DC sensitivity, because the 1 TH inductors are short there and every loop is closed through the holds.
+  foreach half p n
+    foreach booster n p
+      alter vhold_shift1_{$half}{$booster} acmag = 1
+      ac lin 1 1m 1m
+      let sensitivity = mag(v(xint1.g{$half}))
+      echo "sensitivity1_{$half}{$booster} $&sensitivity" >> noise_values.txt
+      alter vhold_shift1_{$half}{$booster} acmag = 0
+    end
+  end
+
+  * run noise on the differential voltage across Ci1
+  noise v(state) vrefp dec 20 10 100g 1
+  setplot previous
+  set filetype=binary
+  write noise_spectra.raw
+  echo "complete 1" >> noise_values.txt
+
+else
+  echo "noise: a transient sample is missing, so no operating point is set"
+end
+echo "note: ngspice has no periodic noise analysis and its devices are silent in transient, so in_uvrms is an estimate from .noise of int1's integration-phase network plus kT/C terms of the netlist's capacitors"
+.endc
+.end
