@@ -6,7 +6,7 @@ CONFIG := signoff/barim.toml
 CONFIGS := $(wildcard signoff/*.toml)
 STAMP := build/.setup
 
-.PHONY: all setup modulator test pytest signoff tables headroom loop bench pending clean
+.PHONY: all setup modulator test pytest signoff tables headroom loop bench crossings pending clean
 
 all: modulator
 
@@ -46,6 +46,12 @@ BENCH ?= int1_gain
 CORNER ?= typical
 bench: $(STAMP)
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# run each block's shortest bench at the crossings of the ranges, once, outside CI
+CROSSINGS := fast_low_supply,slow_fast_passives,fast_slow_passives
+crossings: $(STAMP)
+	$(SIGNOFF) sim $(CONFIG) int1_settle int2_gain decision --corner slow --samples 0 --out build/crossings/slow
+	$(SIGNOFF) sim benches/crossings.toml int1_settle int2_gain decision --corner $(CROSSINGS) --samples 0 --out build/crossings/ranges
 
 # regenerate design tables and plots
 tables: $(STAMP)

@@ -8,8 +8,10 @@
 .include ../cells/comparator.spice
 .options method=gear reltol=1e-4
 
-* supply and clock
-vdd vdd 0 {vdd}
+* supply ramp and clock
+* Ramp the supply over the first, unchecked clock, because the latches have no single DC
+* operating point and ngspice's fallback stops at slow.
+vdd vdd 0 pwl(0 0 400n {vdd})
 vss vss 0 0
 vclk clk_source 0 pulse(0 {vdd} 10n 1n 1n 249n 500n)
 rclk clk_source clk 100
@@ -46,7 +48,7 @@ xload_db db vss cap_cmim w=5.8u l=5.8u
 .control
 save v(vdd) v(p1) v(p1b) v(p1a) v(p1ab) v(p2) v(p2b) v(p2a) v(p2ab) v(d) v(db)
 tran 0.1n 5.75u
-let vsup = v(vdd)[0]
+let vsup = v(vdd)[length(v(vdd)) - 1]
 let vh = vsup/2
 let vlow = 0.1*vsup
 let vhigh = 0.9*vsup

@@ -62,3 +62,15 @@ the state for 14 clocks before its quiet clock, after which the offset is steady
 3 uV, and reads 60.56 dB. A rerun at reltol 1e-7 and vntol 1e-10 gave 60.546 dB.
 int1_gain uses the same booster cell and still measures at clocks 7 and 10; whether its
 figure moves with a longer hold has not been checked.
+
+Decision bench at slow
+----------------------
+
+Once the decision bench had rows of its own, it was run at slow and stopped before its
+first time point: gmin and source stepping failed, and ngspice's transient start gave
+"timestep too small" on ``clk``. The phase generator's and the comparator's latches have no
+single DC operating point. The bench now ramps the supply over its first clock, which is
+not checked, and reads its thresholds from the final supply. Typical and fast give the same
+figures as before (gap 7.79 ns and 5.92 ns). At slow the bench now runs and shows a real
+miss, listed in ``signoff/pending``: 4 of its 20 hold checks read the wrong level and ``d``
+follows ``p1a`` by 19.4 ns.

@@ -32,8 +32,8 @@ Findings of the plan review
      - blocker
      - A permanent level-shift capacitor, refreshed by charge sharing with a flying
        capacitor of half its size. The refresh phase is a port (p1 for int1, p2 for int2).
-     - ``int2_gain`` at typical (CI). The cascode-gate probe at slow in
-       ``int1_settle_mismatch`` is not written yet.
+     - ``int2_gain`` (CI at every corner; 60.56 dB at typical). The cascode-gate probe at
+       slow in ``int1_settle_mismatch`` is not written yet.
    * - R3
      - With the common-mode feedback referred to ``vcm`` the outputs sit at 0.15 to 0.45 V,
        and the NMOS cascode loses 12 to 20 dB at the low step end.
@@ -56,8 +56,9 @@ Findings of the plan review
      - blocker
      - An SR latch that holds through reset, break-before-make reference switches, and Cd2
        charged on p2 and dumped on p1.
-     - ``decision`` at every corner prints the worst d/db overlap (CI). ``modulator_dc``
-       at fast (CI).
+     - ``decision`` at every corner, judged by the rows ``decision_overlap``,
+       ``decision_wrong``, ``phases_gap`` and ``phases_advance`` of ``signoff/barim.toml``
+       (CI). ``modulator_dc`` at fast (CI).
    * - R6
      - At slow the settling budget left out 2 to 5 kOhm of switch resistance, the droop of
        the slewing charge on the pair supply and a 2.4 pF load, giving 234 ns.
@@ -79,15 +80,20 @@ Findings of the plan review
      - major
      - Gain and settling benches run with reltol 1e-6 and vntol 1 nV, and are rerun once at
        ten times tighter tolerance.
-     - The tolerance rerun, recorded in ``doc/design_notes.rst``.
+     - The tolerance rerun, recorded in ``doc/design_notes.rst`` for ``int2_gain``
+       (60.56 dB, and 60.546 dB at reltol 1e-7). Not yet made for ``int1_gain`` and
+       ``int1_settle``.
    * - R9
      - Stability analysed with the booster gates pinned by 1 TH inductors at their refresh
        levels puts a cascode gate near a rail, an operating point that never occurs.
      - major
-     - The stability bench takes each stored capacitor voltage from a transient of the same
-       netlist and imposes it at DC through 1 TH inductors before the AC analysis.
-     - ``stability`` prints its operating point beside the transient's values (see its row
-       in ``signoff/pending`` while it is not built).
+     - The stability bench needs no DC point at all: it kicks each loop with a small current
+       step inside the clocked transient (``doc/design.rst``, Loop stability). The noise
+       bench, which needs one for ``.noise``, takes each stored capacitor voltage from a
+       transient of the same netlist and imposes it at DC through an inductor and a source.
+     - ``stability`` prints each integrator's ``vddi`` and outputs at its first kick, and
+       ``noise`` prints its operating point beside the transient's end-of-phase values
+       (both in CI at every corner).
    * - R10
      - Nine whole-modulator runs and tight-tolerance block runs leave no room in a 30-minute
        CI.
@@ -115,7 +121,8 @@ Findings of the second review
      - major
      - ``int1_settle`` holds the measured integration phase on for several microseconds and
        takes the final value from the flat output. The 220 ns limit stands.
-     - ``int1_settle`` (CI).
+     - ``int1_settle`` (CI). The final value is the mean over the last 200 ns of an
+       integration phase held on for about 3.2 us.
    * - C2
      - Removing the supply drift by subtracting the mean of the two halves averages a
        58 dB half with a 69.5 dB half and reports 62 dB for both.
@@ -137,4 +144,5 @@ Findings of the second review
      - major
      - The stability bench analyses the autozero phase too, for the main and booster loops,
        and reports the worse phase against the same limits.
-     - ``stability`` (see ``signoff/pending`` while it is not built).
+     - ``stability`` kicks the main loop of both integrators in both phases (CI at every
+       corner; the sampling phase at slow is not judged yet, see ``signoff/pending``).

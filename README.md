@@ -21,17 +21,30 @@ findings in `doc/design_review.rst`, and design failures in `doc/design_notes.rs
 
 ## Results
 
-Every figure below is from the schematic with junction areas and estimated wire loads, on
-transistors, at the typical corner (tt, 27 C, 1.2 V). Nothing is extracted yet, and there is
-no model yet.
+Every figure below comes from the schematic with junction areas and estimated wire loads,
+on transistors, at the typical corner (tt, 27 C, 1.2 V), except noise, which the
+specification sets at 85 C. Nothing is extracted yet, and there is no model yet. Each was
+printed by the command in its row, with `--samples 0` to leave out the mismatch samples.
 
-| Figure | Limit | Value | Run |
+| Row | Limit | Typical | Run |
 |---|---|---|---|
-| Ones density at half-scale DC (modulator_dc) | 0.73 to 0.77 | 0.75 | `signoff sim signoff/barim.toml modulator_dc --corner typical` |
-| Supply power (modulator_dc) | at most 200 uW | 38.9 uW | same run |
+| int1_gain, worst half and step end | at least 60 dB | 66.4 dB | `signoff sim signoff/barim.toml int1_gain --corner typical --samples 0` |
+| int1_settle, to 0.01% of the final value | at most 220 ns | 193.9 ns | `signoff sim signoff/barim.toml int1_settle --corner typical --samples 0` |
+| int2_gain, worst half and step end | at least 60 dB | 60.56 dB | `signoff sim signoff/barim.toml int2_gain --corner typical --samples 0` |
+| stability_main, worst main loop, both phases | at least 60 deg | 70.5 deg | `signoff sim signoff/barim.toml stability --corner typical --samples 0` |
+| stability_booster, worst booster loop | at least 45 deg | 37.7 deg (int2 PMOS booster, sampling phase), missed | same run |
+| startup, clocks after the supply ramp | at most 16 | 16 | `signoff sim signoff/barim.toml startup --corner typical --samples 0` |
+| density_typical and density, half-scale DC | 0.73 to 0.77 | 0.75 | `signoff sim signoff/barim.toml modulator_dc --corner typical --samples 0` |
+| power | at most 200 uW | 38.9 uW | same run |
+| noise, in band, input-referred, 85 C (estimate) | at most 12 uVrms | 25.4 uVrms, missed | `signoff sim signoff/barim.toml noise --corner typical --samples 0` |
 
-The other rows of the specification, and the corners, are listed with their state in
-`signoff/pending`, which CI prints. `signoff run` prints every figure it measured.
+The slow and fast corners, the mismatch rows and what is not built yet are listed with
+their figures in `signoff/pending`, which CI prints. `signoff run` prints every figure it
+measured at every corner.
+
+One modulator_dc run took 26.5 CPU-minutes and one startup run 9.9 CPU-minutes at typical
+(`time` around the commands above, one ngspice thread each), against the 10 CPU-minutes
+that the plan allows a whole-modulator run.
 
 ## Set-up and use
 
