@@ -1,4 +1,4 @@
-* decision: phases and comparator over ten clocks
+* decision: phases and comparator over twelve clocks
 
 .param vdd=1.2
 .lib cornerMOSlv.lib mos_tt
@@ -27,14 +27,16 @@ xload_p2b p2b vss cap_cmim w=14.1u l=14.1u
 xload_p2a p2a vss cap_cmim w=14.1u l=14.1u
 xload_p2ab p2ab vss cap_cmim w=14.1u l=14.1u
 
-* Flip the input by 1 mV early in each p1, so d toggles every clock, while the common mode visits 0.3, 0.45 and 0.6 V.
+* Flip the input by 1 mV early in each p1, so d toggles every clock, while the common mode visits 0.3, 0.45, 0.6 and 0.25 V.
 * The first clock only starts the latch from its operating point and is not checked.
 vinp inp_source 0 pwl(0 0.2995 530n 0.2995 540n 0.3005 1030n 0.3005 1040n 0.2995 1530n 0.2995 1540n 0.4505
 + 2030n 0.4505 2040n 0.4495 2530n 0.4495 2540n 0.6005 3030n 0.6005 3040n 0.5995 3530n 0.5995 3540n 0.3005
-+ 4030n 0.3005 4040n 0.2995 4530n 0.2995 4540n 0.6005 5030n 0.6005 5040n 0.5995)
++ 4030n 0.3005 4040n 0.2995 4530n 0.2995 4540n 0.6005 5030n 0.6005 5040n 0.5995 5530n 0.5995 5540n 0.2505
++ 6030n 0.2505 6040n 0.2495)
 vinn inn_source 0 pwl(0 0.3005 530n 0.3005 540n 0.2995 1030n 0.2995 1040n 0.3005 1530n 0.3005 1540n 0.4495
 + 2030n 0.4495 2040n 0.4505 2530n 0.4505 2540n 0.5995 3030n 0.5995 3040n 0.6005 3530n 0.6005 3540n 0.2995
-+ 4030n 0.2995 4040n 0.3005 4530n 0.3005 4540n 0.5995 5030n 0.5995 5040n 0.6005)
++ 4030n 0.2995 4040n 0.3005 4530n 0.3005 4540n 0.5995 5030n 0.5995 5040n 0.6005 5530n 0.6005 5540n 0.2495
++ 6030n 0.2495 6040n 0.2505)
 rinp inp_source inp 1k
 rinn inn_source inn 1k
 xcap_inp inp vss cap_cmim w=18.2u l=18.2u
@@ -47,7 +49,7 @@ xload_db db vss cap_cmim w=5.8u l=5.8u
 
 .control
 save v(vdd) v(p1) v(p1b) v(p1a) v(p1ab) v(p2) v(p2b) v(p2a) v(p2ab) v(d) v(db)
-tran 0.1n 5.75u
+tran 0.1n 6.75u
 let vsup = v(vdd)[length(v(vdd)) - 1]
 let vh = vsup/2
 let vlow = 0.1*vsup
@@ -88,7 +90,7 @@ let delay = 0
 let wrong = 0
 let times = vector(8)
 let k = 1
-while k < 11
+while k < 13
   let h = 0
   while h < 2
     * time both phase families at each handover
