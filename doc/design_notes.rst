@@ -71,6 +71,22 @@ first time point: gmin and source stepping failed, and ngspice's transient start
 "timestep too small" on ``clk``. The phase generator's and the comparator's latches have no
 single DC operating point. The bench now ramps the supply over its first clock, which is
 not checked, and reads its thresholds from the final supply. Typical and fast give the same
-figures as before (gap 7.79 ns and 5.92 ns). At slow the bench now runs and shows a real
-miss, listed in ``signoff/pending``: 4 of its 20 hold checks read the wrong level and ``d``
-follows ``p1a`` by 19.4 ns.
+figures as before (gap 7.79 ns and 5.92 ns). At slow the bench then ran and showed a real
+miss: 4 of its 20 hold checks read the wrong level and ``d`` followed ``p1a`` by 19.4 ns.
+
+Comparator at slow
+------------------
+
+The four misses were the checks at the rise of ``p2`` in the four clocks at a 0.6 V input
+common mode. Each decision was right but late, because ``p2`` rises 18.7 ns after ``p1a``
+falls at slow and ``d`` came at 19.4 ns. The 4/0.13 um PMOS input pair gets about 0.47 V of
+gate drive from 1.08 V at -40 C against a threshold near 0.53 V, so it works in weak
+inversion and carries the whole regeneration on a small current. A scratch bench of the
+comparator alone gave 3.9 ns at 16 um, 3.0 ns at 32 um and 2.9 ns at 48 um for 0.26 um
+inputs, where the threshold is lower. The input pair is now 16/0.26 um with an 8 um tail,
+which keeps the input capacitance near 37 fF per side. The decision bench, which now also
+visits a 0.25 V common mode, reads 3.87 ns at slow, 0.86 ns at typical and 0.51 ns at fast,
+with no wrong level and no d/db overlap. The 3.87 ns at slow is above the architecture's
+3 ns budget for a 1 mV decision but well inside the 18.7 ns before ``p2`` rises. A
+double-tail comparator that decided in 1.8 ns was also built and set aside, because the
+specification names a StrongARM latch.
