@@ -60,3 +60,87 @@ the state for 14 clocks before its quiet clock, after which the offset is steady
 3 uV, and reads 60.56 dB. A rerun at reltol 1e-7 and vntol 1e-10 gave 60.546 dB.
 int1_gain uses the same booster cell and still measures at clocks 7 and 10; whether its
 figure moves with a longer hold has not been checked.
+
+Whole-modulator run time
+------------------------
+
+The whole-modulator decks are too slow for CI. At typical, ``time signoff sim
+signoff/barim.toml BENCH --corner typical --samples 0`` gave 23 min 4 s of user time for
+``modulator_dc`` (26 min 28 s in an earlier run on the same machine) and 9 min 53 s for
+``startup``, against 10 minutes for each. The figures were a density of 0.75, 38.93 uW and
+16 clocks. Most of the time is device evaluation, since each Newton iteration loads the
+modulator's PSP devices in 2.3 to 2.8 ms. ``tran 1n`` holds the step at 1 ns or less, and
+about half of the time points fall within 25 ns after a clock edge, where the phase chain and
+its drivers switch.
+
+The options below were tried in ngspice on the deck that signoff writes, at typical unless
+noted. Every run kept reltol 1e-4 and gear, started from the supply ramp with the clock
+running, and saved and wrote the same vectors as the benches. "Discharged" means ``uic``, so
+every node starts at 0 V and no operating point is computed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 28 28
+
+   * - Setting
+     - modulator_dc
+     - startup
+   * - Deck as committed (fallback start)
+     - 23.1 min, 0.75, 38.93 uW
+     - 9.9 min, 16 clocks
+   * - Discharged, 20 ns maximum step, chgtol 1e-13, abstol 1e-10, vntol 1e-5
+     - 11.0 min, 0.75, 38.99 uW
+     - 4.6 min, 28 clocks
+   * - The same with the clock held low for the ramp
+     - timestep too small at 30.5 us
+     - not run
+   * - The same at slow (``signoff sim``)
+     - timestep too small at 1.5 us
+     - not run
+   * - The same tolerances from the fallback start
+     - stopped, not measured
+     - 4.5 min, 28 clocks
+   * - Discharged, 50 ns maximum step, chgtol 2e-13 or 3e-13
+     - timestep too small at 19 us and 46 us
+     - timestep too small at 5.3 us and 13 us
+   * - Discharged, 50 ns maximum step, chgtol 2e-13, abstol 1e-9
+     - timestep too small at 33 us
+     - timestep too small at 3.7 us
+   * - Discharged, 50 ns maximum step, chgtol 1e-13, trap
+     - timestep too small at 9.3 us
+     - not run
+   * - Deck tolerances, discharged
+     - not run
+     - 8.7 min, no figure
+
+Every failure stopped at ``refp_pin``, ``refn_pin`` or ``clk``, the nodes that sit behind a
+source resistor. A larger ``itl4`` did not move the failure, so it is not a Newton iteration
+limit, and its cause is not found. The power from the native time points differs from the
+resampled figure of ``benches/measure.py`` by 0.08%, so the post script is not the cause of
+any difference above. No faster setting is committed. The decks keep ``tran 1n`` and their
+own tolerances, so ``modulator_dc`` still misses the 10-minute target and ``startup`` meets
+it by seven seconds.
+
+Start of the whole-modulator decks
+----------------------------------
+
+At t = 0 the supply is 0 V while the references and the input are applied, so every device
+is off and the capacitor plates that the switches hold have no DC path. Gmin stepping and
+source stepping fail, and ngspice falls back to a transient operating point, which leaves
+Ci's floating plates, the flying capacitors and the latch wherever that fallback ends. The
+obvious fix is ``uic``, which starts every node discharged as a chip does at power-up.
+
+For ``modulator_dc`` the density is 0.75 from both starts: 38.93 uW from the fallback start
+with the deck's tolerances and 38.99 uW from the discharged start with the looser step
+control above. Both starts were not run with one setting.
+
+For ``startup`` the count depends on the start and on step control (table above), and the
+cause is the measurement rather than settling. int1's booster gates (``cascode_n1`` and
+``cascode_p1``) carry a ripple that follows the idle pattern at zero input. Read before each
+rising edge, ``cascode_n1`` alternates between 456 and 460 mV once settled, and each break
+in the idle pattern moves it by 5 to 8 mV, which is more than the 5 mV band. The count
+therefore reports the last break in the idle pattern. From the discharged start with the
+deck's tolerances, a break fell within the last eight clocks, so no figure was given.
+``uic`` is not committed, since it would make the start-up row fail for this reason. Reading
+each of these nodes against its own final value at each clock parity, or over a pair of
+clocks, would remove the idle ripple from the count. That change is not made yet.

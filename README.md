@@ -30,6 +30,11 @@ no model yet.
 | Ones density at half-scale DC (modulator_dc) | 0.73 to 0.77 | 0.75 | `signoff sim signoff/barim.toml modulator_dc --corner typical` |
 | Supply power (modulator_dc) | at most 200 uW | 38.9 uW | same run |
 
+Run time: one `modulator_dc` run at typical takes 23 CPU-minutes and one `startup` run
+9.9 CPU-minutes (user time of `time signoff sim signoff/barim.toml BENCH --corner typical
+--samples 0`), against 10 minutes for each. The settings that were tried to shorten them are
+recorded in `doc/design_notes.rst`.
+
 The other rows of the specification, and the corners, are listed with their state in
 `signoff/pending`, which CI prints. `signoff run` prints every figure it measured.
 
