@@ -74,8 +74,8 @@ about half of the time points fall within 25 ns after a clock edge, where the ph
 its drivers switch.
 
 The options below were tried in ngspice on the deck that signoff writes, at typical unless
-noted. Every run kept reltol 1e-4 and gear, started from the supply ramp with the clock
-running, and saved and wrote the same vectors as the benches. "Discharged" means ``uic``, so
+noted. Every run kept reltol 1e-4 and saved and wrote the same vectors as the benches.
+Unless noted, each used gear and started from the supply ramp with the clock running. "Discharged" means ``uic``, so
 every node starts at 0 V and no operating point is computed.
 
 .. list-table::
@@ -116,10 +116,12 @@ every node starts at 0 V and no operating point is computed.
 Every failure stopped at ``refp_pin``, ``refn_pin`` or ``clk``, the nodes that sit behind a
 source resistor. A larger ``itl4`` did not move the failure, so it is not a Newton iteration
 limit, and its cause is not found. The power from the native time points differs from the
-resampled figure of ``benches/measure.py`` by 0.08%, so the post script is not the cause of
+resampled figure of ``benches/measure.py`` by at most 0.08%, so the post script is not the cause of
 any difference above. No faster setting is committed. The decks keep ``tran 1n`` and their
 own tolerances, so ``modulator_dc`` still misses the 10-minute target and ``startup`` meets
-it by seven seconds.
+it by seven seconds. At slow, the same decks took 24 min 21 s for ``modulator_dc`` (density
+0.758, 25.28 uW) and 8 min 40 s for ``startup`` (25 clocks). The slow start-up count is set
+by the common mode of both integrators, not by the booster gates.
 
 Start of the whole-modulator decks
 ----------------------------------
@@ -137,8 +139,8 @@ control above. Both starts were not run with one setting.
 For ``startup`` the count depends on the start and on step control (table above), and the
 cause is the measurement rather than settling. int1's booster gates (``cascode_n1`` and
 ``cascode_p1``) carry a ripple that follows the idle pattern at zero input. Read before each
-rising edge, ``cascode_n1`` alternates between 456 and 460 mV once settled, and each break
-in the idle pattern moves it by 5 to 8 mV, which is more than the 5 mV band. The count
+rising edge, ``cascode_n1`` alternates between 456 and 460 mV once settled, and a break in
+the idle pattern moves it up to 8 mV from its mean, which is more than the 5 mV band. The count
 therefore reports the last break in the idle pattern. From the discharged start with the
 deck's tolerances, a break fell within the last eight clocks, so no figure was given.
 ``uic`` is not committed, since it would make the start-up row fail for this reason. Reading
