@@ -42,9 +42,11 @@ The slow and fast corners, the mismatch rows and what is not built yet are liste
 their figures in `signoff/pending`, which CI prints. `signoff run` prints every figure it
 measured at every corner.
 
-One modulator_dc run took 26.5 CPU-minutes and one startup run 9.9 CPU-minutes at typical
-(`time` around the commands above, one ngspice thread each), against the 10 CPU-minutes
-that the plan allows a whole-modulator run.
+Run time: one `modulator_dc` run at typical takes 23 to 26.5 CPU-minutes and one `startup`
+run 9.9 CPU-minutes (user time of `time signoff sim signoff/barim.toml BENCH --corner
+typical --samples 0`, one ngspice thread), against the 10 CPU-minutes that the plan allows a
+whole-modulator run. The settings that were tried to shorten them are recorded in
+`doc/design_notes.rst`.
 
 ## Set-up and use
 
