@@ -17,7 +17,7 @@
 * supply and bias
 vdd vdd 0 {vdd}
 ibias vdd ibias 1u
-xbias ibias vbp vbn vgn vtn vdd 0 bias
+xbias ibias vbp vbn vdd 0 bias
 
 * references
 vrefp refp_source 0 0.7
@@ -41,8 +41,9 @@ vp2a p2a 0 pulse(0 {vdd} 255n 1n 1n 236n 500n)
 vp2ab p2ab 0 pulse({vdd} 0 255n 1n 1n 236n 500n)
 
 * charge steps, one clock each
-* Clocks 0 to 5 hold the state at the trip point while vddi and the boosters settle, 6 and 7 move half P down by 0.1 V and 0.05 V, 8 to 10 move it up by 0.1 V each.
-.param first=3u
+* Clocks 0 to 15 hold the state at the trip point while vddi and the boosters settle, 16 and 17 move half P down by 0.1 V and 0.05 V, 18 to 20 move it up by 0.1 V each.
+* The hold is long because each booster level shift closes only a third of its error per refresh, and the output common mode drifts until it has.
+.param first=8u
 vinp inp_source 0 pwl(0 0.7 {first-2n} 0.7 {first} 0.2 {first+498n} 0.2 {first+500n} 0.45 {first+998n} 0.45 {first+1u} 0.7)
 vinn inn_source 0 pwl(0 0.2 {first-2n} 0.2 {first} 0.7 {first+498n} 0.7 {first+500n} 0.45 {first+998n} 0.45 {first+1u} 0.2)
 rinp inp_source inp 1k
@@ -51,24 +52,24 @@ vd d 0 pwl(0 {vdd} {first+1099n} {vdd} {first+1100n} 0)
 vdb db 0 pwl(0 0 {first+1099n} 0 {first+1100n} {vdd})
 
 * known vddi change with no output step
-* Clock 4 gives each half's gate shift over one clock with no output step, which holds the booster refresh offset. A 10 uA pulse into vddi during p2 of clock 5 adds a known vddi change, and the opposite pulse on p1 of clock 6 puts vddi back before the steps.
+* Clock 14 gives each half's gate shift over one clock with no output step, which holds the booster refresh offset. A 10 uA pulse into vddi during p2 of clock 15 adds a known vddi change, and the opposite pulse on p1 of clock 16 puts vddi back before the steps.
 ivddi 0 xint1.vddi pwl(0 0 {first-245n} 0 {first-244n} 10u {first-6n} 10u {first-5n} 0 {first+5n} 0 {first+6n} -10u {first+244n} -10u {first+245n} 0)
 
 * integrator under test, loaded by int2
-xint1 inp inn x1p x1n refp refn vcm d db p1 p1b p1a p1ab p2 p2b p2a p2ab vbp vbn vgn vtn vdd 0 int1
-xint2 x1p x1n x2p x2n refp refn vcm d db p1 p1b p1a p1ab p2 p2b p2a p2ab vbp vbn vgn vtn vdd 0 int2
+xint1 inp inn x1p x1n refp refn vcm d db p1 p1b p1a p1ab p2 p2b p2a p2ab vbp vbn vdd 0 int1
+xint2 x1p x1n x2p x2n refp refn vcm d db p1 p1b p1a p1ab p2 p2b p2a p2ab vbp vbn vdd 0 int2
 cload_p x2p 0 20f
 cload_n x2n 0 20f
 
 .control
-save v(x1p) v(x1n) v(xint1.gp) v(xint1.gn) v(xint1.vddi) v(xint1.xinv_p.dn) v(xint1.xinv_p.dp) v(xint1.xinv_n.dn) v(xint1.xinv_n.dp)
-tran 1n 5.5u
+save v(x1p) v(x1n) v(xint1.gp) v(xint1.gn) v(xint1.vddi) v(xint1.xinv_p.dn) v(xint1.xinv_p.dp) v(xint1.xinv_n.dn) v(xint1.xinv_n.dp) @n.xint1.xinv_p.xn_in.nsg13_lv_nmos[vdss] @n.xint1.xinv_p.xn_cas.nsg13_lv_nmos[vdss] @n.xint1.xinv_p.xp_cas.nsg13_lv_pmos[vdss] @n.xint1.xinv_p.xp_in.nsg13_lv_pmos[vdss] @n.xint1.xinv_n.xn_in.nsg13_lv_nmos[vdss] @n.xint1.xinv_n.xn_cas.nsg13_lv_nmos[vdss] @n.xint1.xinv_n.xp_cas.nsg13_lv_pmos[vdss] @n.xint1.xinv_n.xp_in.nsg13_lv_pmos[vdss]
+tran 1n 10.5u
 
 * sample at the end of p1 and of p2 in each clock used
 let reference_offset = 240n
 let end_offset = 494n
 let failed = 0
-foreach clock 4 5 7 10
+foreach clock 14 15 17 20
   let t_ref = $clock * 500n + reference_offset
   let t_end = $clock * 500n + end_offset
   foreach node x1p x1n xint1.gp xint1.gn xint1.vddi
@@ -78,7 +79,7 @@ foreach clock 4 5 7 10
     meas tran stop_{$clock}_$node find v($node) at=$&t_end
   end
 end
-foreach clock 7 10
+foreach clock 17 20
   let t_end = $clock * 500n + end_offset
   foreach node xint1.xinv_p.dn xint1.xinv_p.dp xint1.xinv_n.dn xint1.xinv_n.dp
     let stop_{$clock}_$node = -1e30
@@ -86,15 +87,46 @@ foreach clock 7 10
   end
 end
 
+
+* read each stacked device's saturation voltage from its operating point
+foreach clock 17 20
+  let t_end = $clock * 500n + end_offset
+  foreach half p n
+    let vdsat_{$clock}_{$half}_xn_in = -1e30
+    meas tran vdsat_{$clock}_{$half}_xn_in find @n.xint1.xinv_{$half}.xn_in.nsg13_lv_nmos[vdss] at=$&t_end
+    let value = vdsat_{$clock}_{$half}_xn_in
+    if value < -1e29
+      let failed = 1
+    end
+    let vdsat_{$clock}_{$half}_xn_cas = -1e30
+    meas tran vdsat_{$clock}_{$half}_xn_cas find @n.xint1.xinv_{$half}.xn_cas.nsg13_lv_nmos[vdss] at=$&t_end
+    let value = vdsat_{$clock}_{$half}_xn_cas
+    if value < -1e29
+      let failed = 1
+    end
+    let vdsat_{$clock}_{$half}_xp_cas = -1e30
+    meas tran vdsat_{$clock}_{$half}_xp_cas find @n.xint1.xinv_{$half}.xp_cas.nsg13_lv_pmos[vdss] at=$&t_end
+    let value = vdsat_{$clock}_{$half}_xp_cas
+    if value < -1e29
+      let failed = 1
+    end
+    let vdsat_{$clock}_{$half}_xp_in = -1e30
+    meas tran vdsat_{$clock}_{$half}_xp_in find @n.xint1.xinv_{$half}.xp_in.nsg13_lv_pmos[vdss] at=$&t_end
+    let value = vdsat_{$clock}_{$half}_xp_in
+    if value < -1e29
+      let failed = 1
+    end
+  end
+end
 * remove each half's own vddi sensitivity
 foreach half p n
-  let quiet_gate = stop_4_xint1.g{$half} - start_4_xint1.g{$half}
-  let quiet_supply = stop_4_xint1.vddi - start_4_xint1.vddi
-  let moved_gate = stop_5_xint1.g{$half} - start_5_xint1.g{$half}
-  let moved_supply = stop_5_xint1.vddi - start_5_xint1.vddi
+  let quiet_gate = stop_14_xint1.g{$half} - start_14_xint1.g{$half}
+  let quiet_supply = stop_14_xint1.vddi - start_14_xint1.vddi
+  let moved_gate = stop_15_xint1.g{$half} - start_15_xint1.g{$half}
+  let moved_supply = stop_15_xint1.vddi - start_15_xint1.vddi
   let shift_{$half} = (moved_gate - quiet_gate) / (moved_supply - quiet_supply)
   let offset_{$half} = quiet_gate - shift_{$half} * quiet_supply
-  foreach clock 7 10
+  foreach clock 17 20
     let trip = start_{$clock}_xint1.g{$half} + offset_{$half} + shift_{$half} * (stop_{$clock}_xint1.vddi - start_{$clock}_xint1.vddi)
     let swing_{$clock}_{$half} = stop_{$clock}_x1{$half} - trip
     let gain_{$clock}_{$half} = swing_{$clock}_{$half} / (trip - stop_{$clock}_xint1.g{$half})
@@ -103,7 +135,7 @@ end
 
 * check every sample
 let lowest = 1e30
-foreach clock 4 5 7 10
+foreach clock 14 15 17 20
   foreach node x1p x1n xint1.gp xint1.gn xint1.vddi
     let first = start_{$clock}_$node
     let last = stop_{$clock}_$node
@@ -122,7 +154,7 @@ if failed = 0
   echo "vddi_shift_n = $&shift_n"
   echo "clock_offset_p = $&offset_p"
   echo "clock_offset_n = $&offset_n"
-  foreach clock 7 10
+  foreach clock 17 20
     foreach half p n
       let gain = gain_{$clock}_{$half}
       let gain_db = 0
@@ -135,10 +167,32 @@ if failed = 0
       echo "gain_{$clock}_{$half}_db = $&gain_db"
       let swing = swing_{$clock}_{$half}
       echo "swing_{$clock}_{$half} = $&swing"
-      let vds = stop_{$clock}_x1{$half} - stop_{$clock}_xint1.xinv_{$half}.dn
-      echo "vds_ncas_{$clock}_{$half} = $&vds"
-      let vds = stop_{$clock}_xint1.xinv_{$half}.dp - stop_{$clock}_x1{$half}
-      echo "vds_pcas_{$clock}_{$half} = $&vds"
+      let vds_n_in = stop_{$clock}_xint1.xinv_{$half}.dn
+      let vds_n_cas = stop_{$clock}_x1{$half} - stop_{$clock}_xint1.xinv_{$half}.dn
+      let vds_p_cas = stop_{$clock}_xint1.xinv_{$half}.dp - stop_{$clock}_x1{$half}
+      let vds_p_in = stop_{$clock}_xint1.vddi - stop_{$clock}_xint1.xinv_{$half}.dp
+      echo "vds_ncas_{$clock}_{$half} = $&vds_n_cas"
+      echo "vds_pcas_{$clock}_{$half} = $&vds_p_cas"
+      let vdsat = vdsat_{$clock}_{$half}_xn_in
+      let vdsat = abs(vdsat)
+      let spare = vds_n_in - vdsat
+      echo "vdsat_xn_in_{$clock}_{$half} = $&vdsat"
+      echo "spare_xn_in_{$clock}_{$half} = $&spare"
+      let vdsat = vdsat_{$clock}_{$half}_xn_cas
+      let vdsat = abs(vdsat)
+      let spare = vds_n_cas - vdsat
+      echo "vdsat_xn_cas_{$clock}_{$half} = $&vdsat"
+      echo "spare_xn_cas_{$clock}_{$half} = $&spare"
+      let vdsat = vdsat_{$clock}_{$half}_xp_cas
+      let vdsat = abs(vdsat)
+      let spare = vds_p_cas - vdsat
+      echo "vdsat_xp_cas_{$clock}_{$half} = $&vdsat"
+      echo "spare_xp_cas_{$clock}_{$half} = $&spare"
+      let vdsat = vdsat_{$clock}_{$half}_xp_in
+      let vdsat = abs(vdsat)
+      let spare = vds_p_in - vdsat
+      echo "vdsat_xp_in_{$clock}_{$half} = $&vdsat"
+      echo "spare_xp_in_{$clock}_{$half} = $&spare"
     end
     let common_mode = (stop_{$clock}_x1p + stop_{$clock}_x1n) / 2
     echo "common_mode_$clock = $&common_mode"

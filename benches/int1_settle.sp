@@ -17,7 +17,7 @@
 * supply and bias
 vdd vdd 0 {vdd}
 ibias vdd ibias 1u
-xbias ibias vbp vbn vgn vtn vdd 0 bias
+xbias ibias vbp vbn vdd 0 bias
 
 * references
 vrefp refp_source 0 0.7
@@ -50,8 +50,8 @@ vd d 0 pwl(0 {vdd} 2099n {vdd} 2100n 0)
 vdb db 0 pwl(0 0 2099n 0 2100n {vdd})
 
 * integrator under test, loaded by int2
-xint1 inp inn x1p x1n refp refn vcm d db p1 p1b p1a p1ab p2 p2b p2a p2ab vbp vbn vgn vtn vdd 0 int1
-xint2 x1p x1n x2p x2n refp refn vcm d db p1 p1b p1a p1ab p2 p2b p2a p2ab vbp vbn vgn vtn vdd 0 int2
+xint1 inp inn x1p x1n refp refn vcm d db p1 p1b p1a p1ab p2 p2b p2a p2ab vbp vbn vdd 0 int1
+xint2 x1p x1n x2p x2n refp refn vcm d db p1 p1b p1a p1ab p2 p2b p2a p2ab vbp vbn vdd 0 int2
 cload_p x2p 0 20f
 cload_n x2n 0 20f
 

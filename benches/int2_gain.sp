@@ -17,7 +17,7 @@
 * feed supply and bias
 vdd vdd 0 {vdd}
 ibias vdd ibias 1u
-xbias ibias vbp vbn vgn vtn vdd 0 bias
+xbias ibias vbp vbn vdd 0 bias
 
 * feed the references
 vrefp refp_source 0 0.7
@@ -57,11 +57,11 @@ vdb db 0 pwl(0 0 {first+748n} 0 {first+750n} {vdd})
 ivddi 0 xint2.vddi pwl(0 0 {first-495n} 0 {first-494n} 2u {first-256n} 2u {first-255n} 0 {first-245n} 0 {first-244n} -2u {first-6n} -2u {first-5n} 0)
 
 * load int2 with the comparator
-xint2 x1p x1n x2p x2n refp refn vcm d db p1 p1b p1a p1ab p2 p2b p2a p2ab vbp vbn vgn vtn vdd 0 int2
+xint2 x1p x1n x2p x2n refp refn vcm d db p1 p1b p1a p1ab p2 p2b p2a p2ab vbp vbn vdd 0 int2
 xcomp x2p x2n p1a d_cmp db_cmp vdd 0 comparator
 
 .control
-save v(x2p) v(x2n) v(xint2.gp) v(xint2.gn) v(xint2.vddi) v(xint2.xinv_p.dn) v(xint2.xinv_p.dp) v(xint2.xinv_n.dn) v(xint2.xinv_n.dp)
+save v(x2p) v(x2n) v(xint2.gp) v(xint2.gn) v(xint2.vddi) v(xint2.xinv_p.dn) v(xint2.xinv_p.dp) v(xint2.xinv_n.dn) v(xint2.xinv_n.dp) @n.xint2.xinv_p.xn_in.nsg13_lv_nmos[vdss] @n.xint2.xinv_p.xn_cas.nsg13_lv_nmos[vdss] @n.xint2.xinv_p.xp_cas.nsg13_lv_pmos[vdss] @n.xint2.xinv_p.xp_in.nsg13_lv_pmos[vdss] @n.xint2.xinv_n.xn_in.nsg13_lv_nmos[vdss] @n.xint2.xinv_n.xn_cas.nsg13_lv_nmos[vdss] @n.xint2.xinv_n.xp_cas.nsg13_lv_pmos[vdss] @n.xint2.xinv_n.xp_in.nsg13_lv_pmos[vdss]
 tran 1n 10.25u
 
 * sample at the end of autozero and of integration
@@ -109,6 +109,37 @@ foreach clock 17 20
   end
 end
 
+
+* read each stacked device's saturation voltage from its operating point
+foreach clock 17 20
+  let t_end = $clock * 500n + end_offset
+  foreach half p n
+    let vdsat_{$clock}_{$half}_xn_in = -1e30
+    meas tran vdsat_{$clock}_{$half}_xn_in find @n.xint2.xinv_{$half}.xn_in.nsg13_lv_nmos[vdss] at=$&t_end
+    let value = vdsat_{$clock}_{$half}_xn_in
+    if value < -1e29
+      let failed = 1
+    end
+    let vdsat_{$clock}_{$half}_xn_cas = -1e30
+    meas tran vdsat_{$clock}_{$half}_xn_cas find @n.xint2.xinv_{$half}.xn_cas.nsg13_lv_nmos[vdss] at=$&t_end
+    let value = vdsat_{$clock}_{$half}_xn_cas
+    if value < -1e29
+      let failed = 1
+    end
+    let vdsat_{$clock}_{$half}_xp_cas = -1e30
+    meas tran vdsat_{$clock}_{$half}_xp_cas find @n.xint2.xinv_{$half}.xp_cas.nsg13_lv_pmos[vdss] at=$&t_end
+    let value = vdsat_{$clock}_{$half}_xp_cas
+    if value < -1e29
+      let failed = 1
+    end
+    let vdsat_{$clock}_{$half}_xp_in = -1e30
+    meas tran vdsat_{$clock}_{$half}_xp_in find @n.xint2.xinv_{$half}.xp_in.nsg13_lv_pmos[vdss] at=$&t_end
+    let value = vdsat_{$clock}_{$half}_xp_in
+    if value < -1e29
+      let failed = 1
+    end
+  end
+end
 * remove each half's own vddi sensitivity
 if failed = 0
   foreach half p n
@@ -146,10 +177,32 @@ if failed = 0
       echo "gain_{$clock}_{$half}_db = $&gain_db"
       let swing = swing_{$clock}_{$half}
       echo "swing_{$clock}_{$half} = $&swing"
-      let vds = stop_{$clock}_x2{$half} - stop_{$clock}_xint2.xinv_{$half}.dn
-      echo "vds_ncas_{$clock}_{$half} = $&vds"
-      let vds = stop_{$clock}_xint2.xinv_{$half}.dp - stop_{$clock}_x2{$half}
-      echo "vds_pcas_{$clock}_{$half} = $&vds"
+      let vds_n_in = stop_{$clock}_xint2.xinv_{$half}.dn
+      let vds_n_cas = stop_{$clock}_x2{$half} - stop_{$clock}_xint2.xinv_{$half}.dn
+      let vds_p_cas = stop_{$clock}_xint2.xinv_{$half}.dp - stop_{$clock}_x2{$half}
+      let vds_p_in = stop_{$clock}_xint2.vddi - stop_{$clock}_xint2.xinv_{$half}.dp
+      echo "vds_ncas_{$clock}_{$half} = $&vds_n_cas"
+      echo "vds_pcas_{$clock}_{$half} = $&vds_p_cas"
+      let vdsat = vdsat_{$clock}_{$half}_xn_in
+      let vdsat = abs(vdsat)
+      let spare = vds_n_in - vdsat
+      echo "vdsat_xn_in_{$clock}_{$half} = $&vdsat"
+      echo "spare_xn_in_{$clock}_{$half} = $&spare"
+      let vdsat = vdsat_{$clock}_{$half}_xn_cas
+      let vdsat = abs(vdsat)
+      let spare = vds_n_cas - vdsat
+      echo "vdsat_xn_cas_{$clock}_{$half} = $&vdsat"
+      echo "spare_xn_cas_{$clock}_{$half} = $&spare"
+      let vdsat = vdsat_{$clock}_{$half}_xp_cas
+      let vdsat = abs(vdsat)
+      let spare = vds_p_cas - vdsat
+      echo "vdsat_xp_cas_{$clock}_{$half} = $&vdsat"
+      echo "spare_xp_cas_{$clock}_{$half} = $&spare"
+      let vdsat = vdsat_{$clock}_{$half}_xp_in
+      let vdsat = abs(vdsat)
+      let spare = vds_p_in - vdsat
+      echo "vdsat_xp_in_{$clock}_{$half} = $&vdsat"
+      echo "spare_xp_in_{$clock}_{$half} = $&spare"
     end
     let common_mode = (stop_{$clock}_x2p + stop_{$clock}_x2n) / 2
     echo "common_mode_$clock = $&common_mode"

@@ -19,7 +19,7 @@
 * supply and bias
 vdd vdd 0 {vdd}
 ibias vdd ibias 1u
-xbias ibias vbp vbn vgn vtn vdd 0 bias
+xbias ibias vbp vbn vdd 0 bias
 
 * references
 vrefp refp_source 0 0.7
@@ -52,8 +52,8 @@ vd d 0 pwl(0 {vdd} 490n {vdd} 500n 0 990n 0 1000n {vdd})
 vdb db 0 pwl(0 0 490n 0 500n {vdd} 990n {vdd} 1000n 0)
 
 * integrators under test, int2 loaded by the comparator
-xint1 inp inn x1p x1n refp refn vcm d db p1 p1b p1a p1ab p2 p2b p2a p2ab vbp vbn vgn vtn vdd 0 int1
-xint2 x1p x1n x2p x2n refp refn vcm d db p1 p1b p1a p1ab p2 p2b p2a p2ab vbp vbn vgn vtn vdd 0 int2
+xint1 inp inn x1p x1n refp refn vcm d db p1 p1b p1a p1ab p2 p2b p2a p2ab vbp vbn vdd 0 int1
+xint2 x1p x1n x2p x2n refp refn vcm d db p1 p1b p1a p1ab p2 p2b p2a p2ab vbp vbn vdd 0 int2
 xcomp x2p x2n p1a comp_d comp_db vdd 0 comparator
 
 * kicks, 100 ns into a phase, one phase each

@@ -4,11 +4,11 @@
 
 * clocking and bias
 xphases clk p1 p1b p1a p1ab p2 p2b p2a p2ab vdd vss phases
-xbias ibias vbp vbn vgn vtn vdd vss bias
+xbias ibias vbp vbn vdd vss bias
 
 * loop filter
-xint1 inp inn x1p x1n refp refn vcm d db p1 p1b p1a p1ab p2 p2b p2a p2ab vbp vbn vgn vtn vdd vss int1
-xint2 x1p x1n x2p x2n refp refn vcm d db p1 p1b p1a p1ab p2 p2b p2a p2ab vbp vbn vgn vtn vdd vss int2
+xint1 inp inn x1p x1n refp refn vcm d db p1 p1b p1a p1ab p2 p2b p2a p2ab vbp vbn vdd vss int1
+xint2 x1p x1n x2p x2n refp refn vcm d db p1 p1b p1a p1ab p2 p2b p2a p2ab vbp vbn vdd vss int2
 
 * quantizer
 xcomp x2p x2n p1a d db vdd vss comparator

@@ -1,6 +1,6 @@
 * Bias distribution
 
-.subckt bias ibias vbp vbn vgn vtn vdd vss
+.subckt bias ibias vbp vbn vdd vss
 
 * input diode
 xdiode ibias ibias vss vss sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ long and narrow, so ibias stays above 0.3 V at ff, 85 C
@@ -16,13 +16,4 @@ xnsource vbn vbp vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u 
 xndiode vbn vbn vss vss sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ unit for every vss-side sink
 cw_vbn vbn vss 10f
 
-* booster gate level
-xgn_source vgn vbp vdd vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 0.5 uA, the booster current
-xgn_diode vgn vgn vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ replica of the booster device
-xgn_decap vgn vss cap_cmim w=18.2u l=18.2u $ 0.5 pF against the flying capacitors' charge
-
-* regulated drain target
-xtn_source vtn vbp vdd vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 0.5 uA
-xtn_res vtn vss vss rhigh w=0.5u l=46.5u $ 150 kOhm, 75 mV at 0.5 uA, 3 UT at 27 C to leave the cascode room
-xtn_decap vtn vss cap_cmim w=18.2u l=18.2u $ 0.5 pF against the flying capacitors' charge
 .ends bias

@@ -1,12 +1,12 @@
 * Gain-boosted class-C cascode inverter
 
-.subckt cinv in out vddi vgn vtn vgp vtp vbp vbn refresh refreshb hold holdb vdd vss wi=14u
+.subckt cinv in out vddi vgn vtn vgp vtp vbp vbn refresh refreshb hold holdb vdd vss wn=8u wp=20u wc=32u ngn=2 ngp=4 ngc=4
 
 * input devices and cascodes
-xp_in dp in vddi vddi sg13_lv_pmos w={wi} l=0.13u ng=2 as={wi/2*0.34u} ad={wi/2*0.34u} ps={2*(wi/2+0.34u)} pd={2*(wi/2+0.34u)} $ 14u gives gmp near 115 uS at 4.3 uA, ss, and vddi near 0.78 V at typical
-xp_cas out cp dp vddi sg13_lv_pmos w={wi} l=0.13u ng=2 as={wi/2*0.34u} ad={wi/2*0.34u} ps={2*(wi/2+0.34u)} pd={2*(wi/2+0.34u)} $ weak inversion, needs 4 UT across it
-xn_cas out cn dn vss sg13_lv_nmos w={wi} l=0.13u ng=2 as={wi/2*0.34u} ad={wi/2*0.34u} ps={2*(wi/2+0.34u)} pd={2*(wi/2+0.34u)} $ weak inversion, needs 4 UT across it
-xn_in dn in vss vss sg13_lv_nmos w={wi} l=0.13u ng=2 as={wi/2*0.34u} ad={wi/2*0.34u} ps={2*(wi/2+0.34u)} pd={2*(wi/2+0.34u)} $ short L keeps VTn up, so the trip point sits mid-span
+xp_in dp in vddi vddi sg13_lv_pmos w={wp} l=0.5u ng={ngp} as={wp/ngp*0.34u} ad={wp/ngp*0.34u} ps={2*(wp/ngp+0.34u)} pd={2*(wp/ngp+0.34u)} $ 0.5 um for the lowest VTp at slow, width sets VSGp against VGSn at the fast floor
+xp_cas out cp dp vddi sg13_lv_pmos w={wc} l=0.13u ng={ngc} as={wc/ngc*0.34u} ad={wc/ngc*0.34u} ps={2*(wc/ngc+0.34u)} pd={2*(wc/ngc+0.34u)} $ wide, so its VDsat stays near 4 UT at the fast floor current
+xn_cas out cn dn vss sg13_lv_nmos w={wc} l=0.13u ng={ngc} as={wc/ngc*0.34u} ad={wc/ngc*0.34u} ps={2*(wc/ngc+0.34u)} pd={2*(wc/ngc+0.34u)} $ wide, so its VDsat stays near 4 UT at the fast floor current
+xn_in dn in vss vss sg13_lv_nmos w={wn} l=0.13u ng={ngn} as={wn/ngn*0.34u} ad={wn/ngn*0.34u} ps={2*(wn/ngn+0.34u)} pd={2*(wn/ngn+0.34u)} $ 0.13 um for the highest VTn, which the low output half needs at fast
 
 * boosters
 xboost_n cn dn vgn vtn vbp refresh hold vdd vss booster_n

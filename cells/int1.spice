@@ -1,6 +1,6 @@
 * First integrator
 
-.subckt int1 inp inn x1p x1n refp refn vcm d db p1 p1b p1a p1ab p2 p2b p2a p2ab vbp vbn vgn vtn vdd vss
+.subckt int1 inp inn x1p x1n refp refn vcm d db p1 p1b p1a p1ab p2 p2b p2a p2ab vbp vbn vdd vss
 
 * reference select gates
 xsel_d_pu1 seld_b p2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ drives six tgate units
@@ -75,26 +75,55 @@ xaz_p gp p1a x1p vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u
 xaz_n gn p1a x1n vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small, for little charge on the gate
 
 * inverters, boosters refreshed on p1
-xinv_p gp x1p vddi vgn vtn vgp vtp vbp vbn p1 p1b p2 p2b vdd vss cinv
-xinv_n gn x1n vddi vgn vtn vgp vtp vbp vbn p1 p1b p2 p2b vdd vss cinv
+xinv_p gp x1p vddi vgn vtn vgp vtp vbb_n vbb_p p1 p1b p2 p2b vdd vss cinv
+xinv_n gn x1n vddi vgn vtn vgp vtp vbb_n vbb_p p1 p1b p2 p2b vdd vss cinv
 
-* PMOS booster levels from vddi
-xgp_diode vgp vgp vddi vddi sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ replica of the PMOS booster device
-xgp_sink vgp vbn vss vss sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 0.5 uA
-xgp_decap vgp vddi cap_cmim w=18.2u l=18.2u $ 0.5 pF against the flying capacitors' charge
-xtp_res vddi vtp vss rhigh w=0.5u l=46.5u $ 150 kOhm, 75 mV at 0.5 uA, 3 UT at 27 C to leave the cascode room
-xtp_sink vtp vbn vss vss sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 0.5 uA
+* replica inverter
+xrep_p trip trip vddi vddi sg13_lv_pmos w=2.5u l=0.5u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ an eighth of the input PMOS, input tied to output
+xrep_n trip trip vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ an eighth of the input NMOS, so trip is the pair's trip point
+
+* NMOS drain target from a replica held at the edge of saturation
+xtn_source gtn trip vddi vddi sg13_lv_pmos w=2.5u l=0.5u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ copy of the replica PMOS at its own VSD, carries the replica current
+xtn_top gtn gtn vtn vss sg13_lv_nmos w=13u l=0.13u ng=2 as=2.21p ad=2.21p ps=13.68u pd=13.68u $ 13 times the bottom device, which then runs at 93% of its saturated current
+xtn_bottom vtn gtn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ replica NMOS copy, at the input devices' current density
+xtn_decap vtn vss cap_cmim w=18.2u l=18.2u $ 0.5 pF against the flying capacitors' charge
+
+* PMOS drain target, the same from vddi
+xtp_sink gtp trip vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ copy of the replica NMOS at its own VDS, carries the replica current
+xtp_top gtp gtp vtp vddi sg13_lv_pmos w=32.5u l=0.5u ng=5 as=2.21p ad=2.21p ps=13.68u pd=13.68u $ 13 times the bottom device
+xtp_bottom vtp gtp vddi vddi sg13_lv_pmos w=2.5u l=0.5u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ replica PMOS copy, at the input devices' current density
 xtp_decap vtp vddi cap_cmim w=18.2u l=18.2u $ 0.5 pF against the flying capacitors' charge
 
-* pair supply feed
-xfeed vddi vbp vdd vdd sg13_lv_pmos w=24u l=2u ng=4 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ 12 uA, twelve bias units
+* booster currents from the replica current
+xbb_sink vbb_n trip vss vss sg13_lv_nmos w=0.67u l=0.13u ng=1 as=0.2278p ad=0.2278p ps=2.02u pd=2.02u $ two thirds of the replica current, a twelfth of one inverter's
+xbb_diode vbb_n vbb_n vdd vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ copy of the booster_n load
+xbbp_source vbb_p vbb_n vdd vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ one booster current
+xbbp_diode vbb_p vbb_p vss vss sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ copy of the booster_p load
+xgn_source vgn vbb_n vdd vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ one booster current
+xgn_diode vgn vgn vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ copy of the booster_n amplifier
+xgn_decap vgn vss cap_cmim w=18.2u l=18.2u $ 0.5 pF against the flying capacitors' charge
+xgp_diode vgp vgp vddi vddi sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ copy of the booster_p amplifier
+xgp_sink vgp vbb_p vss vss sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ one booster current
+xgp_decap vgp vddi cap_cmim w=18.2u l=18.2u $ 0.5 pF against the flying capacitors' charge
 
-* floor clamp and its replica
-xclamp_source vclamp vbp vdd vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 0.5 uA
-xclamp_replica vclamp vclamp vfloor vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ tenth of the clamp, same density at the floor
-xclamp_offset vfloor refp vss rhigh w=0.5u l=49u $ 160 kOhm, lifts the floor 80 mV above refp
-xclamp vdd vclamp vddi vss sg13_lv_nmos w=10u l=0.5u ng=2 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ 5 uA at the floor, more below it
-xclamp_decap vclamp vss cap_cmim w=18.2u l=18.2u $ 0.5 pF, holds the clamp gate through slewing
+* pair supply feed
+xfeed_sink vfeed vbn vss vss sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 1 uA, copy of the vbn diode
+xfeed_diode vfeed vfeed vdd vdd sg13_lv_pmos w=10u l=1u ng=2 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ 0.1 uA/um keeps the feed in weak inversion, under 0.1 V of VDsat at slow
+xfeed vddi vfeed vdd vdd sg13_lv_pmos w=100u l=1u ng=20 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ 10 uA, two inverters at 4 uA at slow with their bias branches
+
+* floor reference
+* The floor is a fixed ratio of refp, so neither the pair current nor the resistor corner moves it.
+xfloor_top vddi vsense vss rhigh w=0.5u l=62u $ 200 kOhm, with the bottom resistor puts the floor at 9/7 of refp, 0.90 V
+xfloor_bottom vsense vss vss rhigh w=0.5u l=217u $ 700 kOhm, 1 uA from vddi at the floor
+
+* floor error amplifier and pass device
+xerr_tail tail vbn vss vss sg13_lv_nmos w=3u l=4u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ 3 uA, three vbn units
+xerr_sense erra vsense tail vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ weak inversion, compares the divided vddi with refp
+xerr_ref vpass refp tail vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ matches the sense device
+xerr_load erra erra vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ diode load
+xpass_offset vpass vbp vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 1 uA taken from the 3 uA tail, so the pass device is off until vddi is within about 1 nUT of the floor
+xpass_diode vpass vpass vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ pass mirror unit, low impedance keeps the gate pole far above the vddi pole
+xpass vddi vpass vdd vdd sg13_lv_pmos w=120u l=0.13u ng=12 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ 120 units, up to 240 uA at the fast floor
 
 * pair supply decoupling
 xdecap vss vddi vss vss sg13_lv_nmos w=1300u l=10u ng=130 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ about 200 pF of gate, droop below 10 mV

@@ -50,6 +50,11 @@ def settings(**changes):
     return type("Settings", (), values)
 
 
+# Sizes that the synthetic tables hold, with the cascode at the input length
+SYNTHETIC = ["--wn", "4", "--wp", "8", "--ln", "0.5", "--lp", "0.5", "--lc", "0.5", "--wc", "200",
+             "--fraction", "0.8", "--feed-drop", "0.15", "--margin", "0.0"]
+
+
 def exponential_curve(slope_ut=0.035, scale=1e-3):
     vgs = np.arange(0.0, 1.0 + 1e-9, 0.02)
     return vgs, scale * np.exp(vgs / slope_ut)
@@ -198,7 +203,7 @@ def test_table_with_falling_vgs_fails(tmp_path):
 def test_main_writes_rst_and_csv(tmp_path):
     folder = write_tables(tmp_path / "tables")
     rst = tmp_path / "doc" / "headroom.rst"
-    status = headroom.main(["--tables", str(folder), "--rst", str(rst), "--clamp", "0.80"])
+    status = headroom.main(["--tables", str(folder), "--rst", str(rst), "--clamp", "0.80"] + SYNTHETIC)
     assert status == 0
 
     text = rst.read_text().splitlines()
@@ -217,5 +222,93 @@ def test_main_writes_rst_and_csv(tmp_path):
 def test_main_reports_an_open_window(tmp_path):
     folder = write_tables(tmp_path / "tables")
     rst = tmp_path / "headroom.rst"
-    assert headroom.main(["--tables", str(folder), "--rst", str(rst)]) == 2
+    assert headroom.main(["--tables", str(folder), "--rst", str(rst), "--clamp", "0.80", "--wn", "1", "--wp", "2"]
+                         + SYNTHETIC[4:]) == 2
     assert "open" in rst.read_text()
+
+
+# Per-side check
+
+def ekv_curve(vt, temperature_c, specific=0.5):
+    vgs = np.round(np.arange(0.0, 1.2 + 1e-9, 0.005), 6)
+    return vgs, ekv_per_width(vgs, vt, temperature_c, specific)
+
+
+def test_slope_factor_and_weak_inversion_vdsat():
+    print("checking slope factor and weak-inversion VDsat on an EKV curve")
+    device = ekv_curve(0.4, 27.0)
+    assert headroom.slope_factor(device, 27.0) == pytest.approx(SLOPE, rel=0.02)
+    ut = headroom.thermal_voltage(27.0)
+    weak = headroom.saturation_voltage(device, 4.0, 1e-9 * 4, 27.0)
+    assert weak == pytest.approx(4 * ut, rel=0.05)
+
+
+def test_edge_target_in_weak_and_strong_inversion():
+    print("checking the drain target against its closed forms")
+    device = ekv_curve(0.4, 27.0)
+    ut = headroom.thermal_voltage(27.0)
+    weak = headroom.edge_target(device, 4.0, 4e-9, 27.0, 0.95)
+    assert weak == pytest.approx(ut * np.log(20), rel=0.05)
+    strong_current = 4.0 * 1e-6 * float(ekv_per_width(1.0, 0.4, 27.0))
+    ic = headroom.inversion(device, 4.0, strong_current, 27.0)
+    strong = headroom.edge_target(device, 4.0, strong_current, 27.0, 0.75)
+    assert strong == pytest.approx(2 * ut * np.sqrt(ic) * 0.5, rel=0.1)
+    with pytest.raises(headroom.TableError):
+        headroom.edge_target(device, 4.0, 4e-9, 27.0, 1.0)
+
+
+def test_side_margin_known_answer():
+    assert headroom.side_margin(0.45, 0.3, 0.10, 0.12) == pytest.approx(0.08)
+    assert headroom.side_margin(0.45, 0.6, 0.10, 0.12) == pytest.approx(-0.07)
+
+
+def test_each_side_reads_its_own_device(tmp_path):
+    print("checking that a short NMOS side shows on the NMOS side only")
+    folder = write_tables(tmp_path)
+    nmos = headroom.load_table(folder / "mos_nmos.csv")
+    pmos = headroom.load_table(folder / "mos_pmos.csv")
+    base = settings(floor=0.80, lc=0.5, wc=16.0, fraction=0.93, booster_ratio=12.0, margin=0.0, feed_drop=0.15)
+    row = headroom.pair_row("fast", nmos, pmos, base)
+    n, p = row["sides"]["n"], row["sides"]["p"]
+    assert row["held"] == pytest.approx(0.80)
+    assert n["gate"] + p["gate"] == pytest.approx(0.80, abs=1e-9)
+    assert n["gate"] == pytest.approx(row["trip"])
+
+    # Widen the NMOS fourfold, which lowers its VGS and the NMOS side alone
+    wide = headroom.pair_row("fast", nmos, pmos, settings(**{**vars_of(base), "wn": 16.0}))
+    assert wide["sides"]["n"]["gate"] < n["gate"]
+    assert wide["sides"]["n"]["margin"] < n["margin"]
+    assert wide["sides"]["p"]["margin"] > p["margin"]
+    assert row["booster"] == pytest.approx(row["current"] / 12)
+
+
+def test_feed_room_closes_the_slow_row(tmp_path):
+    folder = write_tables(tmp_path)
+    nmos = headroom.load_table(folder / "mos_nmos.csv")
+    pmos = headroom.load_table(folder / "mos_pmos.csv")
+    base = vars_of(settings(floor=0.60, lc=0.5, wc=16.0, fraction=0.93, booster_ratio=12.0, margin=0.025,
+                            feed_drop=0.1))
+    row = headroom.pair_row("slow", nmos, pmos, settings(**base))
+    assert row["room"] == pytest.approx(0.98 - row["fed"])
+    starved = headroom.pair_row("slow", nmos, pmos, settings(**{**base, "feed_drop": 1.08 - row["fed"] + 0.01}))
+    assert not starved["closes"] and starved["current"] < 6e-6
+
+
+def test_missing_cascode_length_fails(tmp_path):
+    folder = write_tables(tmp_path)
+    nmos = headroom.load_table(folder / "mos_nmos.csv")
+    pmos = headroom.load_table(folder / "mos_pmos.csv")
+    with pytest.raises(headroom.TableError, match="L = 0.13 um"):
+        headroom.pair_row("fast", nmos, pmos, settings(floor=0.8, lc=0.13, wc=16.0, fraction=0.93,
+                                                       booster_ratio=12.0, margin=0.0))
+
+
+def test_main_fails_on_a_garbled_table(tmp_path):
+    folder = write_tables(tmp_path / "tables")
+    (folder / "mos_pmos.csv").write_text((CASES / "table_garbled.csv").read_text())
+    with pytest.raises(headroom.TableError):
+        headroom.main(["--tables", str(folder), "--rst", str(tmp_path / "h.rst")] + SYNTHETIC)
+
+
+def vars_of(settings_class):
+    return {key: value for key, value in vars(settings_class).items() if not key.startswith("__")}
