@@ -12,6 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from measure import MeasureError, column, read_table  # noqa: E402
 
 WINDOW = 120e-9           # the kick lasts 125 ns and ends before the advanced phase falls
+REGULATOR_WINDOW = 800e-9  # the floor loop's dominant pole is the vddi decoupling, so it rings slower
 FLOOR = 0.005             # overshoot below this share of the first swing is not told from none
 SMALLEST = 1e-4           # V, a kick response below this did not arrive
 RESOLVED = 2e-5           # V, the least overshoot whose own decrement is read
@@ -98,10 +99,12 @@ def cases(quiet, kicked):
     return names
 
 
-def margins(quiet, kicked, window=WINDOW, floor=FLOOR):
+def margins(quiet, kicked, window=WINDOW, floor=FLOOR, regulator_window=REGULATOR_WINDOW):
     """Phase margin of every case, from the difference between the kicked and the quiet run."""
     results = {}
+    main_window = window
     for name in cases(quiet, kicked):
+        window = regulator_window if name.startswith("regulator") else main_window
         time = column(kicked, "time")
         start = kick_time(time, column(kicked, f"kick_{name}"))
         grid = np.linspace(start, start + window, 2601)
@@ -128,11 +131,12 @@ def main(argv=None):
     parser.add_argument("quiet", type=Path)
     parser.add_argument("kicked", type=Path)
     parser.add_argument("--window", type=float, default=WINDOW)
+    parser.add_argument("--regulator-window", type=float, default=REGULATOR_WINDOW)
     args = parser.parse_args(argv)
     try:
         print(f"reading {args.quiet} and {args.kicked}")
         quiet, kicked = read_table(args.quiet), read_table(args.kicked)
-        results = margins(quiet, kicked, args.window)
+        results = margins(quiet, kicked, args.window, regulator_window=args.regulator_window)
         for name, (start, ratio, margin) in results.items():
             print(f"kick {name} at {start * 1e9:.1f} ns: overshoot {ratio:.4f}")
             print(f"pm_{name} = {margin:.4g}")
@@ -144,6 +148,12 @@ def main(argv=None):
             name, margin = worst(results, group)
             print(f"worst {group} loop: {name}")
             figures[f"{group}_pm_deg"] = margin
+
+        # Print the floor loops only where the run holds them, so a run without them gives no figure
+        if any(key.startswith("regulator") for key in results):
+            name, margin = worst(results, "regulator")
+            print(f"worst regulator loop: {name}")
+            figures["regulator_pm_deg"] = margin
         for node in ("vddi1", "vddi2", "x1p", "x1n", "x2p", "x2n"):
             first = min(start for start, _, _ in results.values())
             figures[f"{node}_at_first_kick"] = float(np.interp(first, column(kicked, "time"), column(kicked, node)))

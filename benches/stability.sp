@@ -93,10 +93,19 @@ vk_main_int1_integration_common k_main_int1_integration_common 0 pulse(0 {kick} 
 gk_main_int1_integration_common_p 0 x1p k_main_int1_integration_common 0 0.3u
 gk_main_int1_integration_common_n 0 x1n k_main_int1_integration_common 0 0.3u
 
+* floor regulator kicks, each in a phase of its own
+* Both runs sink 16 uA from int1's vddi and 6 uA from int2's from 5.5 us on, which puts every corner's vddi on its floor, slow included, where the feed alone would hold it above. Each kick then steps 2 uA or 0.7 uA into vddi and holds it to the end of the run.
+ihold_int1 xint1.vddi 0 pwl(0 0 5500n 0 5510n 16u)
+ihold_int2 xint2.vddi 0 pwl(0 0 5500n 0 5510n 6u)
+vk_regulator_int1 k_regulator_int1 0 pulse(0 {kick} 7106n 1n 1n 10u 20u)
+gk_regulator_int1 0 xint1.vddi k_regulator_int1 0 2u
+vk_regulator_int2 k_regulator_int2 0 pulse(0 {kick} 8106n 1n 1n 10u 20u)
+gk_regulator_int2 0 xint2.vddi k_regulator_int2 0 0.7u
+
 .control
 set wr_singlescale
 set wr_vecnames
-save v(x1p) v(x1n) v(x2p) v(x2n) v(xint1.vddi) v(xint2.vddi) v(xint1.xinv_p.dn) v(xint1.xinv_p.dp) v(xint2.xinv_p.dn) v(xint2.xinv_p.dp) v(k_main_int1_autozero) v(k_main_int1_integration) v(k_main_int2_integration) v(k_main_int2_autozero) v(k_main_int1_integration_common) v(k_main_int2_integration_common) v(k_booster_int1_n_autozero) v(k_booster_int1_n_integration) v(k_booster_int1_p_autozero) v(k_booster_int1_p_integration) v(k_booster_int2_n_integration) v(k_booster_int2_n_autozero) v(k_booster_int2_p_integration) v(k_booster_int2_p_autozero)
+save v(x1p) v(x1n) v(x2p) v(x2n) v(xint1.vddi) v(xint2.vddi) v(xint1.xinv_p.dn) v(xint1.xinv_p.dp) v(xint2.xinv_p.dn) v(xint2.xinv_p.dp) v(k_main_int1_autozero) v(k_main_int1_integration) v(k_main_int2_integration) v(k_main_int2_autozero) v(k_main_int1_integration_common) v(k_main_int2_integration_common) v(k_booster_int1_n_autozero) v(k_booster_int1_n_integration) v(k_booster_int1_p_autozero) v(k_booster_int1_p_integration) v(k_booster_int2_n_integration) v(k_booster_int2_n_autozero) v(k_booster_int2_p_integration) v(k_booster_int2_p_autozero) v(k_regulator_int1) v(k_regulator_int2)
 
 * run quiet, then kicked
 let pass = 0
@@ -108,7 +117,7 @@ while pass < 2
   else
     set run = quiet
   end
-  tran 0.1n 5.5u 0 0.5n
+  tran 0.1n 9u 0 0.5n
 
   * pair each response with its kick
   let resp_main_int1_autozero_p = v(x1p)
@@ -143,6 +152,10 @@ while pass < 2
   let kick_booster_int2_p_integration = v(k_booster_int2_p_integration)
   let resp_booster_int2_p_autozero = v(xint2.xinv_p.dp)
   let kick_booster_int2_p_autozero = v(k_booster_int2_p_autozero)
+  let resp_regulator_int1 = v(xint1.vddi)
+  let kick_regulator_int1 = v(k_regulator_int1)
+  let resp_regulator_int2 = v(xint2.vddi)
+  let kick_regulator_int2 = v(k_regulator_int2)
   let vddi1 = v(xint1.vddi)
   let vddi2 = v(xint2.vddi)
   let x1p = v(x1p)
@@ -150,7 +163,7 @@ while pass < 2
   let x2p = v(x2p)
   let x2n = v(x2n)
 
-  wrdata stability_{$run}.txt resp_main_int1_autozero_p kick_main_int1_autozero_p resp_main_int1_autozero_n kick_main_int1_autozero_n resp_main_int1_integration kick_main_int1_integration resp_main_int1_integration_common kick_main_int1_integration_common resp_main_int2_integration kick_main_int2_integration resp_main_int2_integration_common kick_main_int2_integration_common resp_main_int2_autozero_p kick_main_int2_autozero_p resp_main_int2_autozero_n kick_main_int2_autozero_n resp_booster_int1_n_autozero kick_booster_int1_n_autozero resp_booster_int1_n_integration kick_booster_int1_n_integration resp_booster_int1_p_autozero kick_booster_int1_p_autozero resp_booster_int1_p_integration kick_booster_int1_p_integration resp_booster_int2_n_integration kick_booster_int2_n_integration resp_booster_int2_n_autozero kick_booster_int2_n_autozero resp_booster_int2_p_integration kick_booster_int2_p_integration resp_booster_int2_p_autozero kick_booster_int2_p_autozero vddi1 vddi2 x1p x1n x2p x2n
+  wrdata stability_{$run}.txt resp_main_int1_autozero_p kick_main_int1_autozero_p resp_main_int1_autozero_n kick_main_int1_autozero_n resp_main_int1_integration kick_main_int1_integration resp_main_int1_integration_common kick_main_int1_integration_common resp_main_int2_integration kick_main_int2_integration resp_main_int2_integration_common kick_main_int2_integration_common resp_main_int2_autozero_p kick_main_int2_autozero_p resp_main_int2_autozero_n kick_main_int2_autozero_n resp_booster_int1_n_autozero kick_booster_int1_n_autozero resp_booster_int1_n_integration kick_booster_int1_n_integration resp_booster_int1_p_autozero kick_booster_int1_p_autozero resp_booster_int1_p_integration kick_booster_int1_p_integration resp_booster_int2_n_integration kick_booster_int2_n_integration resp_booster_int2_n_autozero kick_booster_int2_n_autozero resp_booster_int2_p_integration kick_booster_int2_p_integration resp_booster_int2_p_autozero kick_booster_int2_p_autozero resp_regulator_int1 kick_regulator_int1 resp_regulator_int2 kick_regulator_int2 vddi1 vddi2 x1p x1n x2p x2n
   echo "stability: $run run written"
   let pass = pass + 1
 end

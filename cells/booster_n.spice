@@ -3,8 +3,8 @@
 .subckt booster_n out sense vgn vtn vbp refresh hold vdd vss
 
 * common-source stage and load
-xamp out gate vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ long L for gain, 0.5 uA near the weak-inversion edge
-xload out vbp vdd vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ half of the 2u/2u bias diode, 0.5 uA
+xamp out gate vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ long L for gain, wide so it stays in weak inversion at the fast corner's booster current
+xload out vbp vdd vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ copy of the replica-fed booster diode
 
 * level shift and flying capacitor
 xshift gate sense cap_cmim w=11.5u l=11.5u $ 200 fF, ten times the gate load

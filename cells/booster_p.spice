@@ -3,8 +3,8 @@
 .subckt booster_p out sense vgp vtp vbn refresh refreshb hold holdb vddi vdd vss
 
 * common-source stage and load
-xamp out gate vddi vddi sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 0.5 uA, L kept short so its VSG leaves room below vddi
-xload out vbn vss vss sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ half of the 1u/4u ibias diode, 0.5 uA
+xamp out gate vddi vddi sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ L kept short so its VSG leaves room below vddi, wide for weak inversion at the fast corner
+xload out vbn vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ copy of the replica-fed booster diode
 
 * level shift and flying capacitor
 xshift sense gate cap_cmim w=11.5u l=11.5u $ 200 fF, ten times the gate load

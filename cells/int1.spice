@@ -71,8 +71,8 @@ xcm_nn xn x1n cap_cmim w=22.3u l=22.3u $ Ccm/2 = 0.75 pF
 * autozero
 xcc_p xp gp cap_cmim w=20u l=20u $ 0.6 pF, ten times the inverter input
 xcc_n xn gn cap_cmim w=20u l=20u $ 0.6 pF, ten times the inverter input
-xaz_p gp p1a x1p vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small, for little charge on the gate
-xaz_n gn p1a x1n vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small, for little charge on the gate
+xaz_p gp p1a x1p vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 0.5 um for its lower VT, about 5 kOhm at the 0.5 V trip point at slow
+xaz_n gn p1a x1n vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 0.5 um for its lower VT, about 5 kOhm at the 0.5 V trip point at slow
 
 * inverters, boosters refreshed on p1
 xinv_p gp x1p vddi vgn vtn vgp vtp vbb_n vbb_p p1 p1b p2 p2b vdd vss cinv
@@ -96,14 +96,14 @@ xtp_decap vtp vddi cap_cmim w=18.2u l=18.2u $ 0.5 pF against the flying capacito
 
 * booster currents from the replica current
 xbb_sink vbb_n trip vss vss sg13_lv_nmos w=0.67u l=0.13u ng=1 as=0.2278p ad=0.2278p ps=2.02u pd=2.02u $ two thirds of the replica current, a twelfth of one inverter's
-xbb_diode vbb_n vbb_n vdd vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ copy of the booster_n load
-xbbp_source vbb_p vbb_n vdd vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ one booster current
-xbbp_diode vbb_p vbb_p vss vss sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ copy of the booster_p load
-xgn_source vgn vbb_n vdd vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ one booster current
-xgn_diode vgn vgn vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ copy of the booster_n amplifier
+xbb_diode vbb_n vbb_n vdd vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ copy of the booster_n load
+xbbp_source vbb_p vbb_n vdd vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ one booster current
+xbbp_diode vbb_p vbb_p vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ copy of the booster_p load
+xgn_source vgn vbb_n vdd vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ one booster current
+xgn_diode vgn vgn vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ copy of the booster_n amplifier
 xgn_decap vgn vss cap_cmim w=18.2u l=18.2u $ 0.5 pF against the flying capacitors' charge
-xgp_diode vgp vgp vddi vddi sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ copy of the booster_p amplifier
-xgp_sink vgp vbb_p vss vss sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ one booster current
+xgp_diode vgp vgp vddi vddi sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ copy of the booster_p amplifier
+xgp_sink vgp vbb_p vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ one booster current
 xgp_decap vgp vddi cap_cmim w=18.2u l=18.2u $ 0.5 pF against the flying capacitors' charge
 
 * pair supply feed

@@ -55,8 +55,8 @@ xcm_nn xn x2n cap_cmim w=12.85u l=12.85u $ Ccm/2 = 0.25 pF
 * autozero
 xcc_p xp gp cap_cmim w=11.5u l=11.5u $ 0.2 pF, ten times the inverter input
 xcc_n xn gn cap_cmim w=11.5u l=11.5u $ 0.2 pF, ten times the inverter input
-xaz_p gp p2a x2p vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u $ small, for little charge on the gate
-xaz_n gn p2a x2n vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u $ small, for little charge on the gate
+xaz_p gp p2a x2p vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 0.5 um for its lower VT, about 10 kOhm at the 0.5 V trip point at slow
+xaz_n gn p2a x2n vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 0.5 um for its lower VT, about 10 kOhm at the 0.5 V trip point at slow
 
 * inverters at a third of int1's width, boosters refreshed on p2
 xinv_p gp x2p vddi vgn vtn vgp vtp vbb_n vbb_p p2 p2b p1 p1b vdd vss cinv wn=2.7u wp=6.7u wc=10.7u ngn=1 ngp=2 ngc=2
@@ -80,14 +80,14 @@ xtp_decap vtp vddi cap_cmim w=18.2u l=18.2u $ 0.5 pF against the flying capacito
 
 * booster currents from the replica current
 xbb_sink vbb_n trip vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u $ the replica current
-xbb_diode vbb_n vbb_n vdd vdd sg13_lv_pmos w=3u l=2u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ three booster_n loads, so each gets a third of the replica current, a twelfth of one inverter's
-xbbp_source vbb_p vbb_n vdd vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ one booster current
-xbbp_diode vbb_p vbb_p vss vss sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ copy of the booster_p load
-xgn_source vgn vbb_n vdd vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ one booster current
-xgn_diode vgn vgn vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ copy of the booster_n amplifier
+xbb_diode vbb_n vbb_n vdd vdd sg13_lv_pmos w=12u l=2u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u $ three booster_n loads, so each gets a third of the replica current, a twelfth of one inverter's
+xbbp_source vbb_p vbb_n vdd vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ one booster current
+xbbp_diode vbb_p vbb_p vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ copy of the booster_p load
+xgn_source vgn vbb_n vdd vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ one booster current
+xgn_diode vgn vgn vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ copy of the booster_n amplifier
 xgn_decap vgn vss cap_cmim w=18.2u l=18.2u $ 0.5 pF against the flying capacitors' charge
-xgp_diode vgp vgp vddi vddi sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ copy of the booster_p amplifier
-xgp_sink vgp vbb_p vss vss sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ one booster current
+xgp_diode vgp vgp vddi vddi sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ copy of the booster_p amplifier
+xgp_sink vgp vbb_p vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ one booster current
 xgp_decap vgp vddi cap_cmim w=18.2u l=18.2u $ 0.5 pF against the flying capacitors' charge
 
 * pair supply feed

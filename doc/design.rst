@@ -31,24 +31,78 @@ Ci2           1.0 pF    Cs2 / a2
 Cd2           0.1 pF    b2 Ci2
 ============  ========  ========================================
 
-Pair supply headroom
---------------------
+Pair supply
+-----------
 
-Each integrator's inverters run from a local supply ``vddi`` that a PMOS mirror feeds and a
-floor clamp holds at about 0.78 V. The table below is made by ``design/headroom.py`` from the
-device tables of ``design/devices.py``, for the input devices drawn in ``cells/cinv.spice``
-(W = 14 um, L = 0.13 um, both types) at a 6 uA trip current and a 0.78 V clamp. Run
-``make headroom`` to remake it.
+Each integrator's inverter pair runs from its own supply ``vddi``, which is built from the parts
+below. int2 holds the same parts at a third of int1's size, except where the table says
+otherwise.
+
+=======================  ==========================================  ==========================================
+Part                     Devices in int1                             Function
+=======================  ==========================================  ==========================================
+Input devices            NMOS 8 um by 0.13 um, PMOS 20 um by 0.5 um  Lengths chosen per side from the headroom
+                                                                     table (int2: 2.7 um and 6.7 um)
+Cascodes                 32 um by 0.13 um, both types                Wide, so their VDsat stays near 4 UT at the
+                                                                     fast floor current (int2: 10.7 um)
+Feed                     ``xfeed`` 100 um by 1 um                    10 uA mirrored from ``vbn`` through a
+                                                                     weak-inversion diode, under 0.1 V of drop at
+                                                                     slow (int2: 4.5 uA)
+Replica inverter         ``xrep_n`` 1 um, ``xrep_p`` 2.5 um          An eighth of one inverter (int2: a quarter),
+                                                                     input tied to output, so ``trip`` is the
+                                                                     pair's trip point
+NMOS drain target        ``xtn_source``, ``xtn_bottom``, ``xtn_top``  A replica NMOS at the input density, held at
+                                                                     93% of its saturated current by a device 13
+                                                                     times wider above it; its drain is ``vtn``
+PMOS drain target        ``xtp_sink``, ``xtp_bottom``, ``xtp_top``   The same from ``vddi``; its drain is ``vtp``
+Booster bias             ``xbb_*``, ``xgn_*``, ``xgp_*``             Booster currents of a twelfth of one
+                                                                     inverter's current, mirrored from the
+                                                                     replica, and ``vgn``, ``vgp`` from copies of
+                                                                     the booster amplifiers
+Floor regulator          ``xfloor_*``, ``xerr_*``, ``xpass*``        Holds ``vddi`` at 0.90 V where the feed
+                                                                     alone would leave it lower
+Decoupling               ``xdecap``, 200 pF of MOS gate              The floor loop's dominant pole (int2: a
+                                                                     third)
+=======================  ==========================================  ==========================================
+
+The feed sets the pair current wherever it can, so at the slow corner each int1 inverter draws
+about 4 uA and ``vddi`` sits near 0.95 V. At the typical and fast corners the pair would need
+less than the floor at the fed current, and the regulator supplies the rest. The regulator
+compares 70/90 of ``vddi``, taken from a ``rhigh`` divider, with ``refp`` in an NMOS pair. The
+reference side's current, less a fixed third of the tail, flows in a PMOS diode whose mirror is
+the pass device, so the pass device is off until ``vddi`` comes within about one n UT of the
+floor. The floor is a ratio of ``refp`` and nothing that carries the pair's current reaches it,
+so the floor does not move with the pair current.
+
+The replica carries a fixed fraction of the pair's current at every corner because it sees the
+same ``vddi``. Each drain-target generator pushes the replica current into a replica input
+device whose gate is raised by a wider device stacked above it, so the input-sized device
+conducts a fixed 93% of its saturated current. Its drain voltage is then about 2.7 UT in weak
+inversion and follows the input devices' VDsat as the current grows. The booster currents come
+from the same replica, so each booster keeps its bandwidth ratio to the main loop.
+
+The PMOS input devices keep their n-well at ``vddi``. The headroom table below closes on the
+PMOS side without a well bias, so none is built.
+
+Headroom
+~~~~~~~~
+
+The output common mode is the autozeroed trip point, the NMOS input's own VGS. The low half of
+the 0.3 Vpp swing must therefore fit above ``vtn`` and the NMOS cascode's VDsat, and the high
+half below ``vtp`` and the PMOS cascode's VDsat, each side on its own. ``design/headroom.py``
+makes this check from the device tables at the four crossings, with the drain target and VDsat
+taken from the EKV interpolation of each table's gm/ID. Run ``make headroom`` to remake it.
 
 .. include:: headroom.rst
 
-The table does not close. At the fast corner the clamp holds vddi 14 mV below the upper end of
-what the swing needs, and lifts the pair current to about 57 uA per inverter. At the slow
-corner the inverters need 1.01 V at 6 uA but the feed leaves 0.93 V, so the pair draws only
-about 1.6 uA there, far below the 4.3 uA that the settling budget needs. The architecture's
-fallback, a replica-driven n-well bias of the PMOS input devices without trim, or a longer
-input device whose threshold is lower in this process, is the next step. Both misses are
-listed in ``signoff/pending``.
+The table is an estimate. At the fast corner the transistor benches show less room than it
+does: ``vtn`` is 0.168 V rather than 0.112 V, and each stacked device of int1 sits within
+50 mV of its model VDsat at the step ends, as ``int1_gain`` prints.
+
+Results
+~~~~~~~
+
+RESULTS_TABLE
 
 Loop stability
 --------------
@@ -73,7 +127,14 @@ main, integration phase         both outputs, opposite signs, then the same  0.3
 main, sampling phase            both inverter inputs, opposite signs         0.3 uA, int2 0.1 uA
 NMOS booster, both phases       ``dn`` of the P half's inverter              0.1 uA, int2 0.05 uA
 PMOS booster, both phases       ``dp`` of the P half's inverter              0.1 uA, int2 0.05 uA
+floor regulator                ``vddi`` of each integrator, held            2 uA, int2 0.7 uA
 ==============================  ===========================================  ============
+
+Before the regulator kicks, both runs sink 16 uA from int1's ``vddi`` and 6 uA from int2's.
+This puts ``vddi`` on its floor at every corner, so the floor loop is closed even at slow,
+where the feed alone holds ``vddi`` above the floor. Each regulator kick is held to the end of
+the run and is read over 800 ns rather than 120 ns, because the loop's dominant pole is the
+decoupling on ``vddi``. The bench prints the worst of the two as ``regulator_pm_deg``.
 
 The deck runs the whole transient twice, once with every step at zero and once with the
 steps, and the difference of the two runs is each loop's own response, free of the

@@ -1,8 +1,8 @@
 Design notes
 ============
 
-Each entry is a failure met while the first transistor cut was built, with its cause and
-its fix.
+Each entry is a failure met while the first transistor cut or the pair supply was built,
+with its cause and its fix.
 
 Floor clamp level
 -----------------
@@ -60,3 +60,55 @@ the state for 14 clocks before its quiet clock, after which the offset is steady
 3 uV, and reads 60.56 dB. A rerun at reltol 1e-7 and vntol 1e-10 gave 60.546 dB.
 int1_gain uses the same booster cell and still measures at clocks 7 and 10; whether its
 figure moves with a longer hold has not been checked.
+
+Floor reference against the resistor corner
+-------------------------------------------
+
+The first floor reference lifted ``refp`` by 1 uA through a 220 kOhm ``rhigh`` resistor. A
+transient of both integrators gave 0.93 V at typical but 0.98 V at slow, where the resistor
+is at its high corner, which is above the 0.95 V that the feed gives there, so the pass device
+conducted at slow. The floor is now set by a 220 kOhm over 700 kOhm divider of ``vddi``
+compared with ``refp``, which leaves only the ratio of two resistors of the same kind.
+
+int1 gain read at clock 7
+-------------------------
+
+With the new pair supply, ``int1_gain`` at typical read 66.4 dB on the low step ends and 0 dB
+on the high ones. In its quiet clock both outputs fell 65 mV in the integration phase, because
+the booster level shifts were still converging, so the quiet clock's gate offset did not hold
+for the step clocks. The deck now holds the state for 16 clocks, as ``int2_gain`` does, and
+reads 64.6 dB at typical.
+
+Autozero switch at slow
+-----------------------
+
+At slow the trip point is about 0.5 V, and the 0.5 um by 0.13 um NMOS autozero switch, with
+1.08 V on its gate, was off. At the end of the sampling phase ``gp`` stood 31 mV from ``x1p``.
+The autozero switches are now 0.5 um long, whose threshold is 0.15 V lower, 2 um wide in int1
+and 1 um in int2, near 5 and 10 kOhm there from the on-resistance table.
+
+Saturation voltage in the gain benches
+--------------------------------------
+
+The gain benches read each stacked device's VDsat from the model's ``vdss`` operating-point
+value. ngspice accepted the braced vector names of the other measures only in a plain
+``let``, so the first version stopped with "vector vdsat_{17}_{p}_xn_in is not available"
+where the name stood inside ``abs()`` or an ``if``. Each value is now copied to a plain vector
+first.
+
+Fast corner gain
+----------------
+
+At fast, with the floor at 0.90 V, ``int1_gain`` reads 54.9 to 55.5 dB. The bench shows every
+stacked device within 50 mV of its ``vdss`` at the step ends, and ``vtn`` at 0.168 V where
+the headroom table estimates 0.112 V. Lowering the drain targets to 90% of the saturated
+current and lifting the floor to 0.92 V gave 54.9 dB, so it was undone: the cascodes gained
+what the input devices lost. The fast corner is still open.
+
+Settling at slow
+----------------
+
+``int1_settle`` at slow reads 749 ns. The differential output is within 0.15% after 250 ns
+and then creeps over about 500 ns while ``vddi`` recovers from its 3.7 mV droop, whose time
+constant is 611 ns with the regulator off, and while the booster drain nodes are still
+converging from the start. This is still open.

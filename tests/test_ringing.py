@@ -112,12 +112,12 @@ def test_kick_time_is_read_at_half_step():
         ringing.kick_time(time, 0 * kick)
 
 
-def write_runs(tmp_path, zetas, quiet_kick=0.0):
+def write_runs(tmp_path, zetas, quiet_kick=0.0, duration=1.2e-6):
     """A quiet and a kicked run holding one response for each damping, on different time grids."""
     names = list(zetas)
     paths = []
     for run, kicked in (("quiet", False), ("kicked", True)):
-        time = np.linspace(0, 1.2e-6, 9000 if kicked else 7000)
+        time = np.linspace(0, duration, int(9000 * duration / 1.2e-6) if kicked else int(7000 * duration / 1.2e-6))
         columns = {"time": time}
         background = 0.4 + 0.01 * np.sin(2 * math.pi * 3e6 * time)
         for index, name in enumerate(names):
@@ -157,4 +157,31 @@ def test_bad_runs_fail(tmp_path):
     kicked.write_text(kicked.read_text().replace("e-0", "x-0", 3))
     assert ringing.main([str(quiet), str(kicked)]) == 1
     quiet, kicked = write_runs(tmp_path, {"main_int1_integration": 0.5})
+    assert ringing.main([str(quiet), str(kicked)]) == 1
+
+
+@pytest.mark.parametrize("order", [(0.35, 0.8), (0.8, 0.35)])
+def test_regulator_group_in_both_orders(tmp_path, capsys, order):
+    print("checking the regulator group over its longer window")
+    zetas = {"regulator_int1": order[0], "regulator_int2": order[1], "main_int1_integration": 0.7,
+             "main_int1_autozero_p": 0.7, "booster_int1_n_integration": 0.6, "booster_int1_n_autozero": 0.6}
+    quiet, kicked = write_runs(tmp_path, zetas, duration=2.6e-6)
+    assert ringing.main([str(quiet), str(kicked)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(printed["regulator_pm_deg"]) == pytest.approx(margin_of(0.35), abs=1)
+    assert float(printed["main_pm_deg"]) == pytest.approx(margin_of(0.7), abs=1)
+
+
+def test_no_regulator_case_prints_no_regulator_figure(tmp_path, capsys):
+    zetas = {"main_int1_integration": 0.5, "main_int1_autozero_p": 0.5, "booster_int1_n_integration": 0.5,
+             "booster_int1_n_autozero": 0.5}
+    quiet, kicked = write_runs(tmp_path, zetas)
+    assert ringing.main([str(quiet), str(kicked)]) == 0
+    assert "regulator_pm_deg" not in capsys.readouterr().out
+
+
+def test_a_regulator_case_cut_short_fails(tmp_path):
+    zetas = {"main_int1_integration": 0.5, "main_int1_autozero_p": 0.5, "booster_int1_n_integration": 0.5,
+             "booster_int1_n_autozero": 0.5, "regulator_int1": 0.5}
+    quiet, kicked = write_runs(tmp_path, zetas, duration=1.2e-6)
     assert ringing.main([str(quiet), str(kicked)]) == 1
