@@ -59,8 +59,8 @@ xcomp x2p x2n p1a comp_d comp_db vdd 0 comparator
 * kicks, 100 ns into a phase, one phase each
 * Each is a small current step into the loop's own node, held for 125 ns and removed before the phase ends. The bench runs once with every kick at zero and once with the kicks, and the difference is the loop's own response.
 vk_main_int1_autozero k_main_int1_autozero 0 pulse(0 {kick} 2106n 1n 1n 125n 10)
-gk_main_int1_autozero_p 0 xint1.gp k_main_int1_autozero 0 0.3u
-gk_main_int1_autozero_n xint1.gn 0 k_main_int1_autozero 0 0.3u
+gk_main_int1_autozero_p 0 xint1.gp k_main_int1_autozero 0 3u
+gk_main_int1_autozero_n xint1.gn 0 k_main_int1_autozero 0 3u
 vk_main_int1_integration k_main_int1_integration 0 pulse(0 {kick} 2356n 1n 1n 125n 10)
 gk_main_int1_integration_p 0 x1p k_main_int1_integration 0 0.3u
 gk_main_int1_integration_n x1n 0 k_main_int1_integration 0 0.3u
@@ -68,24 +68,24 @@ vk_main_int2_integration k_main_int2_integration 0 pulse(0 {kick} 2606n 1n 1n 12
 gk_main_int2_integration_p 0 x2p k_main_int2_integration 0 0.1u
 gk_main_int2_integration_n x2n 0 k_main_int2_integration 0 0.1u
 vk_main_int2_autozero k_main_int2_autozero 0 pulse(0 {kick} 2856n 1n 1n 125n 10)
-gk_main_int2_autozero_p 0 xint2.gp k_main_int2_autozero 0 0.1u
-gk_main_int2_autozero_n xint2.gn 0 k_main_int2_autozero 0 0.1u
+gk_main_int2_autozero_p 0 xint2.gp k_main_int2_autozero 0 1u
+gk_main_int2_autozero_n xint2.gn 0 k_main_int2_autozero 0 1u
 vk_booster_int1_n_autozero k_booster_int1_n_autozero 0 pulse(0 {kick} 3106n 1n 1n 125n 10)
-gk_booster_int1_n_autozero 0 xint1.xinv_p.dn k_booster_int1_n_autozero 0 0.1u
+gk_booster_int1_n_autozero 0 xint1.xinv_p.dn k_booster_int1_n_autozero 0 0.3u
 vk_booster_int1_n_integration k_booster_int1_n_integration 0 pulse(0 {kick} 3356n 1n 1n 125n 10)
-gk_booster_int1_n_integration 0 xint1.xinv_p.dn k_booster_int1_n_integration 0 0.1u
+gk_booster_int1_n_integration 0 xint1.xinv_p.dn k_booster_int1_n_integration 0 0.3u
 vk_booster_int1_p_autozero k_booster_int1_p_autozero 0 pulse(0 {kick} 3606n 1n 1n 125n 10)
-gk_booster_int1_p_autozero xint1.xinv_p.dp 0 k_booster_int1_p_autozero 0 0.1u
+gk_booster_int1_p_autozero xint1.xinv_p.dp 0 k_booster_int1_p_autozero 0 0.3u
 vk_booster_int1_p_integration k_booster_int1_p_integration 0 pulse(0 {kick} 3856n 1n 1n 125n 10)
-gk_booster_int1_p_integration xint1.xinv_p.dp 0 k_booster_int1_p_integration 0 0.1u
+gk_booster_int1_p_integration xint1.xinv_p.dp 0 k_booster_int1_p_integration 0 0.3u
 vk_booster_int2_n_integration k_booster_int2_n_integration 0 pulse(0 {kick} 4106n 1n 1n 125n 10)
-gk_booster_int2_n_integration 0 xint2.xinv_p.dn k_booster_int2_n_integration 0 0.05u
+gk_booster_int2_n_integration 0 xint2.xinv_p.dn k_booster_int2_n_integration 0 0.15u
 vk_booster_int2_n_autozero k_booster_int2_n_autozero 0 pulse(0 {kick} 4356n 1n 1n 125n 10)
-gk_booster_int2_n_autozero 0 xint2.xinv_p.dn k_booster_int2_n_autozero 0 0.05u
+gk_booster_int2_n_autozero 0 xint2.xinv_p.dn k_booster_int2_n_autozero 0 0.15u
 vk_booster_int2_p_integration k_booster_int2_p_integration 0 pulse(0 {kick} 4606n 1n 1n 125n 10)
-gk_booster_int2_p_integration xint2.xinv_p.dp 0 k_booster_int2_p_integration 0 0.05u
+gk_booster_int2_p_integration xint2.xinv_p.dp 0 k_booster_int2_p_integration 0 0.15u
 vk_booster_int2_p_autozero k_booster_int2_p_autozero 0 pulse(0 {kick} 4856n 1n 1n 125n 10)
-gk_booster_int2_p_autozero xint2.xinv_p.dp 0 k_booster_int2_p_autozero 0 0.05u
+gk_booster_int2_p_autozero xint2.xinv_p.dp 0 k_booster_int2_p_autozero 0 0.15u
 vk_main_int2_integration_common k_main_int2_integration_common 0 pulse(0 {kick} 5106n 1n 1n 125n 10)
 gk_main_int2_integration_common_p 0 x2p k_main_int2_integration_common 0 0.1u
 gk_main_int2_integration_common_n 0 x2n k_main_int2_integration_common 0 0.1u

@@ -31,8 +31,8 @@ Ci2           1.0 pF    Cs2 / a2
 Cd2           0.1 pF    b2 Ci2
 ============  ========  ========================================
 
-Pair supply
------------
+Pair supply headroom
+--------------------
 
 Each integrator's inverter pair runs from its own supply ``vddi``, which is built from the parts
 below. int2 holds the same parts at a third of int1's size, except where the table says
@@ -102,7 +102,28 @@ does: ``vtn`` is 0.168 V rather than 0.112 V, and each stacked device of int1 si
 Results
 ~~~~~~~
 
-RESULTS_TABLE
+These are schematic figures with junction areas and estimated wire loads, each from
+``signoff sim signoff/barim.toml BENCH --corner CORNER --samples 0``. No mismatch run, no
+whole-modulator run and no crossing at ff, 85 C, 1.08 V was made with this supply.
+
+=====================================  =========  =========  =========  ===============
+Figure                                 typical    slow       fast       Limit
+=====================================  =========  =========  =========  ===============
+``int1_gain.min_db``                   57.6 dB    0 dB       56.6 dB    at least 60 dB
+``int1_settle.t_ns``                   102 ns     766 ns     57 ns      at most 220 ns
+``int2_gain.min_db``                   66.8 dB    54.0 dB    61.6 dB    at least 60 dB
+``stability.main_pm_deg``              STAB_MAIN                        at least 60 deg
+``stability.booster_pm_deg``           STAB_BOOST                       at least 45 deg
+``stability.regulator_pm_deg``         STAB_REG                         at least 60 deg
+=====================================  =========  =========  =========  ===============
+
+At slow, int1's per-half gain reads 0 dB on the low step ends because both gates drift by
+about 0.7 mV in common mode in the step clocks against 0.3 mV in the quiet clock, which the
+bench takes as the offset. The differential gate change over the 0.3 V differential step is
+about 36 uV. The slow settling time is set by ``vddi``, which recovers from its 3.7 mV droop
+with a time constant of about 630 ns while the floor regulator is off. A transient of both
+integrators and the bias cell at typical draws 105 uA from ``vdd``, so about 140 uW is
+expected for the running modulator with its clocking and comparator.
 
 Loop stability
 --------------
@@ -124,9 +145,9 @@ phase falls:
 Loop                            Node kicked                                  Step
 ==============================  ===========================================  ============
 main, integration phase         both outputs, opposite signs, then the same  0.3 uA, int2 0.1 uA
-main, sampling phase            both inverter inputs, opposite signs         0.3 uA, int2 0.1 uA
-NMOS booster, both phases       ``dn`` of the P half's inverter              0.1 uA, int2 0.05 uA
-PMOS booster, both phases       ``dp`` of the P half's inverter              0.1 uA, int2 0.05 uA
+main, sampling phase            both inverter inputs, opposite signs         3 uA, int2 1 uA
+NMOS booster, both phases       ``dn`` of the P half's inverter              0.3 uA, int2 0.15 uA
+PMOS booster, both phases       ``dp`` of the P half's inverter              0.3 uA, int2 0.15 uA
 floor regulator                ``vddi`` of each integrator, held            2 uA, int2 0.7 uA
 ==============================  ===========================================  ============
 

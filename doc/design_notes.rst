@@ -103,12 +103,29 @@ At fast, with the floor at 0.90 V, ``int1_gain`` reads 54.9 to 55.5 dB. The benc
 stacked device within 50 mV of its ``vdss`` at the step ends, and ``vtn`` at 0.168 V where
 the headroom table estimates 0.112 V. Lowering the drain targets to 90% of the saturated
 current and lifting the floor to 0.92 V gave 54.9 dB, so it was undone: the cascodes gained
-what the input devices lost. The fast corner is still open.
+what the input devices lost. The booster amplifiers were then in strong inversion at the fast
+corner's 5 uA booster current, so the booster cells and their bias copies were made four
+times wider. That lifted the fast figure to 56.6 dB. The fast corner is still open.
+
+Typical gain after the booster and switch change
+------------------------------------------------
+
+The same change and the longer autozero switches together took ``int1_gain`` at typical from
+64.6 dB to 57.6 dB, while its four step ends read 57.6 to 73.7 dB. The two changes were not run
+apart, so which one costs the gain is not known yet.
 
 Settling at slow
 ----------------
 
-``int1_settle`` at slow reads 749 ns. The differential output is within 0.15% after 250 ns
+``int1_settle`` at slow reads 749 ns, and 766 ns with the wider boosters. The differential output is within 0.15% after 250 ns
 and then creeps over about 500 ns while ``vddi`` recovers from its 3.7 mV droop, whose time
 constant is 611 ns with the regulator off, and while the booster drain nodes are still
 converging from the start. This is still open.
+
+Stability kicks too small
+-------------------------
+
+After the autozero switches and the boosters grew, the stability bench stopped at typical
+with "the response at 2106.5 ns is only 97.8 uV" and at fast with 62.5 uV on int1's NMOS
+booster, below the 100 uV that ``ringing.py`` accepts. The sampling-phase kicks are now 3 uA
+(int2 1 uA) and the booster kicks 0.3 uA (int2 0.15 uA).
