@@ -59,8 +59,8 @@ xcomp x2p x2n p1a comp_d comp_db vdd 0 comparator
 * kicks, 100 ns into a phase, one phase each
 * Each is a small current step into the loop's own node, held for 125 ns and removed before the phase ends. The bench runs once with every kick at zero and once with the kicks, and the difference is the loop's own response.
 vk_main_int1_autozero k_main_int1_autozero 0 pulse(0 {kick} 2106n 1n 1n 125n 10)
-gk_main_int1_autozero_p 0 xint1.gp k_main_int1_autozero 0 3u
-gk_main_int1_autozero_n xint1.gn 0 k_main_int1_autozero 0 3u
+gk_main_int1_autozero_p 0 xint1.gp k_main_int1_autozero 0 1u
+gk_main_int1_autozero_n xint1.gn 0 k_main_int1_autozero 0 1u
 vk_main_int1_integration k_main_int1_integration 0 pulse(0 {kick} 2356n 1n 1n 125n 10)
 gk_main_int1_integration_p 0 x1p k_main_int1_integration 0 0.3u
 gk_main_int1_integration_n x1n 0 k_main_int1_integration 0 0.3u

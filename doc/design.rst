@@ -112,9 +112,9 @@ Figure                                 typical    slow       fast       Limit
 ``int1_gain.min_db``                   57.6 dB    0 dB       56.6 dB    at least 60 dB
 ``int1_settle.t_ns``                   102 ns     766 ns     57 ns      at most 220 ns
 ``int2_gain.min_db``                   66.8 dB    54.0 dB    61.6 dB    at least 60 dB
-``stability.main_pm_deg``              STAB_MAIN                        at least 60 deg
-``stability.booster_pm_deg``           STAB_BOOST                       at least 45 deg
-``stability.regulator_pm_deg``         STAB_REG                         at least 60 deg
+``stability.main_pm_deg``              71.4 deg   35.1 deg   7.0 deg    at least 60 deg
+``stability.booster_pm_deg``           45.1 deg   50.3 deg   37.4 deg   at least 45 deg
+``stability.regulator_pm_deg``         72.2 deg   72.2 deg   72.2 deg   at least 60 deg
 =====================================  =========  =========  =========  ===============
 
 At slow, int1's per-half gain reads 0 dB on the low step ends because both gates drift by
@@ -124,6 +124,12 @@ about 36 uV. The slow settling time is set by ``vddi``, which recovers from its 
 with a time constant of about 630 ns while the floor regulator is off. A transient of both
 integrators and the bias cell at typical draws 105 uA from ``vdd``, so about 140 uW is
 expected for the running modulator with its clocking and comparator.
+
+The stability misses are int2's. At fast its main loop rings in the sampling phase and its
+PMOS booster reads 37 deg in the same phase. At slow its common-mode loop in the integration
+phase reads 35 deg, but 55 deg in a run whose earlier sampling-phase kick on int2 was 0.3 uA
+rather than 1 uA, so that reading still depends on the kicks before it. A regulator margin of
+72.2 deg is the bench's floor reading, an overshoot under 0.5%.
 
 Loop stability
 --------------
@@ -145,7 +151,7 @@ phase falls:
 Loop                            Node kicked                                  Step
 ==============================  ===========================================  ============
 main, integration phase         both outputs, opposite signs, then the same  0.3 uA, int2 0.1 uA
-main, sampling phase            both inverter inputs, opposite signs         3 uA, int2 1 uA
+main, sampling phase            both inverter inputs, opposite signs         1 uA, int2 1 uA
 NMOS booster, both phases       ``dn`` of the P half's inverter              0.3 uA, int2 0.15 uA
 PMOS booster, both phases       ``dp`` of the P half's inverter              0.3 uA, int2 0.15 uA
 floor regulator                ``vddi`` of each integrator, held            2 uA, int2 0.7 uA

@@ -127,5 +127,15 @@ Stability kicks too small
 
 After the autozero switches and the boosters grew, the stability bench stopped at typical
 with "the response at 2106.5 ns is only 97.8 uV" and at fast with 62.5 uV on int1's NMOS
-booster, below the 100 uV that ``ringing.py`` accepts. The sampling-phase kicks are now 3 uA
-(int2 1 uA) and the booster kicks 0.3 uA (int2 0.15 uA).
+booster and then 52.8 uV on int2's sampling-phase kick, below the 100 uV that ``ringing.py``
+accepts. A 3 uA kick on int1's inputs was too large at slow, where its response was still
+moving at the end of the window. The sampling-phase kicks are now 1 uA in both integrators
+and the booster kicks 0.3 uA (int2 0.15 uA).
+
+int2 sampling phase at fast
+---------------------------
+
+With 1 uA sampling-phase kicks at fast, int2's main loop in the sampling phase rings (7 deg
+on the P half, 40 deg on the N half) and its PMOS booster reads 37 deg in the same phase. At
+fast int2's inverters draw about 20 uA each through the wider autozero switch, and the booster
+current follows them. This is still open.
