@@ -12,6 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from measure import MeasureError, column, read_table  # noqa: E402
 
 WINDOW = 120e-9           # the kick lasts 125 ns and ends before the advanced phase falls
+REGULATOR_WINDOW = 800e-9  # the floor loop's dominant pole is the vddi decoupling, so it rings slower
 FLOOR = 0.005             # overshoot below this share of the first swing is not told from none
 SMALLEST = 1e-4           # V, a kick response below this did not arrive
 TAIL = 0.2                # share of the window that gives the final value
@@ -92,14 +93,16 @@ def cases(quiet, kicked):
     return names
 
 
-def margins(quiet, kicked, window=WINDOW, floor=FLOOR):
+def margins(quiet, kicked, window=WINDOW, floor=FLOOR, regulator_window=REGULATOR_WINDOW):
     """Phase margin of every case, from the difference between the kicked and the quiet run.
 
     Returns the judged cases and, apart, the reason why each other case could not be judged.
     """
     results, failures = {}, {}
     time = column(kicked, "time")
+    main_window = window
     for name in cases(quiet, kicked):
+        window = regulator_window if name.startswith("regulator") else main_window
         start = kick_time(time, column(kicked, f"kick_{name}"))
         for table in (quiet, kicked):
             if column(table, "time")[-1] < start + window:
@@ -140,11 +143,12 @@ def main(argv=None):
     parser.add_argument("quiet", type=Path)
     parser.add_argument("kicked", type=Path)
     parser.add_argument("--window", type=float, default=WINDOW)
+    parser.add_argument("--regulator-window", type=float, default=REGULATOR_WINDOW)
     args = parser.parse_args(argv)
     try:
         print(f"reading {args.quiet} and {args.kicked}")
         quiet, kicked = read_table(args.quiet), read_table(args.kicked)
-        results, failures = margins(quiet, kicked, args.window)
+        results, failures = margins(quiet, kicked, args.window, regulator_window=args.regulator_window)
         time = column(kicked, "time")
         first = min(start for start, _, _ in results.values()) if results else time[-1]
         operating = {f"{node}_at_first_kick": float(np.interp(first, time, column(kicked, node)))
@@ -176,6 +180,15 @@ def main(argv=None):
             print(f"{figure} = {margin:.6g}")
             if not phase:
                 print(f"worst {group} loop: {name}")
+
+    # floor loops, where the run holds them
+    if any(name.startswith("regulator") for name in list(results) + list(failures)):
+        try:
+            name, margin = worst(results, failures, "regulator")
+            print(f"regulator_pm_deg = {margin:.6g}")
+            print(f"worst regulator loop: {name}")
+        except Unjudged as error:
+            print(f"error: regulator_pm_deg not printed: {error}", file=sys.stderr)
     for name, value in operating.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -19,7 +19,7 @@
 * supply and bias
 vdd vdd 0 {vdd}
 ibias vdd ibias 1u
-xbias ibias vbp vbn vgn vtn vdd 0 bias
+xbias ibias vbp vbn vdd 0 bias
 
 * references
 vrefp refp_source 0 0.7
@@ -52,15 +52,15 @@ vd d 0 pwl(0 {vdd} 490n {vdd} 500n 0 990n 0 1000n {vdd})
 vdb db 0 pwl(0 0 490n 0 500n {vdd} 990n {vdd} 1000n 0)
 
 * integrators under test, int2 loaded by the comparator
-xint1 inp inn x1p x1n refp refn vcm d db p1 p1b p1a p1ab p2 p2b p2a p2ab vbp vbn vgn vtn vdd 0 int1
-xint2 x1p x1n x2p x2n refp refn vcm d db p1 p1b p1a p1ab p2 p2b p2a p2ab vbp vbn vgn vtn vdd 0 int2
+xint1 inp inn x1p x1n refp refn vcm d db p1 p1b p1a p1ab p2 p2b p2a p2ab vbp vbn vdd 0 int1
+xint2 x1p x1n x2p x2n refp refn vcm d db p1 p1b p1a p1ab p2 p2b p2a p2ab vbp vbn vdd 0 int2
 xcomp x2p x2n p1a comp_d comp_db vdd 0 comparator
 
 * kicks, 100 ns into a phase, one phase each
 * Each is a small current step into the loop's own node, held for 125 ns and removed before the phase ends. The bench runs once with every kick at zero and once with the kicks, and the difference is the loop's own response.
 vk_main_int1_autozero k_main_int1_autozero 0 pulse(0 {kick} 2106n 1n 1n 125n 10)
-gk_main_int1_autozero_p 0 xint1.gp k_main_int1_autozero 0 0.3u
-gk_main_int1_autozero_n xint1.gn 0 k_main_int1_autozero 0 0.3u
+gk_main_int1_autozero_p 0 xint1.gp k_main_int1_autozero 0 1u
+gk_main_int1_autozero_n xint1.gn 0 k_main_int1_autozero 0 1u
 vk_main_int1_integration k_main_int1_integration 0 pulse(0 {kick} 2356n 1n 1n 125n 10)
 gk_main_int1_integration_p 0 x1p k_main_int1_integration 0 0.3u
 gk_main_int1_integration_n x1n 0 k_main_int1_integration 0 0.3u
@@ -68,24 +68,24 @@ vk_main_int2_integration k_main_int2_integration 0 pulse(0 {kick} 2606n 1n 1n 12
 gk_main_int2_integration_p 0 x2p k_main_int2_integration 0 0.1u
 gk_main_int2_integration_n x2n 0 k_main_int2_integration 0 0.1u
 vk_main_int2_autozero k_main_int2_autozero 0 pulse(0 {kick} 2856n 1n 1n 125n 10)
-gk_main_int2_autozero_p 0 xint2.gp k_main_int2_autozero 0 0.1u
-gk_main_int2_autozero_n xint2.gn 0 k_main_int2_autozero 0 0.1u
+gk_main_int2_autozero_p 0 xint2.gp k_main_int2_autozero 0 1u
+gk_main_int2_autozero_n xint2.gn 0 k_main_int2_autozero 0 1u
 vk_booster_int1_n_autozero k_booster_int1_n_autozero 0 pulse(0 {kick} 3106n 1n 1n 125n 10)
-gk_booster_int1_n_autozero 0 xint1.xinv_p.dn k_booster_int1_n_autozero 0 0.1u
+gk_booster_int1_n_autozero 0 xint1.xinv_p.dn k_booster_int1_n_autozero 0 0.3u
 vk_booster_int1_n_integration k_booster_int1_n_integration 0 pulse(0 {kick} 3356n 1n 1n 125n 10)
-gk_booster_int1_n_integration 0 xint1.xinv_p.dn k_booster_int1_n_integration 0 0.1u
+gk_booster_int1_n_integration 0 xint1.xinv_p.dn k_booster_int1_n_integration 0 0.3u
 vk_booster_int1_p_autozero k_booster_int1_p_autozero 0 pulse(0 {kick} 3606n 1n 1n 125n 10)
-gk_booster_int1_p_autozero xint1.xinv_p.dp 0 k_booster_int1_p_autozero 0 0.1u
+gk_booster_int1_p_autozero xint1.xinv_p.dp 0 k_booster_int1_p_autozero 0 0.3u
 vk_booster_int1_p_integration k_booster_int1_p_integration 0 pulse(0 {kick} 3856n 1n 1n 125n 10)
-gk_booster_int1_p_integration xint1.xinv_p.dp 0 k_booster_int1_p_integration 0 0.1u
+gk_booster_int1_p_integration xint1.xinv_p.dp 0 k_booster_int1_p_integration 0 0.3u
 vk_booster_int2_n_integration k_booster_int2_n_integration 0 pulse(0 {kick} 4106n 1n 1n 125n 10)
-gk_booster_int2_n_integration 0 xint2.xinv_p.dn k_booster_int2_n_integration 0 0.05u
+gk_booster_int2_n_integration 0 xint2.xinv_p.dn k_booster_int2_n_integration 0 0.15u
 vk_booster_int2_n_autozero k_booster_int2_n_autozero 0 pulse(0 {kick} 4356n 1n 1n 125n 10)
-gk_booster_int2_n_autozero 0 xint2.xinv_p.dn k_booster_int2_n_autozero 0 0.05u
+gk_booster_int2_n_autozero 0 xint2.xinv_p.dn k_booster_int2_n_autozero 0 0.15u
 vk_booster_int2_p_integration k_booster_int2_p_integration 0 pulse(0 {kick} 4606n 1n 1n 125n 10)
-gk_booster_int2_p_integration xint2.xinv_p.dp 0 k_booster_int2_p_integration 0 0.05u
+gk_booster_int2_p_integration xint2.xinv_p.dp 0 k_booster_int2_p_integration 0 0.15u
 vk_booster_int2_p_autozero k_booster_int2_p_autozero 0 pulse(0 {kick} 4856n 1n 1n 125n 10)
-gk_booster_int2_p_autozero xint2.xinv_p.dp 0 k_booster_int2_p_autozero 0 0.05u
+gk_booster_int2_p_autozero xint2.xinv_p.dp 0 k_booster_int2_p_autozero 0 0.15u
 vk_main_int2_integration_common k_main_int2_integration_common 0 pulse(0 {kick} 5106n 1n 1n 125n 10)
 gk_main_int2_integration_common_p 0 x2p k_main_int2_integration_common 0 0.1u
 gk_main_int2_integration_common_n 0 x2n k_main_int2_integration_common 0 0.1u
@@ -93,10 +93,19 @@ vk_main_int1_integration_common k_main_int1_integration_common 0 pulse(0 {kick} 
 gk_main_int1_integration_common_p 0 x1p k_main_int1_integration_common 0 0.3u
 gk_main_int1_integration_common_n 0 x1n k_main_int1_integration_common 0 0.3u
 
+* floor regulator kicks, each in a phase of its own
+* Both runs sink 16 uA from int1's vddi and 6 uA from int2's from 5.5 us on, which puts every corner's vddi on its floor, slow included, where the feed alone would hold it above. Each kick then steps 2 uA or 0.7 uA into vddi and holds it to the end of the run.
+ihold_int1 xint1.vddi 0 pwl(0 0 5500n 0 5510n 16u)
+ihold_int2 xint2.vddi 0 pwl(0 0 5500n 0 5510n 6u)
+vk_regulator_int1 k_regulator_int1 0 pulse(0 {kick} 7106n 1n 1n 10u 20u)
+gk_regulator_int1 0 xint1.vddi k_regulator_int1 0 2u
+vk_regulator_int2 k_regulator_int2 0 pulse(0 {kick} 8106n 1n 1n 10u 20u)
+gk_regulator_int2 0 xint2.vddi k_regulator_int2 0 0.7u
+
 .control
 set wr_singlescale
 set wr_vecnames
-save v(x1p) v(x1n) v(x2p) v(x2n) v(xint1.vddi) v(xint2.vddi) v(xint1.xinv_p.dn) v(xint1.xinv_p.dp) v(xint2.xinv_p.dn) v(xint2.xinv_p.dp) v(k_main_int1_autozero) v(k_main_int1_integration) v(k_main_int2_integration) v(k_main_int2_autozero) v(k_main_int1_integration_common) v(k_main_int2_integration_common) v(k_booster_int1_n_autozero) v(k_booster_int1_n_integration) v(k_booster_int1_p_autozero) v(k_booster_int1_p_integration) v(k_booster_int2_n_integration) v(k_booster_int2_n_autozero) v(k_booster_int2_p_integration) v(k_booster_int2_p_autozero)
+save v(x1p) v(x1n) v(x2p) v(x2n) v(xint1.vddi) v(xint2.vddi) v(xint1.xinv_p.dn) v(xint1.xinv_p.dp) v(xint2.xinv_p.dn) v(xint2.xinv_p.dp) v(k_main_int1_autozero) v(k_main_int1_integration) v(k_main_int2_integration) v(k_main_int2_autozero) v(k_main_int1_integration_common) v(k_main_int2_integration_common) v(k_booster_int1_n_autozero) v(k_booster_int1_n_integration) v(k_booster_int1_p_autozero) v(k_booster_int1_p_integration) v(k_booster_int2_n_integration) v(k_booster_int2_n_autozero) v(k_booster_int2_p_integration) v(k_booster_int2_p_autozero) v(k_regulator_int1) v(k_regulator_int2)
 
 * run quiet, then kicked
 let pass = 0
@@ -108,7 +117,7 @@ while pass < 2
   else
     set run = quiet
   end
-  tran 0.1n 5.5u 0 0.5n
+  tran 0.1n 9u 0 0.5n
 
   * pair each response with its kick
   let resp_main_int1_autozero_p = v(x1p)
@@ -143,6 +152,10 @@ while pass < 2
   let kick_booster_int2_p_integration = v(k_booster_int2_p_integration)
   let resp_booster_int2_p_autozero = v(xint2.xinv_p.dp)
   let kick_booster_int2_p_autozero = v(k_booster_int2_p_autozero)
+  let resp_regulator_int1 = v(xint1.vddi)
+  let kick_regulator_int1 = v(k_regulator_int1)
+  let resp_regulator_int2 = v(xint2.vddi)
+  let kick_regulator_int2 = v(k_regulator_int2)
   let vddi1 = v(xint1.vddi)
   let vddi2 = v(xint2.vddi)
   let x1p = v(x1p)
@@ -150,7 +163,7 @@ while pass < 2
   let x2p = v(x2p)
   let x2n = v(x2n)
 
-  wrdata stability_{$run}.txt resp_main_int1_autozero_p kick_main_int1_autozero_p resp_main_int1_autozero_n kick_main_int1_autozero_n resp_main_int1_integration kick_main_int1_integration resp_main_int1_integration_common kick_main_int1_integration_common resp_main_int2_integration kick_main_int2_integration resp_main_int2_integration_common kick_main_int2_integration_common resp_main_int2_autozero_p kick_main_int2_autozero_p resp_main_int2_autozero_n kick_main_int2_autozero_n resp_booster_int1_n_autozero kick_booster_int1_n_autozero resp_booster_int1_n_integration kick_booster_int1_n_integration resp_booster_int1_p_autozero kick_booster_int1_p_autozero resp_booster_int1_p_integration kick_booster_int1_p_integration resp_booster_int2_n_integration kick_booster_int2_n_integration resp_booster_int2_n_autozero kick_booster_int2_n_autozero resp_booster_int2_p_integration kick_booster_int2_p_integration resp_booster_int2_p_autozero kick_booster_int2_p_autozero vddi1 vddi2 x1p x1n x2p x2n
+  wrdata stability_{$run}.txt resp_main_int1_autozero_p kick_main_int1_autozero_p resp_main_int1_autozero_n kick_main_int1_autozero_n resp_main_int1_integration kick_main_int1_integration resp_main_int1_integration_common kick_main_int1_integration_common resp_main_int2_integration kick_main_int2_integration resp_main_int2_integration_common kick_main_int2_integration_common resp_main_int2_autozero_p kick_main_int2_autozero_p resp_main_int2_autozero_n kick_main_int2_autozero_n resp_booster_int1_n_autozero kick_booster_int1_n_autozero resp_booster_int1_n_integration kick_booster_int1_n_integration resp_booster_int1_p_autozero kick_booster_int1_p_autozero resp_booster_int1_p_integration kick_booster_int1_p_integration resp_booster_int2_n_integration kick_booster_int2_n_integration resp_booster_int2_n_autozero kick_booster_int2_n_autozero resp_booster_int2_p_integration kick_booster_int2_p_integration resp_booster_int2_p_autozero kick_booster_int2_p_autozero resp_regulator_int1 kick_regulator_int1 resp_regulator_int2 kick_regulator_int2 vddi1 vddi2 x1p x1n x2p x2n
   echo "stability: $run run written"
   let pass = pass + 1
 end

@@ -1,8 +1,8 @@
 Design notes
 ============
 
-Each entry is a failure met while the first transistor cut was built, with its cause and
-its fix.
+Each entry is a failure met while the first transistor cut or the pair supply was built,
+with its cause and its fix.
 
 Floor clamp level
 -----------------
@@ -176,3 +176,82 @@ deck's tolerances, a break fell within the last eight clocks, so no figure was g
 ``uic`` is not committed, since it would make the start-up row fail for this reason. Reading
 each of these nodes against its own final value at each clock parity, or over a pair of
 clocks, would remove the idle ripple from the count. That change is not made yet.
+
+Floor reference against the resistor corner
+-------------------------------------------
+
+The first floor reference lifted ``refp`` by 1 uA through a 220 kOhm ``rhigh`` resistor. A
+transient of both integrators gave 0.93 V at typical but 0.98 V at slow, where the resistor
+is at its high corner, which is above the 0.95 V that the feed gives there, so the pass device
+conducted at slow. The floor is now set by a 220 kOhm over 700 kOhm divider of ``vddi``
+compared with ``refp``, which leaves only the ratio of two resistors of the same kind.
+
+int1 gain read at clock 7
+-------------------------
+
+With the new pair supply, ``int1_gain`` at typical read 66.4 dB on the low step ends and 0 dB
+on the high ones. In its quiet clock both outputs fell 65 mV in the integration phase, because
+the booster level shifts were still converging, so the quiet clock's gate offset did not hold
+for the step clocks. The deck now holds the state for 16 clocks, as ``int2_gain`` does, and
+reads 64.6 dB at typical.
+
+Autozero switch at slow
+-----------------------
+
+At slow the trip point is about 0.5 V, and the 0.5 um by 0.13 um NMOS autozero switch, with
+1.08 V on its gate, was off. At the end of the sampling phase ``gp`` stood 31 mV from ``x1p``.
+The autozero switches are now 0.5 um long, whose threshold is 0.15 V lower, 2 um wide in int1
+and 1 um in int2, near 5 and 10 kOhm there from the on-resistance table.
+
+Saturation voltage in the gain benches
+--------------------------------------
+
+The gain benches read each stacked device's VDsat from the model's ``vdss`` operating-point
+value. ngspice accepted the braced vector names of the other measures only in a plain
+``let``, so the first version stopped with "vector vdsat_{17}_{p}_xn_in is not available"
+where the name stood inside ``abs()`` or an ``if``. Each value is now copied to a plain vector
+first.
+
+Fast corner gain
+----------------
+
+At fast, with the floor at 0.90 V, ``int1_gain`` reads 54.9 to 55.5 dB. The bench shows every
+stacked device within 50 mV of its ``vdss`` at the step ends, and ``vtn`` at 0.168 V where
+the headroom table estimates 0.112 V. Lowering the drain targets to 90% of the saturated
+current and lifting the floor to 0.92 V gave 54.9 dB, so it was undone: the cascodes gained
+what the input devices lost. The booster amplifiers were then in strong inversion at the fast
+corner's 5 uA booster current, so the booster cells and their bias copies were made four
+times wider. That lifted the fast figure to 56.6 dB. The fast corner is still open.
+
+Typical gain after the booster and switch change
+------------------------------------------------
+
+The same change and the longer autozero switches together took ``int1_gain`` at typical from
+64.6 dB to 57.6 dB, while its four step ends read 57.6 to 73.7 dB. The two changes were not run
+apart, so which one costs the gain is not known yet.
+
+Settling at slow
+----------------
+
+``int1_settle`` at slow reads 749 ns, and 766 ns with the wider boosters. The differential output is within 0.15% after 250 ns
+and then creeps over about 500 ns while ``vddi`` recovers from its 3.7 mV droop, whose time
+constant is 611 ns with the regulator off, and while the booster drain nodes are still
+converging from the start. This is still open.
+
+Stability kicks too small
+-------------------------
+
+After the autozero switches and the boosters grew, the stability bench stopped at typical
+with "the response at 2106.5 ns is only 97.8 uV" and at fast with 62.5 uV on int1's NMOS
+booster and then 52.8 uV on int2's sampling-phase kick, below the 100 uV that ``ringing.py``
+accepts. A 3 uA kick on int1's inputs was too large at slow, where its response was still
+moving at the end of the window. The sampling-phase kicks are now 1 uA in both integrators
+and the booster kicks 0.3 uA (int2 0.15 uA).
+
+int2 sampling phase at fast
+---------------------------
+
+With 1 uA sampling-phase kicks at fast, int2's main loop in the sampling phase rings (7 deg
+on the P half, 40 deg on the N half) and its PMOS booster reads 37 deg in the same phase. At
+fast int2's inverters draw about 20 uA each through the wider autozero switch, and the booster
+current follows them. This is still open.
