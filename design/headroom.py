@@ -83,18 +83,19 @@ def thermal_voltage(temperature_c):
     return BOLTZMANN * (temperature_c + 273.15) / CHARGE
 
 
-def needed_vddi(temperature_c, swing=0.3, vx_ut=(3.0, 4.0), cascode_ut=4.0):
-    ut = thermal_voltage(temperature_c)
-    return tuple(swing + 2 * (vx + cascode_ut) * ut for vx in vx_ut)
-
-
-def gate_voltage(device_curve, width_um, current):
+def drain_currents(device_curve, width_um, current):
+    """Gate voltages and drain currents of a device curve at this width, checked to hold current."""
     vgs, id_per_w = device_curve
     drain = np.asarray(id_per_w) * width_um * 1e-6
     if np.any(drain <= 0) or np.any(np.diff(drain) <= 0):
         raise TableError("drain current in the table must be positive and rise with VGS")
     if not drain[0] <= current <= drain[-1]:
         raise TableError(f"{current:.3g} A lies outside the table ({drain[0]:.3g} to {drain[-1]:.3g} A)")
+    return vgs, drain
+
+
+def gate_voltage(device_curve, width_um, current):
+    vgs, drain = drain_currents(device_curve, width_um, current)
     return float(np.interp(np.log(current), np.log(drain), vgs))
 
 
@@ -120,44 +121,10 @@ def pair_current(n_curve, n_width, p_curve, p_width, level, iterations=80):
     return float(np.sqrt(low * high))
 
 
-def headroom_row(corner_name, nmos, pmos, settings):
-    corner = CORNERS[corner_name]
-    n_curve = curve(nmos, corner_name, settings.ln)
-    p_curve = curve(pmos, corner_name, settings.lp)
-    pair = (n_curve, settings.wn, p_curve, settings.wp)
-    current = settings.current_ua * 1e-6
-
-    fed = pair_voltage(*pair, current)
-    available = corner.vdd - settings.feed_drop
-    needed = needed_vddi(corner.temperature, settings.swing, settings.vx_ut, settings.cascode_ut)
-
-    # Settle vddi where the feed runs out or the clamp takes over
-    held = min(fed, available)
-    held_current = current if fed <= available else pair_current(*pair, held)
-    if held < settings.clamp:
-        held = settings.clamp
-        held_current = pair_current(*pair, held)
-    clamp_current = pair_current(*pair, settings.clamp)
-
-    return {"corner": corner_name, "vdd": corner.vdd, "temperature": corner.temperature, "fed": fed,
-            "available": available, "needed_low": needed[0], "needed_high": needed[1], "held": held,
-            "pair_current": held_current, "clamp_current": clamp_current,
-            "clamp_lifts": settings.clamp > min(fed, available), "closes": window_closes(needed, held)}
-
-
-def window_closes(needed, held):
-    return max(needed) <= held
-
-
 # Per-side check
 
 def gm_over_id(device_curve, width_um, current):
-    vgs, id_per_w = device_curve
-    drain = np.asarray(id_per_w) * width_um * 1e-6
-    if np.any(drain <= 0) or np.any(np.diff(drain) <= 0):
-        raise TableError("drain current in the table must be positive and rise with VGS")
-    if not drain[0] <= current <= drain[-1]:
-        raise TableError(f"{current:.3g} A lies outside the table ({drain[0]:.3g} to {drain[-1]:.3g} A)")
+    vgs, drain = drain_currents(device_curve, width_um, current)
     slope = np.gradient(np.log(drain), vgs)
     return float(np.interp(np.log(current), np.log(drain), slope))
 

@@ -146,3 +146,100 @@ Findings of the second review
        and reports the worse phase against the same limits.
      - ``stability`` kicks the main loop of both integrators in both phases (CI at every
        corner; the sampling phase at slow is not judged yet, see ``signoff/pending``).
+
+Findings of the review of the first cut and of the pair supply
+--------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run, and its state
+   * - R11
+     - The pair bias did not follow the pair. At slow the 0.13 um inputs needed 1.01 V of
+       vddi for 6 uA against 0.93 V fed, so the pair starved (0 dB, 1442 ns). At fast the
+       floor held about 57 uA per inverter and the input VDsat outgrew a fixed 75 mV drain
+       target (49 dB).
+     - blocker
+     - Per-side input lengths (NMOS 8/0.13 um, PMOS 20/0.5 um), a replica inverter on each
+       vddi that sets the drain targets and the booster currents, and a feed with under 0.1
+       V of drop at slow.
+     - Headroom table at the four crossings (made, ``doc/headroom.rst``). int1_gain,
+       int1_settle and int2_gain at three corners with VDS against VDsat printed (CI).
+       int1_settle improved to 766 ns at slow and int1_gain to 56.6 dB at fast; both rows
+       stay in ``signoff/pending``.
+   * - R12
+     - Switches on mid-rail nodes at slow: the Ci1 switch gives 8 to 42 kOhm in series with
+       7.5 pF, and the 0.5/0.13 um autozero switch 70 to 480 kOhm inside the autozero loop.
+     - blocker
+     - Autozero switches lengthened to 0.5 um (2 um wide in int1, 1 um in int2), which left
+       31 mV of autozero error at slow before. The Ci1 and Ci2 connection switches and
+       int2's x1 switch are not resized yet.
+     - int2_gain and stability at slow (CI). The autozero error print in int1_settle is not
+       written yet.
+   * - R13
+     - The stability bench stopped in its first transient at every corner and analysed only
+       the integration phase.
+     - major
+     - A plain deck that kicks every main, booster and floor loop of both integrators in
+       both phases inside the running transient (``doc/design.rst``, Loop stability).
+     - ``stability`` at three corners (CI), with rows stability_main, stability_booster and
+       the project's stability_regulator.
+   * - R14
+     - The review table claimed runs that did not exist (int2_gain, decision in CI) and the
+       README held two of seven figures.
+     - major
+     - int2_gain and noise benches written, decision judged by rows of its own, and the
+       README table lists every transistor row at typical with its run.
+     - This table and the README, checked against the CI run of the same commit.
+   * - R15
+     - Benches reach their operating point only through ngspice's transient fallback, so
+       held nodes start arbitrarily.
+     - major
+     - The decision bench starts from a supply ramp. For modulator_dc two starts give the
+       same density (0.75) and power within 0.2%. The start-up count moves with the start,
+       because it follows breaks in the idle pattern on int1's booster gates.
+     - Two-start comparison in ``doc/design_notes.rst`` for modulator_dc and startup. Not
+       yet done for the block benches.
+   * - R16
+     - Whole-modulator runs take 13 to 15 CPU-minutes, and startup is a third run per
+       corner.
+     - major
+     - None found yet: every looser step control tried ends in "timestep too small" at some
+       corner or start. Benches share no results, so startup keeps its own run.
+     - CPU times in the README and ``doc/design_notes.rst`` (modulator_dc 23 to 26.5 CPU-
+       minutes, startup 9.9). Still open.
+   * - R17
+     - A headroom sum over the whole stack hid a short NMOS side at ff, 85 C with 0.5 um
+       inputs.
+     - blocker
+     - The headroom script checks each side on its own at each crossing, and the input
+       lengths are chosen per type.
+     - Headroom table per side (made). The simulation leaves each stacked device within 50
+       mV of VDsat at fast, less than the table shows.
+   * - R18
+     - An NMOS follower cannot hold 0.78 V with 100 uA at ff, 85 C, 1.08 V.
+     - blocker
+     - A PMOS pass device from vdd under an NMOS-pair error amplifier against a fixed floor
+       of 0.90 V taken from refp.
+     - stability_regulator at three corners (CI, 72 degrees or more). The ff, 85 C, 1.08 V
+       crossing is not run yet.
+   * - R19
+     - A floor taken from replicas that carry the pair current closes a loop with a gain
+       near one at fast.
+     - major
+     - The floor is a divider ratio of refp, and nothing that carries the pair current
+       reaches it.
+     - By construction (``cells/int1.spice``). The start-up figure on the new supply comes
+       from CI.
+   * - R20
+     - At slow vddi recovers over 1.2 to 1.7 us, so settling rests on the halves' matching.
+     - minor
+     - Not fixed. At slow int1_settle reaches 0.15% in 250 ns and then creeps for about 500
+       ns while vddi recovers from a 3.7 mV droop with a 630 ns time constant.
+     - int1_settle prints vddi across the window (CI). int1_settle_mismatch at slow is
+       listed in ``signoff/pending``.

@@ -67,28 +67,6 @@ def test_thermal_voltage(temperature, expected):
     assert headroom.thermal_voltage(temperature) == pytest.approx(expected, rel=1e-3)
 
 
-def test_needed_vddi_at_85_c_matches_the_plan():
-    low, high = headroom.needed_vddi(85.0)
-    assert low == pytest.approx(0.3 + 14 * 0.030863, abs=1e-4)
-    assert high == pytest.approx(0.3 + 16 * 0.030863, abs=1e-4)
-    assert 0.73 <= low <= 0.735 and 0.79 <= high <= 0.795
-
-
-def test_needed_vddi_follows_temperature():
-    cold = headroom.needed_vddi(-40.0)
-    hot = headroom.needed_vddi(85.0)
-    assert cold[1] == pytest.approx(0.3 + 16 * 0.020092, abs=1e-4)
-    assert hot[1] - cold[1] == pytest.approx(16 * (0.030863 - 0.020092), abs=1e-4)
-
-
-@pytest.mark.parametrize("needed", [(0.73, 0.79), (0.79, 0.73)])
-def test_window_uses_the_larger_need_in_either_order(needed):
-    assert not headroom.window_closes(needed, 0.78)
-    assert headroom.window_closes(needed, 0.80)
-
-
-# Gate voltage and pair current
-
 def test_gate_voltage_of_exponential_curve():
     curve = exponential_curve()
     current = 1e-3 * np.exp(0.4 / 0.035) * 4.0 * 1e-6
@@ -132,58 +110,6 @@ def test_pair_current_rejects_an_unreachable_level():
 
 
 # Rows
-
-def test_rows_on_synthetic_tables(tmp_path):
-    print("checking headroom rows on synthetic tables")
-    folder = write_tables(tmp_path)
-    nmos = headroom.load_table(folder / "mos_nmos.csv")
-    pmos = headroom.load_table(folder / "mos_pmos.csv")
-    rows = {name: headroom.headroom_row(name, nmos, pmos, settings()) for name, _ in headroom.ROWS}
-
-    fast = rows["fast"]
-    assert fast["fed"] < 0.78 and fast["held"] == 0.78 and fast["clamp_lifts"]
-    assert fast["pair_current"] == pytest.approx(fast["clamp_current"]) and fast["pair_current"] > 6e-6
-    assert not fast["closes"]
-
-    slow = rows["slow"]
-    assert slow["fed"] > 0.78 and not slow["clamp_lifts"]
-    assert slow["held"] == pytest.approx(slow["fed"]) and slow["pair_current"] == pytest.approx(6e-6)
-    assert slow["available"] == pytest.approx(1.08 - 0.15)
-    assert slow["closes"]
-
-
-def test_feed_running_out_lowers_the_current(tmp_path):
-    folder = write_tables(tmp_path)
-    nmos = headroom.load_table(folder / "mos_nmos.csv")
-    pmos = headroom.load_table(folder / "mos_pmos.csv")
-    row = headroom.headroom_row("slow", nmos, pmos, settings(feed_drop=0.3))
-    assert row["fed"] > row["available"]
-    assert row["held"] == pytest.approx(1.08 - 0.3)
-    assert row["pair_current"] < 6e-6
-    level = headroom.pair_voltage(headroom.curve(nmos, "slow", 0.5), 4.0, headroom.curve(pmos, "slow", 0.5), 8.0,
-                                  row["pair_current"])
-    assert level == pytest.approx(row["held"], abs=1e-6)
-
-
-def test_higher_clamp_closes_the_fast_window(tmp_path):
-    folder = write_tables(tmp_path)
-    nmos = headroom.load_table(folder / "mos_nmos.csv")
-    pmos = headroom.load_table(folder / "mos_pmos.csv")
-    low = headroom.headroom_row("fast", nmos, pmos, settings(clamp=0.78))
-    high = headroom.headroom_row("fast", nmos, pmos, settings(clamp=0.80))
-    assert not low["closes"] and high["closes"]
-    assert high["clamp_current"] > low["clamp_current"]
-
-
-def test_missing_length_fails(tmp_path):
-    folder = write_tables(tmp_path, lengths=(0.13, 1.0))
-    nmos = headroom.load_table(folder / "mos_nmos.csv")
-    pmos = headroom.load_table(folder / "mos_pmos.csv")
-    with pytest.raises(headroom.TableError, match="L = 0.5 um"):
-        headroom.headroom_row("typical", nmos, pmos, settings())
-
-
-# Table files
 
 @pytest.mark.parametrize("case", ["table_garbled.csv", "table_short.csv", "table_no_comment.csv",
                                   "table_no_current.csv", "no_such_table.csv"])
