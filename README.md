@@ -23,27 +23,32 @@ findings in `doc/design_review.rst`, and design failures in `doc/design_notes.rs
 
 Every figure below comes from the schematic with junction areas and estimated wire loads,
 on transistors, at the typical corner (tt, 27 C, 1.2 V), except noise, which the
-specification sets at 85 C. Nothing is extracted yet, and there is no model yet. Each was
-printed by the command in its row, with `--samples 0` to leave out the mismatch samples.
+specification sets at 85 C. Nothing is extracted yet, and there is no model yet. The figures
+are those of one `signoff run signoff/barim.toml` in a clean clone of commit 2d6907f, read
+from its run folders (`build/signoff/barim/spec/BENCH/typical`). You can print any one of
+them with `signoff sim signoff/barim.toml BENCH --corner typical --samples 0`.
 
-| Row | Limit | Typical | Run |
+| Row | Bench | Limit | Typical |
 |---|---|---|---|
-| int1_gain, worst half and step end | at least 60 dB | 66.4 dB | `signoff sim signoff/barim.toml int1_gain --corner typical --samples 0` |
-| int1_settle, to 0.01% of the final value | at most 220 ns | 193.9 ns | `signoff sim signoff/barim.toml int1_settle --corner typical --samples 0` |
-| int2_gain, worst half and step end | at least 60 dB | 60.56 dB | `signoff sim signoff/barim.toml int2_gain --corner typical --samples 0` |
-| stability_main, worst main loop, both phases | at least 60 deg | 70.5 deg | `signoff sim signoff/barim.toml stability --corner typical --samples 0` |
-| stability_booster, worst booster loop | at least 45 deg | 37.7 deg (int2 PMOS booster, sampling phase), missed | same run |
-| startup, clocks after the supply ramp | at most 16 | 16 | `signoff sim signoff/barim.toml startup --corner typical --samples 0` |
-| density_typical and density, half-scale DC | 0.73 to 0.77 | 0.75 | `signoff sim signoff/barim.toml modulator_dc --corner typical --samples 0` |
-| power | at most 200 uW | 38.9 uW | same run |
-| noise, in band, input-referred, 85 C (estimate) | at most 12 uVrms | 25.4 uVrms, missed | `signoff sim signoff/barim.toml noise --corner typical --samples 0` |
+| int1_gain, worst half and step end | int1_gain | at least 60 dB | 57.6 dB, missed |
+| int1_settle, to 0.01% of the final value | int1_settle | at most 220 ns | 102.2 ns |
+| int2_gain, worst half and step end | int2_gain | at least 60 dB | 66.8 dB |
+| stability_main, worst main loop, both phases | stability | at least 60 deg | 71.6 deg |
+| stability_booster, worst booster loop | stability | at least 45 deg | 45.5 deg |
+| stability_regulator, floor loops (own row) | stability | at least 60 deg | 72 deg or more |
+| startup, clocks after the supply ramp | startup | at most 16 | 14 |
+| density_typical and density, half-scale DC | modulator_dc | 0.73 to 0.77 | 0.75 |
+| power | modulator_dc | at most 200 uW | 124.9 uW |
+| noise, in band, input-referred, 85 C (estimate) | noise | at most 12 uVrms | 23.1 uVrms, missed |
 
-The slow and fast corners, the mismatch rows and what is not built yet are listed with
-their figures in `signoff/pending`, which CI prints. `signoff run` prints every figure it
-measured at every corner.
+The decision rows of the phase generator and comparator (gap, advance, d/db overlap, held
+decisions) are met at all three corners in that run, and so is the floor-loop row. The slow
+and fast corners of the other rows, the mismatch rows and what is not built yet are listed
+with their figures in `signoff/pending`, which CI prints.
 
-Run time: one `modulator_dc` run at typical takes 23 to 26.5 CPU-minutes and one `startup`
-run 9.9 CPU-minutes (user time of `time signoff sim signoff/barim.toml BENCH --corner
+Run time: in that run the spec check took 3155 s of wall time on 8 cores, and the whole of
+`.ci/run` about 51 minutes. One `modulator_dc` run takes 23 to 26 CPU-minutes and one
+`startup` run about 10 (user time of `time signoff sim signoff/barim.toml BENCH --corner
 typical --samples 0`, one ngspice thread), against the 10 CPU-minutes that the plan allows a
 whole-modulator run. The settings that were tried to shorten them are recorded in
 `doc/design_notes.rst`.
