@@ -19,9 +19,10 @@ barim modulator at half-scale DC
 * supply ramp
 vvdd vdd 0 pwl(0 0 {ramp} {vdd})
 
-* clock through 100 Ohm, its swing following the supply
-vphase phase 0 pulse(0 1 {period/2} 1n 1n {period/2-1n} {period})
-bclock clock_source 0 v=v(vdd)*v(phase)
+* clock through 100 Ohm, started once the supply is up
+* A plain pulse source that starts after the ramp replaces a behavioural source that followed
+* the supply, because the latter stopped the slow run with "timestep too small" on clk.
+vclock clock_source 0 pulse(0 {vdd} {ramp+period/2} 1n 1n {period/2-1n} {period})
 rclock clock_source clk 100
 
 * references through 50 Ohm with 10 pF

@@ -255,3 +255,18 @@ With 1 uA sampling-phase kicks at fast, int2's main loop in the sampling phase r
 on the P half, 40 deg on the N half) and its PMOS booster reads 37 deg in the same phase. At
 fast int2's inverters draw about 20 uA each through the wider autozero switch, and the booster
 current follows them. This is still open.
+
+modulator_dc at slow on the pair-supply cut
+-------------------------------------------
+
+The first sign-off run of the pair-supply cut with the resized comparator stopped
+``modulator_dc`` at slow with "timestep too small" on ``clk`` at 48 us, so ``density`` had no
+value there. The same deck had given 0.75 at slow with the old comparator. The bench's clock
+was a behavioural source that scaled a pulse by the ramping supply. It is now a plain pulse
+source of the full supply swing that starts half a period after the 2 us ramp, with the same
+1 ns edges through 100 Ohm. With it the deck gives 0.75 and 34.2 uW at slow and 0.75 and
+124.9 uW at typical. Its fast run, made with five other whole-modulator runs beside it, was
+stopped by signoff's 30-minute limit before it finished, so the fast corner of this deck is
+first judged by CI. A 2 ns clock edge also ran at slow (0.75) but was not taken, because the
+port table sets 1 ns edges. The whole-modulator benches now allow 60 minutes a run, since
+the sign-off run took about 25 minutes for each with eight runs sharing the machine.
