@@ -41,6 +41,11 @@ them with `signoff sim signoff/barim.toml BENCH --corner typical --samples 0`.
 | power | modulator_dc | at most 200 uW | 124.9 uW |
 | noise, in band, input-referred, 85 C (estimate) | noise | at most 12 uVrms | 23.1 uVrms, missed |
 
+In that run `modulator_dc` stopped at slow with "timestep too small" on the bench's clock
+node, so `density` had no value there. Its clock is now a plain pulse source that starts after
+the supply ramp, which gives 0.75 at slow and typical (`doc/design_notes.rst`); its fast corner
+has not yet run to the end with that clock.
+
 The decision rows of the phase generator and comparator (gap, advance, d/db overlap, held
 decisions) are met at all three corners in that run, and so is the floor-loop row. The slow
 and fast corners of the other rows, the mismatch rows and what is not built yet are listed
