@@ -13,15 +13,14 @@ barim start-up from the supply ramp
 .lib cornerCAP.lib cap_typ
 .lib cornerRES.lib res_typ
 .param vdd=1.2
-.param ramp=10u
+.param ramp=2u
 .param period=500n
 
 * supply ramp
 vvdd vdd 0 pwl(0 0 {ramp} {vdd})
 
-* clock through 100 Ohm, its swing following the supply
-vphase phase 0 pulse(0 1 {period/2} 1n 1n {period/2-1n} {period})
-bclock clock_source 0 v=v(vdd)*v(phase)
+* clock through 100 Ohm, started once the supply is up, as in modulator_dc
+vclock clock_source 0 pulse(0 {vdd} {ramp+period/2} 1n 1n {period/2-1n} {period})
 rclock clock_source clk 100
 
 * references through 50 Ohm with 10 pF
@@ -49,19 +48,21 @@ cload dout 0 20f
 
 .options reltol=1e-4 method=gear
 .control
-save v(clk) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.xint1.vddi) v(xdut.xint2.vddi) v(xdut.vbp) v(xdut.vbn) v(xdut.xint1.vgn) v(xdut.xint1.vtn) v(xdut.xint1.xinv_p.cn) v(xdut.xint1.xinv_p.cp) v(xdut.xint2.xinv_p.cn) v(xdut.xint2.xinv_p.cp)
-tran 1n 30u
+save v(clk) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.xint1.vddi) v(xdut.xint2.vddi) v(xdut.vbp) v(xdut.vbn) v(xdut.xint1.vgn) v(xdut.xint1.vtn) v(xdut.xint2.vgn) v(xdut.xint2.vtn) v(xdut.xint1.xinv_p.cn) v(xdut.xint1.xinv_n.cn) v(xdut.xint1.xinv_p.cp) v(xdut.xint1.xinv_n.cp) v(xdut.xint2.xinv_p.cn) v(xdut.xint2.xinv_n.cn) v(xdut.xint2.xinv_p.cp) v(xdut.xint2.xinv_n.cp)
+tran 1n 22u
 let cm1 = (v(xdut.x1p) + v(xdut.x1n)) / 2
 let cm2 = (v(xdut.x2p) + v(xdut.x2n)) / 2
 let vddi1 = v(xdut.xint1.vddi)
 let vddi2 = v(xdut.xint2.vddi)
-let cascode_n1 = v(xdut.xint1.xinv_p.cn)
-let cascode_p1 = v(xdut.xint1.xinv_p.cp)
-let cascode_n2 = v(xdut.xint2.xinv_p.cn)
-let cascode_p2 = v(xdut.xint2.xinv_p.cp)
+
+* average the halves' booster gates, which also carry each half's own signal
+let cascode_n1 = (v(xdut.xint1.xinv_p.cn) + v(xdut.xint1.xinv_n.cn)) / 2
+let cascode_p1 = (v(xdut.xint1.xinv_p.cp) + v(xdut.xint1.xinv_n.cp)) / 2
+let cascode_n2 = (v(xdut.xint2.xinv_p.cn) + v(xdut.xint2.xinv_n.cn)) / 2
+let cascode_p2 = (v(xdut.xint2.xinv_p.cp) + v(xdut.xint2.xinv_n.cp)) / 2
 set wr_singlescale
 set wr_vecnames
-wrdata startup.txt v(clk) cm1 cm2 vddi1 vddi2 v(xdut.vbp) v(xdut.vbn) v(xdut.xint1.vgn) v(xdut.xint1.vtn) cascode_n1 cascode_p1 cascode_n2 cascode_p2
+wrdata startup.txt v(clk) cm1 cm2 vddi1 vddi2 v(xdut.vbp) v(xdut.vbn) v(xdut.xint1.vgn) v(xdut.xint1.vtn) v(xdut.xint2.vgn) v(xdut.xint2.vtn) cascode_n1 cascode_p1 cascode_n2 cascode_p2
 rusage cputime
 .endc
 .end

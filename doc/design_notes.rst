@@ -270,3 +270,50 @@ stopped by signoff's 30-minute limit before it finished, so the fast corner of t
 first judged by CI. A 2 ns clock edge also ran at slow (0.75) but was not taken, because the
 port table sets 1 ns edges. The whole-modulator benches now allow 60 minutes a run, since
 the sign-off run took about 25 minutes for each with eight runs sharing the machine.
+
+Start-up from the modulator_dc start
+------------------------------------
+
+The start-up deck now starts as ``modulator_dc`` does: a 2 us supply ramp, then a plain
+pulse clock half a period later. Its booster-gate nodes are the mean of the two halves, so
+each half's own signal, which follows the idle pattern, no longer sets the count. The int2
+bias nodes ``vgn`` and ``vtn`` are watched too. Each run takes 8 to 9 CPU-minutes (22 us).
+The counts are 21 clocks at typical, 20 at slow and 22 at fast (``signoff sim
+signoff/barim.toml startup --corner CORNER --samples 0``), and at every corner the last node
+to settle is int1's output common mode ``cm1``. Every other node settles within 15 clocks.
+
+The cause is the common-mode loop of int1. Ci1 floats in the sampling phase, so its common
+mode charge is corrected only by sharing with Ccm in each integration phase, and the error
+falls by Ci1/(Ci1 + Ccm) = 7.5/9 = 0.83 a clock (measured 0.84 at fast). From the discharged
+start the error is about 0.28 V, which needs 22 clocks to reach the 5 mV band. int2's ratio is
+1/1.5, so ``cm2`` settles in 8 or 9 clocks.
+
+Attempt 1 doubled Ccm (four 1.5 pF units, a ratio of 0.71). Start-up at fast fell to 12
+clocks, but int1_settle at typical rose from 102 ns to 170 ns and the noise estimate at
+typical from 23.1 to 32.0 uVrms, because the autozero term scales with the summing node's
+capacitance over Cs1 (16 to 24 uVrms). The change was not taken. A reset of Ci1 to the trip
+point while the supply ramps would remove the start error instead, and is not built.
+
+Noise estimate
+--------------
+
+The estimate of 23.1 uVrms at typical (limit 12) is made of the sampling kT/C of Cs1
+(7.3 uVrms), the autozero kT/C of Cc1 (16.2), the inverters (10.8), the booster refresh (8.7),
+the rest of the network (5.3) and smaller terms. The autozero term is kT/Cc1 referred to the
+input with the gain 1 + Ccm/Cs1 = 2.
+
+Attempt 1 made Cc1 one Cs1 unit (1.5 pF instead of 0.6 pF). The autozero term fell to
+10.2 uVrms and the inverter term to 10.4, because the inverter input is a smaller share of
+the summing node. The estimate is then 19.0 uVrms at typical, 19.9 at fast and 18.1 at slow
+(``signoff sim signoff/barim.toml noise --corner CORNER --samples 0``, schematic), and the
+deck now runs at fast, where it had stopped at its first time point on int2's hold.
+int1_settle at typical went from 102 ns to 93 ns and stability at typical did not move. The
+change is taken.
+
+Attempt 2 made Cc1 3 pF. int1_settle at typical read 90 ns, but the noise deck stopped
+at its first time point on int2's level-shift hold, so there is no figure. It was not taken.
+
+Sampling and network terms alone give 8.4 uVrms, which leaves 8.6 uVrms for the inverters,
+the autozero and the refresh together, where they give 17 now. Closing the row therefore
+needs about twice the capacitance at each node of int1, with twice its current to keep the
+settling. That has not been tried, and the row stays open.
