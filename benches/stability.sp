@@ -68,8 +68,10 @@ vk_main_int2_integration k_main_int2_integration 0 pulse(0 {kick} 2606n 1n 1n 12
 gk_main_int2_integration_p 0 x2p k_main_int2_integration 0 0.1u
 gk_main_int2_integration_n x2n 0 k_main_int2_integration 0 0.1u
 vk_main_int2_autozero k_main_int2_autozero 0 pulse(0 {kick} 2856n 1n 1n 125n 10)
-gk_main_int2_autozero_p 0 xint2.gp k_main_int2_autozero 0 1u
-gk_main_int2_autozero_n xint2.gn 0 k_main_int2_autozero 0 1u
+* kick int2's outputs in its sampling phase and read its inputs
+* Through the autozero switch and Cc the input is a plain low-pass of the output, so that reading shows the loop's two poles with no zero. A kick into gp read on gp carries the zero of the switch and the output load, and one read on x2p nearly cancels at fast, where the switch resistance is close to 1/gm.
+gk_main_int2_autozero_p 0 x2p k_main_int2_autozero 0 1u
+gk_main_int2_autozero_n x2n 0 k_main_int2_autozero 0 1u
 vk_booster_int1_n_autozero k_booster_int1_n_autozero 0 pulse(0 {kick} 3106n 1n 1n 125n 10)
 gk_booster_int1_n_autozero 0 xint1.xinv_p.dn k_booster_int1_n_autozero 0 0.3u
 vk_booster_int1_n_integration k_booster_int1_n_integration 0 pulse(0 {kick} 3356n 1n 1n 125n 10)
@@ -94,9 +96,9 @@ gk_main_int1_integration_common_p 0 x1p k_main_int1_integration_common 0 0.3u
 gk_main_int1_integration_common_n 0 x1n k_main_int1_integration_common 0 0.3u
 
 * floor regulator kicks, each in a phase of its own
-* Both runs sink 16 uA from int1's vddi and 6 uA from int2's from 5.5 us on, which puts every corner's vddi on its floor, slow included, where the feed alone would hold it above. Each kick then steps 2 uA or 0.7 uA into vddi and holds it to the end of the run.
+* Both runs sink 16 uA from int1's vddi and 8.5 uA from int2's from 5.5 us on, which puts every corner's vddi on its floor, slow included, where the feed alone would hold it above. Each kick then steps 2 uA or 0.7 uA into vddi and holds it to the end of the run.
 ihold_int1 xint1.vddi 0 pwl(0 0 5500n 0 5510n 16u)
-ihold_int2 xint2.vddi 0 pwl(0 0 5500n 0 5510n 6u)
+ihold_int2 xint2.vddi 0 pwl(0 0 5500n 0 5510n 8.5u)
 vk_regulator_int1 k_regulator_int1 0 pulse(0 {kick} 7106n 1n 1n 10u 20u)
 gk_regulator_int1 0 xint1.vddi k_regulator_int1 0 2u
 vk_regulator_int2 k_regulator_int2 0 pulse(0 {kick} 8106n 1n 1n 10u 20u)
@@ -105,7 +107,7 @@ gk_regulator_int2 0 xint2.vddi k_regulator_int2 0 0.7u
 .control
 set wr_singlescale
 set wr_vecnames
-save v(x1p) v(x1n) v(x2p) v(x2n) v(xint1.vddi) v(xint2.vddi) v(xint1.xinv_p.dn) v(xint1.xinv_p.dp) v(xint2.xinv_p.dn) v(xint2.xinv_p.dp) v(k_main_int1_autozero) v(k_main_int1_integration) v(k_main_int2_integration) v(k_main_int2_autozero) v(k_main_int1_integration_common) v(k_main_int2_integration_common) v(k_booster_int1_n_autozero) v(k_booster_int1_n_integration) v(k_booster_int1_p_autozero) v(k_booster_int1_p_integration) v(k_booster_int2_n_integration) v(k_booster_int2_n_autozero) v(k_booster_int2_p_integration) v(k_booster_int2_p_autozero) v(k_regulator_int1) v(k_regulator_int2)
+save v(x1p) v(x1n) v(x2p) v(x2n) v(xint2.gp) v(xint2.gn) v(xint1.vddi) v(xint2.vddi) v(xint1.xinv_p.dn) v(xint1.xinv_p.dp) v(xint2.xinv_p.dn) v(xint2.xinv_p.dp) v(k_main_int1_autozero) v(k_main_int1_integration) v(k_main_int2_integration) v(k_main_int2_autozero) v(k_main_int1_integration_common) v(k_main_int2_integration_common) v(k_booster_int1_n_autozero) v(k_booster_int1_n_integration) v(k_booster_int1_p_autozero) v(k_booster_int1_p_integration) v(k_booster_int2_n_integration) v(k_booster_int2_n_autozero) v(k_booster_int2_p_integration) v(k_booster_int2_p_autozero) v(k_regulator_int1) v(k_regulator_int2)
 
 * run quiet, then kicked
 let pass = 0
@@ -132,9 +134,9 @@ while pass < 2
   let kick_main_int2_integration = v(k_main_int2_integration)
   let resp_main_int2_integration_common = (v(x2p) + v(x2n)) / 2
   let kick_main_int2_integration_common = v(k_main_int2_integration_common)
-  let resp_main_int2_autozero_p = v(x2p)
+  let resp_main_int2_autozero_p = v(xint2.gp)
   let kick_main_int2_autozero_p = v(k_main_int2_autozero)
-  let resp_main_int2_autozero_n = -v(x2n)
+  let resp_main_int2_autozero_n = -v(xint2.gn)
   let kick_main_int2_autozero_n = v(k_main_int2_autozero)
   let resp_booster_int1_n_autozero = v(xint1.xinv_p.dn)
   let kick_booster_int1_n_autozero = v(k_booster_int1_n_autozero)
@@ -148,9 +150,11 @@ while pass < 2
   let kick_booster_int2_n_integration = v(k_booster_int2_n_integration)
   let resp_booster_int2_n_autozero = v(xint2.xinv_p.dn)
   let kick_booster_int2_n_autozero = v(k_booster_int2_n_autozero)
-  let resp_booster_int2_p_integration = v(xint2.xinv_p.dp)
+  * read int2's PMOS booster against vddi, the rail that its amplifier and drain target ride on
+  * The one-sided kick moves int2's vddi, whose recovery through the floor loop takes microseconds, and dp follows it within the window.
+  let resp_booster_int2_p_integration = v(xint2.xinv_p.dp) - v(xint2.vddi)
   let kick_booster_int2_p_integration = v(k_booster_int2_p_integration)
-  let resp_booster_int2_p_autozero = v(xint2.xinv_p.dp)
+  let resp_booster_int2_p_autozero = v(xint2.xinv_p.dp) - v(xint2.vddi)
   let kick_booster_int2_p_autozero = v(k_booster_int2_p_autozero)
   let resp_regulator_int1 = v(xint1.vddi)
   let kick_regulator_int1 = v(k_regulator_int1)

@@ -81,7 +81,7 @@ xtp_decap vtp vddi cap_cmim w=18.2u l=18.2u $ 0.5 pF against the flying capacito
 * booster currents from the replica current
 xbb_sink vbb_n trip vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u $ the replica current
 xbb_diode vbb_n vbb_n vdd vdd sg13_lv_pmos w=12u l=2u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u $ three booster_n loads, so each gets a third of the replica current, a twelfth of one inverter's
-xbbp_source vbb_p vbb_n vdd vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ one booster current
+xbbp_source vbb_p vbb_n vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ half a booster current, for the PMOS booster's margin in the sampling phase at fast
 xbbp_diode vbb_p vbb_p vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ copy of the booster_p load
 xgn_source vgn vbb_n vdd vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ one booster current
 xgn_diode vgn vgn vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ copy of the booster_n amplifier
@@ -93,7 +93,7 @@ xgp_decap vgp vddi cap_cmim w=18.2u l=18.2u $ 0.5 pF against the flying capacito
 * pair supply feed
 xfeed_sink vfeed vbn vss vss sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 1 uA, copy of the vbn diode
 xfeed_diode vfeed vfeed vdd vdd sg13_lv_pmos w=10u l=1u ng=2 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ 0.1 uA/um keeps the feed in weak inversion, under 0.1 V of VDsat at slow
-xfeed vddi vfeed vdd vdd sg13_lv_pmos w=45u l=1u ng=9 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ 4.5 uA, a third of int1's feed and the floor divider's 1 uA
+xfeed vddi vfeed vdd vdd sg13_lv_pmos w=70u l=1u ng=14 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ 7 uA, so the pair still settles within p1 at slow after the divider and bias branches take 2.4 uA
 
 * floor reference
 * The floor is a fixed ratio of refp, so neither the pair current nor the resistor corner moves it.

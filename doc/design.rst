@@ -47,7 +47,7 @@ Cascodes                 32 um by 0.13 um, both types                Wide, so th
                                                                      fast floor current (int2: 10.7 um)
 Feed                     ``xfeed`` 100 um by 1 um                    10 uA mirrored from ``vbn`` through a
                                                                      weak-inversion diode, under 0.1 V of drop at
-                                                                     slow (int2: 4.5 uA)
+                                                                     slow (int2: 7 uA)
 Replica inverter         ``xrep_n`` 1 um, ``xrep_p`` 2.5 um          An eighth of one inverter (int2: a quarter),
                                                                      input tied to output, so ``trip`` is the
                                                                      pair's trip point
@@ -58,7 +58,8 @@ PMOS drain target        ``xtp_sink``, ``xtp_bottom``, ``xtp_top``   The same fr
 Booster bias             ``xbb_*``, ``xgn_*``, ``xgp_*``             Booster currents of a twelfth of one
                                                                      inverter's current, mirrored from the
                                                                      replica, and ``vgn``, ``vgp`` from copies of
-                                                                     the booster amplifiers
+                                                                     the booster amplifiers (int2's PMOS
+                                                                     boosters: a twenty-fourth)
 Floor regulator          ``xfloor_*``, ``xerr_*``, ``xpass*``        Holds ``vddi`` at 0.90 V where the feed
                                                                      alone would leave it lower
 Decoupling               ``xdecap``, 200 pF of MOS gate              The floor loop's dominant pole (int2: a
@@ -151,13 +152,21 @@ phase falls:
 Loop                            Node kicked                                  Step
 ==============================  ===========================================  ============
 main, integration phase         both outputs, opposite signs, then the same  0.3 uA, int2 0.1 uA
-main, sampling phase            both inverter inputs, opposite signs         1 uA, int2 1 uA
+main, sampling phase            int1: both inverter inputs, int2: both       1 uA, int2 1 uA
+                                outputs, opposite signs
 NMOS booster, both phases       ``dn`` of the P half's inverter              0.3 uA, int2 0.15 uA
 PMOS booster, both phases       ``dp`` of the P half's inverter              0.3 uA, int2 0.15 uA
 floor regulator                ``vddi`` of each integrator, held            2 uA, int2 0.7 uA
 ==============================  ===========================================  ============
 
-Before the regulator kicks, both runs sink 16 uA from int1's ``vddi`` and 6 uA from int2's.
+Each response is read on the node that was kicked, except in the sampling phase. There int1's
+kick is read on its outputs and int2's on its inputs. The autozero switch and capacitor make
+int2's input a plain low-pass of its output, so that reading carries the loop's two poles and
+no zero. int2's PMOS booster is read as ``dp`` less ``vddi``, since its amplifier and its drain
+target ride on ``vddi``, and the one-sided kick moves ``vddi`` for microseconds through the
+floor loop.
+
+Before the regulator kicks, both runs sink 16 uA from int1's ``vddi`` and 8.5 uA from int2's.
 This puts ``vddi`` on its floor at every corner, so the floor loop is closed even at slow,
 where the feed alone holds ``vddi`` above the floor. Each regulator kick is held to the end of
 the run and is read over 800 ns rather than 120 ns, because the loop's dominant pole is the

@@ -270,3 +270,60 @@ stopped by signoff's 30-minute limit before it finished, so the fast corner of t
 first judged by CI. A 2 ns clock edge also ran at slow (0.75) but was not taken, because the
 port table sets 1 ns edges. The whole-modulator benches now allow 60 minutes a run, since
 the sign-off run took about 25 minutes for each with eight runs sharing the machine.
+
+int2 sampling-phase reading at fast
+-----------------------------------
+
+``stability`` read 12.7 deg for int2's main loop in the sampling phase at fast (P half, 47 deg on
+the N half). The kick went into the inverter input ``gp`` and the bench read the output
+``x2p``. A diagnostic run of the same deck at fast gave 313 uS of gmn + gmp per inverter at
+13 uA and 334 uS for the 1 um autozero switch, so the output moves by the kick times 1/gm
+less the switch resistance, 0.17 mV against 3.2 mV at ``gp``. That small step is the
+difference of two drops that settle at slightly different rates, and its peak read as a 70%
+overshoot. In the same run ``gp`` itself rose with 1.2% overshoot (70.5 deg).
+
+Reading ``gp`` instead was tried next. At slow it read 52.1 deg on the P half, from a peak of
+10.7 mV over a final 9.4 mV with no swing below the final value. A kick into ``gp`` read on
+``gp`` carries a zero from the switch resistance and the output load, which makes such a peak
+without any ringing. The kick now goes into the outputs and is read on the inputs, since
+through the switch and the autozero capacitor the input is a plain low-pass of the output.
+Diagnostic runs of that arrangement read 71.3 deg (P) and 72 deg (N) at slow and 72 deg on both
+halves at fast, with overshoots under 1%. int1's sampling-phase kick is unchanged.
+
+int2 PMOS booster reading
+-------------------------
+
+int2's PMOS booster in the sampling phase read 37.8 deg at fast and 45.5 deg at typical. The
+kick on ``dp`` of the P half alone changes the pair's current, and int2's ``vddi`` then drifts
+by 67 uV over the 120 ns window while the floor loop recovers. ``dp`` follows ``vddi``, so the
+final value of the window sat 40 uV beyond the booster's own settled level and that creep was
+read as overshoot. Read as ``dp`` less ``vddi``, the same run gives 53.1 deg in the sampling
+phase and 71.7 deg in the integration phase. The booster's own ringing in the sampling phase,
+a swing through zero at about 250 MHz, is real, because the refresh switches and the flying
+capacitor load its gate and ``dp`` in that phase. Halving int2's PMOS booster current
+(``xbbp_source`` 2 um) raised the sampling-phase figure at fast to 58.9 deg in a diagnostic run,
+so the change is kept. The booster's DC gain does not depend on its current in weak inversion,
+and ``int2_gain`` at fast reads 61.7 dB after the change against 61.6 dB before it.
+
+int2 gain at slow
+-----------------
+
+``int2_gain`` at slow read 53.3 to 57.4 dB. The stacked devices are not the cause. The
+cascodes keep 130 to 460 mV above their VDsat, the input devices sit at their drain targets,
+and the operating point gives about 79 dB from gm, gds and the booster gains. Each inverter
+drew only 1.1 uA, because the floor divider takes 1.06 uA of the 4.5 uA feed at 0.96 V and the
+replica branches and booster copies take another 1.3 uA. The integration phase then settled
+with a time constant of about 41 ns, and at the end of p1 both gates were still 0.14 to
+0.35 mV from their final values, which the bench reads as finite gain. Extrapolated to the
+settled state, the differential gate change gives about 79 dB. The feed is now 7 uA (70 um).
+``vddi`` at slow rises from 0.956 V to 0.994 V, so the feed drop stays under 0.1 V, and the
+bench reads 67.3 dB. At typical and fast the pair draws more than the feed at the floor, so
+the regulator supplies less and the pair current does not change. The floor loop kick in
+``stability`` now sinks 8.5 uA from int2's ``vddi`` rather than 6 uA, so that the floor loop is
+still closed at slow with the larger feed.
+
+The settled gates also sit 35 to 110 uV above the trip level that the bench derives from its
+quiet clock and ``vddi`` step, on both halves and in both step clocks, so the high step ends
+read 77 to 82 dB at slow while the low ends read 67 to 68 dB. The cause of this common-mode
+offset is not found. If the settling residue at the high ends fell below it, those ends would
+read as a negative gain and print 0 dB, as int1's low step ends do at slow.
