@@ -104,17 +104,17 @@ Results
 ~~~~~~~
 
 These are schematic figures with junction areas and estimated wire loads, each from
-``signoff sim signoff/barim.toml BENCH --corner CORNER --samples 0``. No mismatch run, no
-whole-modulator run and no crossing at ff, 85 C, 1.08 V was made with this supply.
+``signoff sim signoff/barim.toml BENCH --corner CORNER --samples 0``. No mismatch run and no
+crossing at ff, 85 C, 1.08 V was made with this supply.
 
 =====================================  =========  =========  =========  ===============
 Figure                                 typical    slow       fast       Limit
 =====================================  =========  =========  =========  ===============
 ``int1_gain.min_db``                   57.6 dB    0 dB       56.6 dB    at least 60 dB
 ``int1_settle.t_ns``                   102 ns     766 ns     57 ns      at most 220 ns
-``int2_gain.min_db``                   66.8 dB    54.0 dB    61.6 dB    at least 60 dB
-``stability.main_pm_deg``              71.4 deg   35.1 deg   7.0 deg    at least 60 deg
-``stability.booster_pm_deg``           45.1 deg   50.3 deg   37.4 deg   at least 45 deg
+``int2_gain.min_db``                   66.8 dB    67.3 dB    61.7 dB    at least 60 dB
+``stability.main_pm_deg``              72.2 deg   61.0 deg   67.9 deg   at least 60 deg
+``stability.booster_pm_deg``           54.9 deg   59.7 deg   46.8 deg   at least 45 deg
 ``stability.regulator_pm_deg``         72.2 deg   72.2 deg   72.2 deg   at least 60 deg
 =====================================  =========  =========  =========  ===============
 
@@ -126,11 +126,13 @@ with a time constant of about 630 ns while the floor regulator is off. A transie
 integrators and the bias cell at typical draws 105 uA from ``vdd``, so about 140 uW is
 expected for the running modulator with its clocking and comparator.
 
-The stability misses are int2's. At fast its main loop rings in the sampling phase and its
-PMOS booster reads 37 deg in the same phase. At slow its common-mode loop in the integration
-phase reads 35 deg, but 55 deg in a run whose earlier sampling-phase kick on int2 was 0.3 uA
-rather than 1 uA, so that reading still depends on the kicks before it. A regulator margin of
-72.2 deg is the bench's floor reading, an overshoot under 0.5%.
+The int2 and stability rows come from commit 20933f4, which raised int2's feed to 7 uA, halved
+its PMOS booster current and changed how the bench reads int2's sampling-phase loop and PMOS
+booster (``doc/design_notes.rst``). With it, every stability row is set by int1. int2's own
+worst figures are 67.9 deg for its main loops (the common-mode loop at slow) and 50.4 deg for
+its boosters (the NMOS booster in the sampling phase at fast). ``modulator_dc`` at typical on
+that commit gives a density of 0.75 and 124.6 uW. A regulator margin of 72.2 deg is the
+bench's floor reading, an overshoot under 0.5%.
 
 Loop stability
 --------------

@@ -301,29 +301,36 @@ read as overshoot. Read as ``dp`` less ``vddi``, the same run gives 53.1 deg in 
 phase and 71.7 deg in the integration phase. The booster's own ringing in the sampling phase,
 a swing through zero at about 250 MHz, is real, because the refresh switches and the flying
 capacitor load its gate and ``dp`` in that phase. Halving int2's PMOS booster current
-(``xbbp_source`` 2 um) raised the sampling-phase figure at fast to 58.9 deg in a diagnostic run,
-so the change is kept. The booster's DC gain does not depend on its current in weak inversion,
-and ``int2_gain`` at fast reads 61.7 dB after the change against 61.6 dB before it.
+(``xbbp_source`` 2 um) raised the sampling-phase figure to 58.9 deg at fast, 61.9 deg at
+typical and 61.8 deg at slow. The booster's DC gain does not depend on its current in weak
+inversion, and ``int2_gain`` at fast reads 61.7 dB after the change against 61.6 dB before it.
 
 int2 gain at slow
 -----------------
 
 ``int2_gain`` at slow read 53.3 to 57.4 dB. The stacked devices are not the cause. The
-cascodes keep 130 to 460 mV above their VDsat, the input devices sit at their drain targets,
-and the operating point gives about 79 dB from gm, gds and the booster gains. Each inverter
+cascodes keep 130 to 460 mV above their VDsat, the input devices sit at their drain targets
+(the PMOS 25 mV below its model VDsat, by design), and the operating point gives about 79 dB
+from gm, gds and the booster gains. The figures in this entry that the bench does not print
+come from copies of the schematic deck at slow that also save the gates' waveforms and the
+devices' gm and gds. Each inverter
 drew only 1.1 uA, because the floor divider takes 1.06 uA of the 4.5 uA feed at 0.96 V and the
 replica branches and booster copies take another 1.3 uA. The integration phase then settled
 with a time constant of about 41 ns, and at the end of p1 both gates were still 0.14 to
 0.35 mV from their final values, which the bench reads as finite gain. Extrapolated to the
 settled state, the differential gate change gives about 79 dB. The feed is now 7 uA (70 um).
 ``vddi`` at slow rises from 0.956 V to 0.994 V, so the feed drop stays under 0.1 V, and the
-bench reads 67.3 dB. At typical and fast the pair draws more than the feed at the floor, so
-the regulator supplies less and the pair current does not change. The floor loop kick in
-``stability`` now sinks 8.5 uA from int2's ``vddi`` rather than 6 uA, so that the floor loop is
-still closed at slow with the larger feed.
+bench reads 67.3 dB at slow, 66.8 dB at typical and 61.7 dB at fast. At fast the pair draws far
+more than the feed at the floor, so only the regulator's share changes. At typical ``vddi``
+sits at 0.914 V, and ``modulator_dc`` reads 124.6 uW against 124.9 uW before. The floor
+loop kick in ``stability`` now sinks 8.5 uA from int2's ``vddi`` rather than 6 uA, so that the
+floor loop is still closed at slow with the larger feed.
 
 The settled gates also sit 35 to 110 uV above the trip level that the bench derives from its
 quiet clock and ``vddi`` step, on both halves and in both step clocks, so the high step ends
-read 77 to 82 dB at slow while the low ends read 67 to 68 dB. The cause of this common-mode
-offset is not found. If the settling residue at the high ends fell below it, those ends would
-read as a negative gain and print 0 dB, as int1's low step ends do at slow.
+read 77 to 82 dB at slow while the low ends read 67 to 68 dB. At slow ``vddi`` still climbs by
+0.1 to 0.2 mV a clock at the end of the 15-clock hold, and the quiet clocks' common-mode gate
+offset climbs with it (143, 152 and 158 uV in clocks 12 to 14 with an 8 uA feed), so the
+offset taken from clock 14 does not hold for the step clocks. If the settling residue at the
+high ends fell below this error, those ends would read as a negative gain and print 0 dB, as
+int1's low step ends do at slow. This is not fixed.
