@@ -287,8 +287,8 @@ Reading ``gp`` instead was tried next. At slow it read 52.1 deg on the P half, f
 ``gp`` carries a zero from the switch resistance and the output load, which makes such a peak
 without any ringing. The kick now goes into the outputs and is read on the inputs, since
 through the switch and the autozero capacitor the input is a plain low-pass of the output.
-Diagnostic runs of that arrangement read 71.3 deg (P) and 72 deg (N) at slow and 72 deg on both
-halves at fast, with overshoots under 1%. int1's sampling-phase kick is unchanged.
+With it the bench reads 71.3 deg (P) and 72.2 deg (N) at slow and 72.2 deg on both halves at
+typical and fast, with overshoots under 1%. int1's sampling-phase kick is unchanged.
 
 int2 PMOS booster reading
 -------------------------
@@ -299,8 +299,8 @@ by 67 uV over the 120 ns window while the floor loop recovers. ``dp`` follows ``
 final value of the window sat 40 uV beyond the booster's own settled level and that creep was
 read as overshoot. Read as ``dp`` less ``vddi``, the same run gives 53.1 deg in the sampling
 phase and 71.7 deg in the integration phase. The booster's own ringing in the sampling phase,
-a swing through zero at about 250 MHz, is real, because the refresh switches and the flying
-capacitor load its gate and ``dp`` in that phase. Halving int2's PMOS booster current
+a swing through zero at about 250 MHz, is real. It is probably set by the refresh switches and
+the flying capacitor, which load the booster's gate and ``dp`` in that phase only. Halving int2's PMOS booster current
 (``xbbp_source`` 2 um) raised the sampling-phase figure to 58.9 deg at fast, 61.9 deg at
 typical and 61.8 deg at slow. The booster's DC gain does not depend on its current in weak
 inversion, and ``int2_gain`` at fast reads 61.7 dB after the change against 61.6 dB before it.
@@ -334,3 +334,15 @@ offset climbs with it (143, 152 and 158 uV in clocks 12 to 14 with an 8 uA feed)
 offset taken from clock 14 does not hold for the step clocks. If the settling residue at the
 high ends fell below this error, those ends would read as a negative gain and print 0 dB, as
 int1's low step ends do at slow. This is not fixed.
+
+Start-up count after the int2 change
+------------------------------------
+
+``startup`` at typical reads 17 clocks on commit 20933f4 against 14 on the commit before it,
+both from ``signoff sim`` on the schematic. In both runs int2's watched nodes (``cm2``,
+``vddi2``, ``cascode_n2``, ``cascode_p2``) are inside their 5 mV band from clock 6 on. The count
+is set by ``cascode_n1``, int1's NMOS booster gate read before each rising clock edge, which
+carries 7.6 mV peak to peak of idle-pattern ripple over the last 12 clocks in both runs. That
+ripple is wider than the band, so the count is the last clock at which the ripple leaves the
+band around the mean of the final eight clocks (11 in the earlier run, 17 now), as the entry on
+the start of the whole-modulator decks describes.
