@@ -47,7 +47,7 @@ Cascodes                 32 um by 0.13 um, both types                Wide, so th
                                                                      fast floor current (int2: 10.7 um)
 Feed                     ``xfeed`` 100 um by 1 um                    10 uA mirrored from ``vbn`` through a
                                                                      weak-inversion diode, under 0.1 V of drop at
-                                                                     slow (int2: 4.5 uA)
+                                                                     slow (int2: 7 uA)
 Replica inverter         ``xrep_n`` 1 um, ``xrep_p`` 2.5 um          An eighth of one inverter (int2: a quarter),
                                                                      input tied to output, so ``trip`` is the
                                                                      pair's trip point
@@ -58,7 +58,8 @@ PMOS drain target        ``xtp_sink``, ``xtp_bottom``, ``xtp_top``   The same fr
 Booster bias             ``xbb_*``, ``xgn_*``, ``xgp_*``             Booster currents of a twelfth of one
                                                                      inverter's current, mirrored from the
                                                                      replica, and ``vgn``, ``vgp`` from copies of
-                                                                     the booster amplifiers
+                                                                     the booster amplifiers (int2's PMOS
+                                                                     boosters: a twenty-fourth)
 Floor regulator          ``xfloor_*``, ``xerr_*``, ``xpass*``        Holds ``vddi`` at 0.90 V where the feed
                                                                      alone would leave it lower
 Decoupling               ``xdecap``, 200 pF of MOS gate              The floor loop's dominant pole (int2: a
@@ -103,17 +104,17 @@ Results
 ~~~~~~~
 
 These are schematic figures with junction areas and estimated wire loads, each from
-``signoff sim signoff/barim.toml BENCH --corner CORNER --samples 0``. No mismatch run, no
-whole-modulator run and no crossing at ff, 85 C, 1.08 V was made with this supply.
+``signoff sim signoff/barim.toml BENCH --corner CORNER --samples 0``. No mismatch run and no
+crossing at ff, 85 C, 1.08 V was made with this supply.
 
 =====================================  =========  =========  =========  ===============
 Figure                                 typical    slow       fast       Limit
 =====================================  =========  =========  =========  ===============
 ``int1_gain.min_db``                   57.6 dB    0 dB       56.6 dB    at least 60 dB
 ``int1_settle.t_ns``                   102 ns     766 ns     57 ns      at most 220 ns
-``int2_gain.min_db``                   66.8 dB    54.0 dB    61.6 dB    at least 60 dB
-``stability.main_pm_deg``              71.4 deg   35.1 deg   7.0 deg    at least 60 deg
-``stability.booster_pm_deg``           45.1 deg   50.3 deg   37.4 deg   at least 45 deg
+``int2_gain.min_db``                   66.8 dB    67.3 dB    61.7 dB    at least 60 dB
+``stability.main_pm_deg``              72.2 deg   61.0 deg   67.9 deg   at least 60 deg
+``stability.booster_pm_deg``           54.9 deg   59.7 deg   46.8 deg   at least 45 deg
 ``stability.regulator_pm_deg``         72.2 deg   72.2 deg   72.2 deg   at least 60 deg
 =====================================  =========  =========  =========  ===============
 
@@ -125,11 +126,13 @@ with a time constant of about 630 ns while the floor regulator is off. A transie
 integrators and the bias cell at typical draws 105 uA from ``vdd``, so about 140 uW is
 expected for the running modulator with its clocking and comparator.
 
-The stability misses are int2's. At fast its main loop rings in the sampling phase and its
-PMOS booster reads 37 deg in the same phase. At slow its common-mode loop in the integration
-phase reads 35 deg, but 55 deg in a run whose earlier sampling-phase kick on int2 was 0.3 uA
-rather than 1 uA, so that reading still depends on the kicks before it. A regulator margin of
-72.2 deg is the bench's floor reading, an overshoot under 0.5%.
+The int2 and stability rows come from commit 20933f4, which raised int2's feed to 7 uA, halved
+its PMOS booster current and changed how the bench reads int2's sampling-phase loop and PMOS
+booster (``doc/design_notes.rst``). With it, every stability row is set by int1. int2's own
+worst figures are 67.9 deg for its main loops (the common-mode loop at slow) and 50.4 deg for
+its boosters (the NMOS booster in the sampling phase at fast). ``modulator_dc`` at typical on
+that commit gives a density of 0.75 and 124.6 uW. A regulator margin of 72.2 deg is the
+bench's floor reading, an overshoot under 0.5%.
 
 Loop stability
 --------------
@@ -151,13 +154,21 @@ phase falls:
 Loop                            Node kicked                                  Step
 ==============================  ===========================================  ============
 main, integration phase         both outputs, opposite signs, then the same  0.3 uA, int2 0.1 uA
-main, sampling phase            both inverter inputs, opposite signs         1 uA, int2 1 uA
+main, sampling phase            int1: both inverter inputs, int2: both       1 uA, int2 1 uA
+                                outputs, opposite signs
 NMOS booster, both phases       ``dn`` of the P half's inverter              0.3 uA, int2 0.15 uA
 PMOS booster, both phases       ``dp`` of the P half's inverter              0.3 uA, int2 0.15 uA
 floor regulator                ``vddi`` of each integrator, held            2 uA, int2 0.7 uA
 ==============================  ===========================================  ============
 
-Before the regulator kicks, both runs sink 16 uA from int1's ``vddi`` and 6 uA from int2's.
+Each response is read on the node that was kicked, except in the sampling phase. There int1's
+kick is read on its outputs and int2's on its inputs. The autozero switch and capacitor make
+int2's input a plain low-pass of its output, so that reading carries the loop's two poles and
+no zero. int2's PMOS booster is read as ``dp`` less ``vddi``, since its amplifier and its drain
+target ride on ``vddi``, and the one-sided kick moves ``vddi`` for microseconds through the
+floor loop.
+
+Before the regulator kicks, both runs sink 16 uA from int1's ``vddi`` and 8.5 uA from int2's.
 This puts ``vddi`` on its floor at every corner, so the floor loop is closed even at slow,
 where the feed alone holds ``vddi`` above the floor. Each regulator kick is held to the end of
 the run and is read over 800 ns rather than 120 ns, because the loop's dominant pole is the

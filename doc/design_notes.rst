@@ -317,3 +317,79 @@ Sampling and network terms alone give 8.4 uVrms, which leaves 8.6 uVrms for the 
 the autozero and the refresh together, where they give 17 now. Closing the row therefore
 needs about twice the capacitance at each node of int1, with twice its current to keep the
 settling. That has not been tried, and the row stays open.
+
+int2 sampling-phase reading at fast
+-----------------------------------
+
+``stability`` read 12.7 deg for int2's main loop in the sampling phase at fast (P half, 47 deg on
+the N half). The kick went into the inverter input ``gp`` and the bench read the output
+``x2p``. A diagnostic run of the same deck at fast gave 313 uS of gmn + gmp per inverter at
+13 uA and 334 uS for the 1 um autozero switch, so the output moves by the kick times 1/gm
+less the switch resistance, 0.17 mV against 3.2 mV at ``gp``. That small step is the
+difference of two drops that settle at slightly different rates, and its peak read as a 70%
+overshoot. In the same run ``gp`` itself rose with 1.2% overshoot (70.5 deg).
+
+Reading ``gp`` instead was tried next. At slow it read 52.1 deg on the P half, from a peak of
+10.7 mV over a final 9.4 mV with no swing below the final value. A kick into ``gp`` read on
+``gp`` carries a zero from the switch resistance and the output load, which makes such a peak
+without any ringing. The kick now goes into the outputs and is read on the inputs, since
+through the switch and the autozero capacitor the input is a plain low-pass of the output.
+With it the bench reads 71.3 deg (P) and 72.2 deg (N) at slow and 72.2 deg on both halves at
+typical and fast, with overshoots under 1%. int1's sampling-phase kick is unchanged.
+
+int2 PMOS booster reading
+-------------------------
+
+int2's PMOS booster in the sampling phase read 37.8 deg at fast and 45.5 deg at typical. The
+kick on ``dp`` of the P half alone changes the pair's current, and int2's ``vddi`` then drifts
+by 67 uV over the 120 ns window while the floor loop recovers. ``dp`` follows ``vddi``, so the
+final value of the window sat 40 uV beyond the booster's own settled level and that creep was
+read as overshoot. Read as ``dp`` less ``vddi``, the same run gives 53.1 deg in the sampling
+phase and 71.7 deg in the integration phase. The booster's own ringing in the sampling phase,
+a swing through zero at about 250 MHz, is real. It is probably set by the refresh switches and
+the flying capacitor, which load the booster's gate and ``dp`` in that phase only. Halving int2's PMOS booster current
+(``xbbp_source`` 2 um) raised the sampling-phase figure to 58.9 deg at fast, 61.9 deg at
+typical and 61.8 deg at slow. The booster's DC gain does not depend on its current in weak
+inversion, and ``int2_gain`` at fast reads 61.7 dB after the change against 61.6 dB before it.
+
+int2 gain at slow
+-----------------
+
+``int2_gain`` at slow read 53.3 to 57.4 dB. The stacked devices are not the cause. The
+cascodes keep 130 to 460 mV above their VDsat, the input devices sit at their drain targets
+(the PMOS 25 mV below its model VDsat, by design), and the operating point gives about 79 dB
+from gm, gds and the booster gains. The figures in this entry that the bench does not print
+come from copies of the schematic deck at slow that also save the gates' waveforms and the
+devices' gm and gds. Each inverter
+drew only 1.1 uA, because the floor divider takes 1.06 uA of the 4.5 uA feed at 0.96 V and the
+replica branches and booster copies take another 1.3 uA. The integration phase then settled
+with a time constant of about 41 ns, and at the end of p1 both gates were still 0.14 to
+0.35 mV from their final values, which the bench reads as finite gain. Extrapolated to the
+settled state, the differential gate change gives about 79 dB. The feed is now 7 uA (70 um).
+``vddi`` at slow rises from 0.956 V to 0.994 V, so the feed drop stays under 0.1 V, and the
+bench reads 67.3 dB at slow, 66.8 dB at typical and 61.7 dB at fast. At fast the pair draws far
+more than the feed at the floor, so only the regulator's share changes. At typical ``vddi``
+sits at 0.914 V, and ``modulator_dc`` reads 124.6 uW against 124.9 uW before. The floor
+loop kick in ``stability`` now sinks 8.5 uA from int2's ``vddi`` rather than 6 uA, so that the
+floor loop is still closed at slow with the larger feed.
+
+The settled gates also sit 35 to 110 uV above the trip level that the bench derives from its
+quiet clock and ``vddi`` step, on both halves and in both step clocks, so the high step ends
+read 77 to 82 dB at slow while the low ends read 67 to 68 dB. At slow ``vddi`` still climbs by
+0.1 to 0.2 mV a clock at the end of the 15-clock hold, and the quiet clocks' common-mode gate
+offset climbs with it (143, 152 and 158 uV in clocks 12 to 14 with an 8 uA feed), so the
+offset taken from clock 14 does not hold for the step clocks. If the settling residue at the
+high ends fell below this error, those ends would read as a negative gain and print 0 dB, as
+int1's low step ends do at slow. This is not fixed.
+
+Start-up count after the int2 change
+------------------------------------
+
+``startup`` at typical reads 17 clocks on commit 20933f4 against 14 on the commit before it,
+both from ``signoff sim`` on the schematic. In both runs int2's watched nodes (``cm2``,
+``vddi2``, ``cascode_n2``, ``cascode_p2``) are inside their 5 mV band from clock 6 on. The count
+is set by ``cascode_n1``, int1's NMOS booster gate read before each rising clock edge, which
+carries 7.6 mV peak to peak of idle-pattern ripple over the last 12 clocks in both runs. That
+ripple is wider than the band, so the count is the last clock at which the ripple leaves the
+band around the mean of the final eight clocks (11 in the earlier run, 17 now), as the entry on
+the start of the whole-modulator decks describes.
