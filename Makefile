@@ -6,7 +6,7 @@ CONFIG := signoff/barim.toml
 CONFIGS := $(wildcard signoff/*.toml)
 STAMP := build/.setup
 
-.PHONY: all setup modulator test pytest signoff tables headroom loop bench crossings pending clean
+.PHONY: all setup modulator test pytest signoff tables headroom loop bench crossings pending layout layout-plot clean
 
 all: modulator
 
@@ -30,12 +30,20 @@ test: pytest pending signoff
 pytest: $(STAMP)
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(STAMP)
+signoff: $(STAMP) layout
 	@for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \
 	done
+
+# draw int1 with the kit's PCells
+layout: $(STAMP)
+	$(PYTHON) layout/int1.py --out build/gds/int1.gds
+
+# redraw the committed picture of int1
+layout-plot: $(STAMP)
+	$(PYTHON) layout/int1.py --out build/gds/int1.gds --png doc/plots/int1_layout.png
 
 pending:
 	@echo "== signoff/pending"

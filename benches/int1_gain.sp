@@ -62,7 +62,7 @@ cload_p x2p 0 20f
 cload_n x2n 0 20f
 
 .control
-save v(x1p) v(x1n) v(xint1.gp) v(xint1.gn) v(xint1.vddi) v(xint1.xinv_p.dn) v(xint1.xinv_p.dp) v(xint1.xinv_n.dn) v(xint1.xinv_n.dp) @n.xint1.xinv_p.xn_in.nsg13_lv_nmos[vdss] @n.xint1.xinv_p.xn_cas.nsg13_lv_nmos[vdss] @n.xint1.xinv_p.xp_cas.nsg13_lv_pmos[vdss] @n.xint1.xinv_p.xp_in.nsg13_lv_pmos[vdss] @n.xint1.xinv_n.xn_in.nsg13_lv_nmos[vdss] @n.xint1.xinv_n.xn_cas.nsg13_lv_nmos[vdss] @n.xint1.xinv_n.xp_cas.nsg13_lv_pmos[vdss] @n.xint1.xinv_n.xp_in.nsg13_lv_pmos[vdss]
+save v(x1p) v(x1n) v(xint1.gp) v(xint1.gn) v(xint1.vddi) v(xint1.dn_p) v(xint1.dp_p) v(xint1.dn_n) v(xint1.dp_n) @n.xint1.xinv_p.xn_in.nsg13_lv_nmos[vdss] @n.xint1.xinv_p.xn_cas.nsg13_lv_nmos[vdss] @n.xint1.xinv_p.xp_cas.nsg13_lv_pmos[vdss] @n.xint1.xinv_p.xp_in.nsg13_lv_pmos[vdss] @n.xint1.xinv_n.xn_in.nsg13_lv_nmos[vdss] @n.xint1.xinv_n.xn_cas.nsg13_lv_nmos[vdss] @n.xint1.xinv_n.xp_cas.nsg13_lv_pmos[vdss] @n.xint1.xinv_n.xp_in.nsg13_lv_pmos[vdss]
 tran 1n 10.5u
 
 * sample at the end of p1 and of p2 in each clock used
@@ -81,7 +81,7 @@ foreach clock 14 15 17 20
 end
 foreach clock 17 20
   let t_end = $clock * 500n + end_offset
-  foreach node xint1.xinv_p.dn xint1.xinv_p.dp xint1.xinv_n.dn xint1.xinv_n.dp
+  foreach node xint1.dn_p xint1.dp_p xint1.dn_n xint1.dp_n
     let stop_{$clock}_$node = -1e30
     meas tran stop_{$clock}_$node find v($node) at=$&t_end
   end
@@ -167,10 +167,10 @@ if failed = 0
       echo "gain_{$clock}_{$half}_db = $&gain_db"
       let swing = swing_{$clock}_{$half}
       echo "swing_{$clock}_{$half} = $&swing"
-      let vds_n_in = stop_{$clock}_xint1.xinv_{$half}.dn
-      let vds_n_cas = stop_{$clock}_x1{$half} - stop_{$clock}_xint1.xinv_{$half}.dn
-      let vds_p_cas = stop_{$clock}_xint1.xinv_{$half}.dp - stop_{$clock}_x1{$half}
-      let vds_p_in = stop_{$clock}_xint1.vddi - stop_{$clock}_xint1.xinv_{$half}.dp
+      let vds_n_in = stop_{$clock}_xint1.dn_{$half}
+      let vds_n_cas = stop_{$clock}_x1{$half} - stop_{$clock}_xint1.dn_{$half}
+      let vds_p_cas = stop_{$clock}_xint1.dp_{$half} - stop_{$clock}_x1{$half}
+      let vds_p_in = stop_{$clock}_xint1.vddi - stop_{$clock}_xint1.dp_{$half}
       echo "vds_ncas_{$clock}_{$half} = $&vds_n_cas"
       echo "vds_pcas_{$clock}_{$half} = $&vds_p_cas"
       let vdsat = vdsat_{$clock}_{$half}_xn_in

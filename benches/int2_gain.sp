@@ -61,7 +61,7 @@ xint2 x1p x1n x2p x2n refp refn vcm d db p1 p1b p1a p1ab p2 p2b p2a p2ab vbp vbn
 xcomp x2p x2n p1a d_cmp db_cmp vdd 0 comparator
 
 .control
-save v(x2p) v(x2n) v(xint2.gp) v(xint2.gn) v(xint2.vddi) v(xint2.xinv_p.dn) v(xint2.xinv_p.dp) v(xint2.xinv_n.dn) v(xint2.xinv_n.dp) @n.xint2.xinv_p.xn_in.nsg13_lv_nmos[vdss] @n.xint2.xinv_p.xn_cas.nsg13_lv_nmos[vdss] @n.xint2.xinv_p.xp_cas.nsg13_lv_pmos[vdss] @n.xint2.xinv_p.xp_in.nsg13_lv_pmos[vdss] @n.xint2.xinv_n.xn_in.nsg13_lv_nmos[vdss] @n.xint2.xinv_n.xn_cas.nsg13_lv_nmos[vdss] @n.xint2.xinv_n.xp_cas.nsg13_lv_pmos[vdss] @n.xint2.xinv_n.xp_in.nsg13_lv_pmos[vdss]
+save v(x2p) v(x2n) v(xint2.gp) v(xint2.gn) v(xint2.vddi) v(xint2.dn_p) v(xint2.dp_p) v(xint2.dn_n) v(xint2.dp_n) @n.xint2.xinv_p.xn_in.nsg13_lv_nmos[vdss] @n.xint2.xinv_p.xn_cas.nsg13_lv_nmos[vdss] @n.xint2.xinv_p.xp_cas.nsg13_lv_pmos[vdss] @n.xint2.xinv_p.xp_in.nsg13_lv_pmos[vdss] @n.xint2.xinv_n.xn_in.nsg13_lv_nmos[vdss] @n.xint2.xinv_n.xn_cas.nsg13_lv_nmos[vdss] @n.xint2.xinv_n.xp_cas.nsg13_lv_pmos[vdss] @n.xint2.xinv_n.xp_in.nsg13_lv_pmos[vdss]
 tran 1n 10.25u
 
 * sample at the end of autozero and of integration
@@ -81,7 +81,7 @@ foreach clock 14 15 17 20
 end
 foreach clock 17 20
   let t_end = $clock * 500n + end_offset
-  foreach node xint2.xinv_p.dn xint2.xinv_p.dp xint2.xinv_n.dn xint2.xinv_n.dp
+  foreach node xint2.dn_p xint2.dp_p xint2.dn_n xint2.dp_n
     let stop_{$clock}_$node = -1e30
     meas tran stop_{$clock}_$node find v($node) at=$&t_end
   end
@@ -101,7 +101,7 @@ foreach clock 14 15 17 20
   end
 end
 foreach clock 17 20
-  foreach node xint2.xinv_p.dn xint2.xinv_p.dp xint2.xinv_n.dn xint2.xinv_n.dp
+  foreach node xint2.dn_p xint2.dp_p xint2.dn_n xint2.dp_n
     let last_sample = stop_{$clock}_$node
     if last_sample < -1e29
       let failed = 1
@@ -177,10 +177,10 @@ if failed = 0
       echo "gain_{$clock}_{$half}_db = $&gain_db"
       let swing = swing_{$clock}_{$half}
       echo "swing_{$clock}_{$half} = $&swing"
-      let vds_n_in = stop_{$clock}_xint2.xinv_{$half}.dn
-      let vds_n_cas = stop_{$clock}_x2{$half} - stop_{$clock}_xint2.xinv_{$half}.dn
-      let vds_p_cas = stop_{$clock}_xint2.xinv_{$half}.dp - stop_{$clock}_x2{$half}
-      let vds_p_in = stop_{$clock}_xint2.vddi - stop_{$clock}_xint2.xinv_{$half}.dp
+      let vds_n_in = stop_{$clock}_xint2.dn_{$half}
+      let vds_n_cas = stop_{$clock}_x2{$half} - stop_{$clock}_xint2.dn_{$half}
+      let vds_p_cas = stop_{$clock}_xint2.dp_{$half} - stop_{$clock}_x2{$half}
+      let vds_p_in = stop_{$clock}_xint2.vddi - stop_{$clock}_xint2.dp_{$half}
       echo "vds_ncas_{$clock}_{$half} = $&vds_n_cas"
       echo "vds_pcas_{$clock}_{$half} = $&vds_p_cas"
       let vdsat = vdsat_{$clock}_{$half}_xn_in

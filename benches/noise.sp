@@ -76,28 +76,28 @@ lhold_cc1_p xint1.xp hold_cc1_p 1G
 vhold_cc1_p hold_cc1_p xint1.gp dc -0.07
 lhold_cc1_n xint1.xn hold_cc1_n 1G
 vhold_cc1_n hold_cc1_n xint1.gn dc -0.07
-lhold_shift1_pn xint1.xinv_p.xboost_n.gate hold_shift1_pn 1G
-vhold_shift1_pn hold_shift1_pn xint1.xinv_p.dn dc 0.17
-lhold_shift1_pp xint1.xinv_p.dp hold_shift1_pp 1G
-vhold_shift1_pp hold_shift1_pp xint1.xinv_p.xboost_p.gate dc 0.29
-lhold_shift1_nn xint1.xinv_n.xboost_n.gate hold_shift1_nn 1G
-vhold_shift1_nn hold_shift1_nn xint1.xinv_n.dn dc 0.17
-lhold_shift1_np xint1.xinv_n.dp hold_shift1_np 1G
-vhold_shift1_np hold_shift1_np xint1.xinv_n.xboost_p.gate dc 0.29
+lhold_shift1_pn xint1.gboost_n_p hold_shift1_pn 1G
+vhold_shift1_pn hold_shift1_pn xint1.dn_p dc 0.17
+lhold_shift1_pp xint1.dp_p hold_shift1_pp 1G
+vhold_shift1_pp hold_shift1_pp xint1.gboost_p_p dc 0.29
+lhold_shift1_nn xint1.gboost_n_n hold_shift1_nn 1G
+vhold_shift1_nn hold_shift1_nn xint1.dn_n dc 0.17
+lhold_shift1_np xint1.dp_n hold_shift1_np 1G
+vhold_shift1_np hold_shift1_np xint1.gboost_p_n dc 0.29
 
 * holds in int2, which autozeroes and refreshes in that phase
 lhold_ci2_p xint2.xp hold_ci2_p 1G
 vhold_ci2_p hold_ci2_p xint2.fp dc -0.07
 lhold_ci2_n xint2.xn hold_ci2_n 1G
 vhold_ci2_n hold_ci2_n xint2.fn dc -0.07
-lhold_shift2_pn xint2.xinv_p.xboost_n.gate hold_shift2_pn 1G
-vhold_shift2_pn hold_shift2_pn xint2.xinv_p.dn dc 0.17
-lhold_shift2_pp xint2.xinv_p.dp hold_shift2_pp 1G
-vhold_shift2_pp hold_shift2_pp xint2.xinv_p.xboost_p.gate dc 0.29
-lhold_shift2_nn xint2.xinv_n.xboost_n.gate hold_shift2_nn 1G
-vhold_shift2_nn hold_shift2_nn xint2.xinv_n.dn dc 0.17
-lhold_shift2_np xint2.xinv_n.dp hold_shift2_np 1G
-vhold_shift2_np hold_shift2_np xint2.xinv_n.xboost_p.gate dc 0.29
+lhold_shift2_pn xint2.gboost_n_p hold_shift2_pn 1G
+vhold_shift2_pn hold_shift2_pn xint2.dn_p dc 0.17
+lhold_shift2_pp xint2.dp_p hold_shift2_pp 1G
+vhold_shift2_pp hold_shift2_pp xint2.gboost_p_p dc 0.29
+lhold_shift2_nn xint2.gboost_n_n hold_shift2_nn 1G
+vhold_shift2_nn hold_shift2_nn xint2.dn_n dc 0.17
+lhold_shift2_np xint2.dp_n hold_shift2_np 1G
+vhold_shift2_np hold_shift2_np xint2.gboost_p_n dc 0.29
 
 * differential voltage across Ci1, the stored state
 estate_p state_p 0 xint1.fp xint1.xp 1
@@ -105,10 +105,10 @@ estate_n state_p state xint1.fn xint1.xn 1
 
 .control
 save v(x1p) v(x1n) v(x2p) v(x2n) v(xint1.xp) v(xint1.xn) v(xint1.fp) v(xint1.fn) v(xint1.gp) v(xint1.gn) v(xint1.vddi)
-save v(xint1.xinv_p.dn) v(xint1.xinv_p.dp) v(xint1.xinv_n.dn) v(xint1.xinv_n.dp) v(xint1.xinv_p.cn) v(xint1.xinv_p.cp) v(xint1.xinv_n.cn) v(xint1.xinv_n.cp)
-save v(xint1.xinv_p.xboost_n.gate) v(xint1.xinv_p.xboost_p.gate) v(xint1.xinv_n.xboost_n.gate) v(xint1.xinv_n.xboost_p.gate)
-save v(xint2.xp) v(xint2.xn) v(xint2.fp) v(xint2.fn) v(xint2.vddi) v(xint2.xinv_p.dn) v(xint2.xinv_p.dp) v(xint2.xinv_n.dn) v(xint2.xinv_n.dp)
-save v(xint2.xinv_p.xboost_n.gate) v(xint2.xinv_p.xboost_p.gate) v(xint2.xinv_n.xboost_n.gate) v(xint2.xinv_n.xboost_p.gate)
+save v(xint1.dn_p) v(xint1.dp_p) v(xint1.dn_n) v(xint1.dp_n) v(xint1.cn_p) v(xint1.cp_p) v(xint1.cn_n) v(xint1.cp_n)
+save v(xint1.gboost_n_p) v(xint1.gboost_p_p) v(xint1.gboost_n_n) v(xint1.gboost_p_n)
+save v(xint2.xp) v(xint2.xn) v(xint2.fp) v(xint2.fn) v(xint2.vddi) v(xint2.dn_p) v(xint2.dp_p) v(xint2.dn_n) v(xint2.dp_n)
+save v(xint2.gboost_n_p) v(xint2.gboost_p_p) v(xint2.gboost_n_n) v(xint2.gboost_p_n)
 let stop = 8 * period + late
 tran 1n $&stop
 set tran_plot = $curplot
@@ -116,7 +116,7 @@ set tran_plot = $curplot
 * read the end of the last integration phase
 let moment = 8 * period + late - 5n
 let failed = 0
-foreach node x1p x1n x2p x2n xint1.xp xint1.xn xint1.fp xint1.fn xint1.gp xint1.gn xint1.vddi xint1.xinv_p.dn xint1.xinv_p.dp xint1.xinv_n.dn xint1.xinv_n.dp xint1.xinv_p.cn xint1.xinv_p.cp xint1.xinv_n.cn xint1.xinv_n.cp xint1.xinv_p.xboost_n.gate xint1.xinv_p.xboost_p.gate xint1.xinv_n.xboost_n.gate xint1.xinv_n.xboost_p.gate xint2.xp xint2.xn xint2.fp xint2.fn xint2.vddi xint2.xinv_p.dn xint2.xinv_p.dp xint2.xinv_n.dn xint2.xinv_n.dp xint2.xinv_p.xboost_n.gate xint2.xinv_p.xboost_p.gate xint2.xinv_n.xboost_n.gate xint2.xinv_n.xboost_p.gate
+foreach node x1p x1n x2p x2n xint1.xp xint1.xn xint1.fp xint1.fn xint1.gp xint1.gn xint1.vddi xint1.dn_p xint1.dp_p xint1.dn_n xint1.dp_n xint1.cn_p xint1.cp_p xint1.cn_n xint1.cp_n xint1.gboost_n_p xint1.gboost_p_p xint1.gboost_n_n xint1.gboost_p_n xint2.xp xint2.xn xint2.fp xint2.fn xint2.vddi xint2.dn_p xint2.dp_p xint2.dn_n xint2.dp_n xint2.gboost_n_p xint2.gboost_p_p xint2.gboost_n_n xint2.gboost_p_n
   let end_$node = -1e30
   meas tran end_$node find v($node) at=$&moment
   if end_$node < -1e29
@@ -136,25 +136,25 @@ if failed = 0
   alter vhold_cc1_p dc = $&held
   let held = end_xint1.xn - end_xint1.gn
   alter vhold_cc1_n dc = $&held
-  let held = end_xint1.xinv_p.xboost_n.gate - end_xint1.xinv_p.dn
+  let held = end_xint1.gboost_n_p - end_xint1.dn_p
   alter vhold_shift1_pn dc = $&held
-  let held = end_xint1.xinv_p.dp - end_xint1.xinv_p.xboost_p.gate
+  let held = end_xint1.dp_p - end_xint1.gboost_p_p
   alter vhold_shift1_pp dc = $&held
-  let held = end_xint1.xinv_n.xboost_n.gate - end_xint1.xinv_n.dn
+  let held = end_xint1.gboost_n_n - end_xint1.dn_n
   alter vhold_shift1_nn dc = $&held
-  let held = end_xint1.xinv_n.dp - end_xint1.xinv_n.xboost_p.gate
+  let held = end_xint1.dp_n - end_xint1.gboost_p_n
   alter vhold_shift1_np dc = $&held
   let held = end_xint2.xp - end_xint2.fp
   alter vhold_ci2_p dc = $&held
   let held = end_xint2.xn - end_xint2.fn
   alter vhold_ci2_n dc = $&held
-  let held = end_xint2.xinv_p.xboost_n.gate - end_xint2.xinv_p.dn
+  let held = end_xint2.gboost_n_p - end_xint2.dn_p
   alter vhold_shift2_pn dc = $&held
-  let held = end_xint2.xinv_p.dp - end_xint2.xinv_p.xboost_p.gate
+  let held = end_xint2.dp_p - end_xint2.gboost_p_p
   alter vhold_shift2_pp dc = $&held
-  let held = end_xint2.xinv_n.xboost_n.gate - end_xint2.xinv_n.dn
+  let held = end_xint2.gboost_n_n - end_xint2.dn_n
   alter vhold_shift2_nn dc = $&held
-  let held = end_xint2.xinv_n.dp - end_xint2.xinv_n.xboost_p.gate
+  let held = end_xint2.dp_n - end_xint2.gboost_p_n
   alter vhold_shift2_np dc = $&held
 
   * restore the full inductance for op and noise
@@ -165,7 +165,7 @@ if failed = 0
   * compare the operating point with the transient
   op
   let worst = 0
-  foreach node x1p x1n x2p x2n xint1.xp xint1.xn xint1.fp xint1.fn xint1.gp xint1.gn xint1.vddi xint1.xinv_p.dn xint1.xinv_p.dp xint1.xinv_n.dn xint1.xinv_n.dp xint1.xinv_p.cn xint1.xinv_p.cp xint1.xinv_n.cn xint1.xinv_n.cp xint1.xinv_p.xboost_n.gate xint1.xinv_p.xboost_p.gate xint1.xinv_n.xboost_n.gate xint1.xinv_n.xboost_p.gate xint2.xp xint2.xn xint2.fp xint2.fn xint2.vddi xint2.xinv_p.dn xint2.xinv_p.dp xint2.xinv_n.dn xint2.xinv_n.dp xint2.xinv_p.xboost_n.gate xint2.xinv_p.xboost_p.gate xint2.xinv_n.xboost_n.gate xint2.xinv_n.xboost_p.gate
+  foreach node x1p x1n x2p x2n xint1.xp xint1.xn xint1.fp xint1.fn xint1.gp xint1.gn xint1.vddi xint1.dn_p xint1.dp_p xint1.dn_n xint1.dp_n xint1.cn_p xint1.cp_p xint1.cn_n xint1.cp_n xint1.gboost_n_p xint1.gboost_p_p xint1.gboost_n_n xint1.gboost_p_n xint2.xp xint2.xn xint2.fp xint2.fn xint2.vddi xint2.dn_p xint2.dp_p xint2.dn_n xint2.dp_n xint2.gboost_n_p xint2.gboost_p_p xint2.gboost_n_n xint2.gboost_p_n
     let at_dc = v($node)
     let in_transient = {$tran_plot}.end_$node
     let difference = 1000 * (at_dc - in_transient)
@@ -184,13 +184,26 @@ if failed = 0
   echo "period $&period" >> noise_values.txt
   echo "autozero_interval $&autozero_interval" >> noise_values.txt
   foreach half p n
-    let capacitance = @c.xint1.xcs_{$half}.c1[capacitance]
+    * int1's capacitors are built of 0.15 pF units
+    let capacitance = 0
+    foreach unit 1 2 3 4 5 6 7 8 9 10
+      let capacitance = capacitance + @c.xint1.xcs_{$half}{$unit}.c1[capacitance]
+    end
     echo "cs1_$half $&capacitance" >> noise_values.txt
-    let capacitance = @c.xint1.xci_{$half}1.c1[capacitance] + @c.xint1.xci_{$half}2.c1[capacitance] + @c.xint1.xci_{$half}3.c1[capacitance] + @c.xint1.xci_{$half}4.c1[capacitance] + @c.xint1.xci_{$half}5.c1[capacitance]
+    let capacitance = 0
+    foreach unit 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50
+      let capacitance = capacitance + @c.xint1.xci_{$half}{$unit}.c1[capacitance]
+    end
     echo "ci1_$half $&capacitance" >> noise_values.txt
-    let capacitance = @c.xint1.xcm_{$half}p.c1[capacitance] + @c.xint1.xcm_{$half}n.c1[capacitance]
+    let capacitance = 0
+    foreach unit 1 2 3 4 5
+      let capacitance = capacitance + @c.xint1.xcm_{$half}p{$unit}.c1[capacitance] + @c.xint1.xcm_{$half}n{$unit}.c1[capacitance]
+    end
     echo "cm1_$half $&capacitance" >> noise_values.txt
-    let capacitance = @c.xint1.xcc_{$half}.c1[capacitance]
+    let capacitance = 0
+    foreach unit 1 2 3 4
+      let capacitance = capacitance + @c.xint1.xcc_{$half}{$unit}.c1[capacitance]
+    end
     echo "cc1_$half $&capacitance" >> noise_values.txt
     foreach booster n p
       let capacitance = @c.xint1.xinv_{$half}.xboost_{$booster}.xshift.c1[capacitance]

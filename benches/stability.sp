@@ -71,21 +71,21 @@ vk_main_int2_autozero k_main_int2_autozero 0 pulse(0 {kick} 2856n 1n 1n 125n 10)
 gk_main_int2_autozero_p 0 xint2.gp k_main_int2_autozero 0 1u
 gk_main_int2_autozero_n xint2.gn 0 k_main_int2_autozero 0 1u
 vk_booster_int1_n_autozero k_booster_int1_n_autozero 0 pulse(0 {kick} 3106n 1n 1n 125n 10)
-gk_booster_int1_n_autozero 0 xint1.xinv_p.dn k_booster_int1_n_autozero 0 0.3u
+gk_booster_int1_n_autozero 0 xint1.dn_p k_booster_int1_n_autozero 0 0.3u
 vk_booster_int1_n_integration k_booster_int1_n_integration 0 pulse(0 {kick} 3356n 1n 1n 125n 10)
-gk_booster_int1_n_integration 0 xint1.xinv_p.dn k_booster_int1_n_integration 0 0.3u
+gk_booster_int1_n_integration 0 xint1.dn_p k_booster_int1_n_integration 0 0.3u
 vk_booster_int1_p_autozero k_booster_int1_p_autozero 0 pulse(0 {kick} 3606n 1n 1n 125n 10)
-gk_booster_int1_p_autozero xint1.xinv_p.dp 0 k_booster_int1_p_autozero 0 0.3u
+gk_booster_int1_p_autozero xint1.dp_p 0 k_booster_int1_p_autozero 0 0.3u
 vk_booster_int1_p_integration k_booster_int1_p_integration 0 pulse(0 {kick} 3856n 1n 1n 125n 10)
-gk_booster_int1_p_integration xint1.xinv_p.dp 0 k_booster_int1_p_integration 0 0.3u
+gk_booster_int1_p_integration xint1.dp_p 0 k_booster_int1_p_integration 0 0.3u
 vk_booster_int2_n_integration k_booster_int2_n_integration 0 pulse(0 {kick} 4106n 1n 1n 125n 10)
-gk_booster_int2_n_integration 0 xint2.xinv_p.dn k_booster_int2_n_integration 0 0.15u
+gk_booster_int2_n_integration 0 xint2.dn_p k_booster_int2_n_integration 0 0.15u
 vk_booster_int2_n_autozero k_booster_int2_n_autozero 0 pulse(0 {kick} 4356n 1n 1n 125n 10)
-gk_booster_int2_n_autozero 0 xint2.xinv_p.dn k_booster_int2_n_autozero 0 0.15u
+gk_booster_int2_n_autozero 0 xint2.dn_p k_booster_int2_n_autozero 0 0.15u
 vk_booster_int2_p_integration k_booster_int2_p_integration 0 pulse(0 {kick} 4606n 1n 1n 125n 10)
-gk_booster_int2_p_integration xint2.xinv_p.dp 0 k_booster_int2_p_integration 0 0.15u
+gk_booster_int2_p_integration xint2.dp_p 0 k_booster_int2_p_integration 0 0.15u
 vk_booster_int2_p_autozero k_booster_int2_p_autozero 0 pulse(0 {kick} 4856n 1n 1n 125n 10)
-gk_booster_int2_p_autozero xint2.xinv_p.dp 0 k_booster_int2_p_autozero 0 0.15u
+gk_booster_int2_p_autozero xint2.dp_p 0 k_booster_int2_p_autozero 0 0.15u
 vk_main_int2_integration_common k_main_int2_integration_common 0 pulse(0 {kick} 5106n 1n 1n 125n 10)
 gk_main_int2_integration_common_p 0 x2p k_main_int2_integration_common 0 0.1u
 gk_main_int2_integration_common_n 0 x2n k_main_int2_integration_common 0 0.1u
@@ -105,7 +105,7 @@ gk_regulator_int2 0 xint2.vddi k_regulator_int2 0 0.7u
 .control
 set wr_singlescale
 set wr_vecnames
-save v(x1p) v(x1n) v(x2p) v(x2n) v(xint1.vddi) v(xint2.vddi) v(xint1.xinv_p.dn) v(xint1.xinv_p.dp) v(xint2.xinv_p.dn) v(xint2.xinv_p.dp) v(k_main_int1_autozero) v(k_main_int1_integration) v(k_main_int2_integration) v(k_main_int2_autozero) v(k_main_int1_integration_common) v(k_main_int2_integration_common) v(k_booster_int1_n_autozero) v(k_booster_int1_n_integration) v(k_booster_int1_p_autozero) v(k_booster_int1_p_integration) v(k_booster_int2_n_integration) v(k_booster_int2_n_autozero) v(k_booster_int2_p_integration) v(k_booster_int2_p_autozero) v(k_regulator_int1) v(k_regulator_int2)
+save v(x1p) v(x1n) v(x2p) v(x2n) v(xint1.vddi) v(xint2.vddi) v(xint1.dn_p) v(xint1.dp_p) v(xint2.dn_p) v(xint2.dp_p) v(k_main_int1_autozero) v(k_main_int1_integration) v(k_main_int2_integration) v(k_main_int2_autozero) v(k_main_int1_integration_common) v(k_main_int2_integration_common) v(k_booster_int1_n_autozero) v(k_booster_int1_n_integration) v(k_booster_int1_p_autozero) v(k_booster_int1_p_integration) v(k_booster_int2_n_integration) v(k_booster_int2_n_autozero) v(k_booster_int2_p_integration) v(k_booster_int2_p_autozero) v(k_regulator_int1) v(k_regulator_int2)
 
 * run quiet, then kicked
 let pass = 0
@@ -136,21 +136,21 @@ while pass < 2
   let kick_main_int2_autozero_p = v(k_main_int2_autozero)
   let resp_main_int2_autozero_n = -v(x2n)
   let kick_main_int2_autozero_n = v(k_main_int2_autozero)
-  let resp_booster_int1_n_autozero = v(xint1.xinv_p.dn)
+  let resp_booster_int1_n_autozero = v(xint1.dn_p)
   let kick_booster_int1_n_autozero = v(k_booster_int1_n_autozero)
-  let resp_booster_int1_n_integration = v(xint1.xinv_p.dn)
+  let resp_booster_int1_n_integration = v(xint1.dn_p)
   let kick_booster_int1_n_integration = v(k_booster_int1_n_integration)
-  let resp_booster_int1_p_autozero = v(xint1.xinv_p.dp)
+  let resp_booster_int1_p_autozero = v(xint1.dp_p)
   let kick_booster_int1_p_autozero = v(k_booster_int1_p_autozero)
-  let resp_booster_int1_p_integration = v(xint1.xinv_p.dp)
+  let resp_booster_int1_p_integration = v(xint1.dp_p)
   let kick_booster_int1_p_integration = v(k_booster_int1_p_integration)
-  let resp_booster_int2_n_integration = v(xint2.xinv_p.dn)
+  let resp_booster_int2_n_integration = v(xint2.dn_p)
   let kick_booster_int2_n_integration = v(k_booster_int2_n_integration)
-  let resp_booster_int2_n_autozero = v(xint2.xinv_p.dn)
+  let resp_booster_int2_n_autozero = v(xint2.dn_p)
   let kick_booster_int2_n_autozero = v(k_booster_int2_n_autozero)
-  let resp_booster_int2_p_integration = v(xint2.xinv_p.dp)
+  let resp_booster_int2_p_integration = v(xint2.dp_p)
   let kick_booster_int2_p_integration = v(k_booster_int2_p_integration)
-  let resp_booster_int2_p_autozero = v(xint2.xinv_p.dp)
+  let resp_booster_int2_p_autozero = v(xint2.dp_p)
   let kick_booster_int2_p_autozero = v(k_booster_int2_p_autozero)
   let resp_regulator_int1 = v(xint1.vddi)
   let kick_regulator_int1 = v(k_regulator_int1)

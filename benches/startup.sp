@@ -49,16 +49,16 @@ cload dout 0 20f
 
 .options reltol=1e-4 method=gear
 .control
-save v(clk) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.xint1.vddi) v(xdut.xint2.vddi) v(xdut.vbp) v(xdut.vbn) v(xdut.xint1.vgn) v(xdut.xint1.vtn) v(xdut.xint1.xinv_p.cn) v(xdut.xint1.xinv_p.cp) v(xdut.xint2.xinv_p.cn) v(xdut.xint2.xinv_p.cp)
+save v(clk) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.xint1.vddi) v(xdut.xint2.vddi) v(xdut.vbp) v(xdut.vbn) v(xdut.xint1.vgn) v(xdut.xint1.vtn) v(xdut.xint1.cn_p) v(xdut.xint1.cp_p) v(xdut.xint2.cn_p) v(xdut.xint2.cp_p)
 tran 1n 30u
 let cm1 = (v(xdut.x1p) + v(xdut.x1n)) / 2
 let cm2 = (v(xdut.x2p) + v(xdut.x2n)) / 2
 let vddi1 = v(xdut.xint1.vddi)
 let vddi2 = v(xdut.xint2.vddi)
-let cascode_n1 = v(xdut.xint1.xinv_p.cn)
-let cascode_p1 = v(xdut.xint1.xinv_p.cp)
-let cascode_n2 = v(xdut.xint2.xinv_p.cn)
-let cascode_p2 = v(xdut.xint2.xinv_p.cp)
+let cascode_n1 = v(xdut.xint1.cn_p)
+let cascode_p1 = v(xdut.xint1.cp_p)
+let cascode_n2 = v(xdut.xint2.cn_p)
+let cascode_p2 = v(xdut.xint2.cp_p)
 set wr_singlescale
 set wr_vecnames
 wrdata startup.txt v(clk) cm1 cm2 vddi1 vddi2 v(xdut.vbp) v(xdut.vbn) v(xdut.xint1.vgn) v(xdut.xint1.vtn) cascode_n1 cascode_p1 cascode_n2 cascode_p2

@@ -1,6 +1,6 @@
 * NMOS cascode booster
 
-.subckt booster_n out sense vgn vtn vbp refresh hold vdd vss
+.subckt booster_n out sense gate vgn vtn vbp refresh hold vdd vss
 
 * common-source stage and load
 xamp out gate vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ long L for gain, wide so it stays in weak inversion at the fast corner's booster current
@@ -17,8 +17,4 @@ xhold_bottom bottom hold vtn vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1
 * share charge with level shift
 xrefresh_top top refresh gate vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u $ small, so little charge reaches the gate
 xrefresh_bottom bottom refresh sense vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u $ small, nodes near vss
-
-* wire loads
-cw_gate gate vss 2f
-cw_out out vss 3f
 .ends booster_n

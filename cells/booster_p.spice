@@ -1,6 +1,6 @@
 * PMOS cascode booster
 
-.subckt booster_p out sense vgp vtp vbn refresh refreshb hold holdb vddi vdd vss
+.subckt booster_p out sense gate vgp vtp vbn refresh refreshb hold holdb vddi vdd vss
 
 * common-source stage and load
 xamp out gate vddi vddi sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ L kept short so its VSG leaves room below vddi, wide for weak inversion at the fast corner
@@ -17,8 +17,4 @@ xhold_bottom bottom vtp hold holdb vdd vss tgate
 * share charge with level shift
 xrefresh_top top gate refresh refreshb vdd vss tgate
 xrefresh_bottom bottom sense refresh refreshb vdd vss tgate
-
-* wire loads
-cw_gate gate vss 2f
-cw_out out vss 3f
 .ends booster_p

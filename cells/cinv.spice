@@ -1,6 +1,7 @@
 * Gain-boosted class-C cascode inverter
 
-.subckt cinv in out vddi vgn vtn vgp vtp vbp vbn refresh refreshb hold holdb vdd vss wn=8u wp=20u wc=32u ngn=2 ngp=4 ngc=4
+* The drawn int1 uses this cell, so it holds no estimated wire loads. Its inner nets are ports, and the schematic-only int2 loads them.
+.subckt cinv in out vddi vgn vtn vgp vtp vbp vbn refresh refreshb hold holdb vdd vss dn dp cn cp gate_n gate_p wn=8u wp=20u wc=32u ngn=2 ngp=4 ngc=4
 
 * input devices and cascodes
 xp_in dp in vddi vddi sg13_lv_pmos w={wp} l=0.5u ng={ngp} as={wp/ngp*0.34u} ad={wp/ngp*0.34u} ps={2*(wp/ngp+0.34u)} pd={2*(wp/ngp+0.34u)} $ 0.5 um for the lowest VTp at slow, width sets VSGp against VGSn at the fast floor
@@ -9,14 +10,6 @@ xn_cas out cn dn vss sg13_lv_nmos w={wc} l=0.13u ng={ngc} as={wc/ngc*0.34u} ad={
 xn_in dn in vss vss sg13_lv_nmos w={wn} l=0.13u ng={ngn} as={wn/ngn*0.34u} ad={wn/ngn*0.34u} ps={2*(wn/ngn+0.34u)} pd={2*(wn/ngn+0.34u)} $ 0.13 um for the highest VTn, which the low output half needs at fast
 
 * boosters
-xboost_n cn dn vgn vtn vbp refresh hold vdd vss booster_n
-xboost_p cp dp vgp vtp vbn refresh refreshb hold holdb vddi vdd vss booster_p
-
-* wire loads
-cw_in in vss 3f
-cw_out out vss 5f
-cw_dn dn vss 2f
-cw_dp dp vss 2f
-cw_cn cn vss 2f
-cw_cp cp vss 2f
+xboost_n cn dn gate_n vgn vtn vbp refresh hold vdd vss booster_n
+xboost_p cp dp gate_p vgp vtp vbn refresh refreshb hold holdb vddi vdd vss booster_p
 .ends cinv

@@ -36,25 +36,134 @@ xrefp_n1 an refp seldb seldb_b vdd vss tgate
 xrefp_n2 an refp seldb seldb_b vdd vss tgate
 xrefp_n3 an refp seldb seldb_b vdd vss tgate
 
-* sampling capacitors
-xcs_p ap xp cap_cmim w=31.6u l=31.6u $ Cs1 = 1.5 pF, kT/C at 85 C
-xcs_n an xn cap_cmim w=31.6u l=31.6u $ Cs1 = 1.5 pF, kT/C at 85 C
+* sampling capacitors, ten 0.15 pF units each
+* The summing node takes the top plates, so the bottom plate's substrate capacitance sits on the switched plate.
+xcs_p1 xp ap cap_cmim w=10u l=10u $ Cs1 = 1.52 pF in 10 units, kT/C at 85 C
+xcs_p2 xp ap cap_cmim w=10u l=10u $ Cs1 = 1.52 pF in 10 units, kT/C at 85 C
+xcs_p3 xp ap cap_cmim w=10u l=10u $ Cs1 = 1.52 pF in 10 units, kT/C at 85 C
+xcs_p4 xp ap cap_cmim w=10u l=10u $ Cs1 = 1.52 pF in 10 units, kT/C at 85 C
+xcs_p5 xp ap cap_cmim w=10u l=10u $ Cs1 = 1.52 pF in 10 units, kT/C at 85 C
+xcs_p6 xp ap cap_cmim w=10u l=10u $ Cs1 = 1.52 pF in 10 units, kT/C at 85 C
+xcs_p7 xp ap cap_cmim w=10u l=10u $ Cs1 = 1.52 pF in 10 units, kT/C at 85 C
+xcs_p8 xp ap cap_cmim w=10u l=10u $ Cs1 = 1.52 pF in 10 units, kT/C at 85 C
+xcs_p9 xp ap cap_cmim w=10u l=10u $ Cs1 = 1.52 pF in 10 units, kT/C at 85 C
+xcs_p10 xp ap cap_cmim w=10u l=10u $ Cs1 = 1.52 pF in 10 units, kT/C at 85 C
+xcs_n1 xn an cap_cmim w=10u l=10u $ Cs1 = 1.52 pF in 10 units, kT/C at 85 C
+xcs_n2 xn an cap_cmim w=10u l=10u $ Cs1 = 1.52 pF in 10 units, kT/C at 85 C
+xcs_n3 xn an cap_cmim w=10u l=10u $ Cs1 = 1.52 pF in 10 units, kT/C at 85 C
+xcs_n4 xn an cap_cmim w=10u l=10u $ Cs1 = 1.52 pF in 10 units, kT/C at 85 C
+xcs_n5 xn an cap_cmim w=10u l=10u $ Cs1 = 1.52 pF in 10 units, kT/C at 85 C
+xcs_n6 xn an cap_cmim w=10u l=10u $ Cs1 = 1.52 pF in 10 units, kT/C at 85 C
+xcs_n7 xn an cap_cmim w=10u l=10u $ Cs1 = 1.52 pF in 10 units, kT/C at 85 C
+xcs_n8 xn an cap_cmim w=10u l=10u $ Cs1 = 1.52 pF in 10 units, kT/C at 85 C
+xcs_n9 xn an cap_cmim w=10u l=10u $ Cs1 = 1.52 pF in 10 units, kT/C at 85 C
+xcs_n10 xn an cap_cmim w=10u l=10u $ Cs1 = 1.52 pF in 10 units, kT/C at 85 C
 
 * summing node precharge
 xvcm_p xp p1a vcm vss sg13_lv_nmos w=6u l=0.13u ng=2 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ 0.5 kOhm at 0.3 V, ss, leaves the reference switch its share of 2 kOhm
 xvcm_n xn p1a vcm vss sg13_lv_nmos w=6u l=0.13u ng=2 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ 0.5 kOhm at 0.3 V, ss, leaves the reference switch its share of 2 kOhm
 
-* integrating capacitors, five Cs1 units each
-xci_p1 xp fp cap_cmim w=31.6u l=31.6u $ Cs1 unit
-xci_p2 xp fp cap_cmim w=31.6u l=31.6u $ Cs1 unit
-xci_p3 xp fp cap_cmim w=31.6u l=31.6u $ Cs1 unit
-xci_p4 xp fp cap_cmim w=31.6u l=31.6u $ Cs1 unit
-xci_p5 xp fp cap_cmim w=31.6u l=31.6u $ Cs1 unit
-xci_n1 xn fn cap_cmim w=31.6u l=31.6u $ Cs1 unit
-xci_n2 xn fn cap_cmim w=31.6u l=31.6u $ Cs1 unit
-xci_n3 xn fn cap_cmim w=31.6u l=31.6u $ Cs1 unit
-xci_n4 xn fn cap_cmim w=31.6u l=31.6u $ Cs1 unit
-xci_n5 xn fn cap_cmim w=31.6u l=31.6u $ Cs1 unit
+* integrating capacitors, five Cs1 each
+xci_p1 xp fp cap_cmim w=10u l=10u $ Ci1 = 5 Cs1 in 50 units, k1 = 0.2
+xci_p2 xp fp cap_cmim w=10u l=10u $ Ci1 = 5 Cs1 in 50 units, k1 = 0.2
+xci_p3 xp fp cap_cmim w=10u l=10u $ Ci1 = 5 Cs1 in 50 units, k1 = 0.2
+xci_p4 xp fp cap_cmim w=10u l=10u $ Ci1 = 5 Cs1 in 50 units, k1 = 0.2
+xci_p5 xp fp cap_cmim w=10u l=10u $ Ci1 = 5 Cs1 in 50 units, k1 = 0.2
+xci_p6 xp fp cap_cmim w=10u l=10u $ Ci1 = 5 Cs1 in 50 units, k1 = 0.2
+xci_p7 xp fp cap_cmim w=10u l=10u $ Ci1 = 5 Cs1 in 50 units, k1 = 0.2
+xci_p8 xp fp cap_cmim w=10u l=10u $ Ci1 = 5 Cs1 in 50 units, k1 = 0.2
+xci_p9 xp fp cap_cmim w=10u l=10u $ Ci1 = 5 Cs1 in 50 units, k1 = 0.2
+xci_p10 xp fp cap_cmim w=10u l=10u $ Ci1 = 5 Cs1 in 50 units, k1 = 0.2
+xci_p11 xp fp cap_cmim w=10u l=10u $ Ci1 = 5 Cs1 in 50 units, k1 = 0.2
+xci_p12 xp fp cap_cmim w=10u l=10u $ Ci1 = 5 Cs1 in 50 units, k1 = 0.2
+xci_p13 xp fp cap_cmim w=10u l=10u $ Ci1 = 5 Cs1 in 50 units, k1 = 0.2
+xci_p14 xp fp cap_cmim w=10u l=10u $ Ci1 = 5 Cs1 in 50 units, k1 = 0.2
+xci_p15 xp fp cap_cmim w=10u l=10u $ Ci1 = 5 Cs1 in 50 units, k1 = 0.2
+xci_p16 xp fp cap_cmim w=10u l=10u $ Ci1 = 5 Cs1 in 50 units, k1 = 0.2
+xci_p17 xp fp cap_cmim w=10u l=10u $ Ci1 = 5 Cs1 in 50 units, k1 = 0.2
+xci_p18 xp fp cap_cmim w=10u l=10u $ Ci1 = 5 Cs1 in 50 units, k1 = 0.2
+xci_p19 xp fp cap_cmim w=10u l=10u $ Ci1 = 5 Cs1 in 50 units, k1 = 0.2
+xci_p20 xp fp cap_cmim w=10u l=10u $ Ci1 = 5 Cs1 in 50 units, k1 = 0.2
+xci_p21 xp fp cap_cmim w=10u l=10u $ Ci1 = 5 Cs1 in 50 units, k1 = 0.2
+xci_p22 xp fp cap_cmim w=10u l=10u $ Ci1 = 5 Cs1 in 50 units, k1 = 0.2
+xci_p23 xp fp cap_cmim w=10u l=10u $ Ci1 = 5 Cs1 in 50 units, k1 = 0.2
+xci_p24 xp fp cap_cmim w=10u l=10u $ Ci1 = 5 Cs1 in 50 units, k1 = 0.2
+xci_p25 xp fp cap_cmim w=10u l=10u $ Ci1 = 5 Cs1 in 50 units, k1 = 0.2
+xci_p26 xp fp cap_cmim w=10u l=10u $ Ci1 = 5 Cs1 in 50 units, k1 = 0.2
+xci_p27 xp fp cap_cmim w=10u l=10u $ Ci1 = 5 Cs1 in 50 units, k1 = 0.2
+xci_p28 xp fp cap_cmim w=10u l=10u $ Ci1 = 5 Cs1 in 50 units, k1 = 0.2
+xci_p29 xp fp cap_cmim w=10u l=10u $ Ci1 = 5 Cs1 in 50 units, k1 = 0.2
+xci_p30 xp fp cap_cmim w=10u l=10u $ Ci1 = 5 Cs1 in 50 units, k1 = 0.2
+xci_p31 xp fp cap_cmim w=10u l=10u $ Ci1 = 5 Cs1 in 50 units, k1 = 0.2
+xci_p32 xp fp cap_cmim w=10u l=10u $ Ci1 = 5 Cs1 in 50 units, k1 = 0.2
+xci_p33 xp fp cap_cmim w=10u l=10u $ Ci1 = 5 Cs1 in 50 units, k1 = 0.2
+xci_p34 xp fp cap_cmim w=10u l=10u $ Ci1 = 5 Cs1 in 50 units, k1 = 0.2
+xci_p35 xp fp cap_cmim w=10u l=10u $ Ci1 = 5 Cs1 in 50 units, k1 = 0.2
+xci_p36 xp fp cap_cmim w=10u l=10u $ Ci1 = 5 Cs1 in 50 units, k1 = 0.2
+xci_p37 xp fp cap_cmim w=10u l=10u $ Ci1 = 5 Cs1 in 50 units, k1 = 0.2
+xci_p38 xp fp cap_cmim w=10u l=10u $ Ci1 = 5 Cs1 in 50 units, k1 = 0.2
+xci_p39 xp fp cap_cmim w=10u l=10u $ Ci1 = 5 Cs1 in 50 units, k1 = 0.2
+xci_p40 xp fp cap_cmim w=10u l=10u $ Ci1 = 5 Cs1 in 50 units, k1 = 0.2
+xci_p41 xp fp cap_cmim w=10u l=10u $ Ci1 = 5 Cs1 in 50 units, k1 = 0.2
+xci_p42 xp fp cap_cmim w=10u l=10u $ Ci1 = 5 Cs1 in 50 units, k1 = 0.2
+xci_p43 xp fp cap_cmim w=10u l=10u $ Ci1 = 5 Cs1 in 50 units, k1 = 0.2
+xci_p44 xp fp cap_cmim w=10u l=10u $ Ci1 = 5 Cs1 in 50 units, k1 = 0.2
+xci_p45 xp fp cap_cmim w=10u l=10u $ Ci1 = 5 Cs1 in 50 units, k1 = 0.2
+xci_p46 xp fp cap_cmim w=10u l=10u $ Ci1 = 5 Cs1 in 50 units, k1 = 0.2
+xci_p47 xp fp cap_cmim w=10u l=10u $ Ci1 = 5 Cs1 in 50 units, k1 = 0.2
+xci_p48 xp fp cap_cmim w=10u l=10u $ Ci1 = 5 Cs1 in 50 units, k1 = 0.2
+xci_p49 xp fp cap_cmim w=10u l=10u $ Ci1 = 5 Cs1 in 50 units, k1 = 0.2
+xci_p50 xp fp cap_cmim w=10u l=10u $ Ci1 = 5 Cs1 in 50 units, k1 = 0.2
+xci_n1 xn fn cap_cmim w=10u l=10u $ Ci1 = 5 Cs1 in 50 units, k1 = 0.2
+xci_n2 xn fn cap_cmim w=10u l=10u $ Ci1 = 5 Cs1 in 50 units, k1 = 0.2
+xci_n3 xn fn cap_cmim w=10u l=10u $ Ci1 = 5 Cs1 in 50 units, k1 = 0.2
+xci_n4 xn fn cap_cmim w=10u l=10u $ Ci1 = 5 Cs1 in 50 units, k1 = 0.2
+xci_n5 xn fn cap_cmim w=10u l=10u $ Ci1 = 5 Cs1 in 50 units, k1 = 0.2
+xci_n6 xn fn cap_cmim w=10u l=10u $ Ci1 = 5 Cs1 in 50 units, k1 = 0.2
+xci_n7 xn fn cap_cmim w=10u l=10u $ Ci1 = 5 Cs1 in 50 units, k1 = 0.2
+xci_n8 xn fn cap_cmim w=10u l=10u $ Ci1 = 5 Cs1 in 50 units, k1 = 0.2
+xci_n9 xn fn cap_cmim w=10u l=10u $ Ci1 = 5 Cs1 in 50 units, k1 = 0.2
+xci_n10 xn fn cap_cmim w=10u l=10u $ Ci1 = 5 Cs1 in 50 units, k1 = 0.2
+xci_n11 xn fn cap_cmim w=10u l=10u $ Ci1 = 5 Cs1 in 50 units, k1 = 0.2
+xci_n12 xn fn cap_cmim w=10u l=10u $ Ci1 = 5 Cs1 in 50 units, k1 = 0.2
+xci_n13 xn fn cap_cmim w=10u l=10u $ Ci1 = 5 Cs1 in 50 units, k1 = 0.2
+xci_n14 xn fn cap_cmim w=10u l=10u $ Ci1 = 5 Cs1 in 50 units, k1 = 0.2
+xci_n15 xn fn cap_cmim w=10u l=10u $ Ci1 = 5 Cs1 in 50 units, k1 = 0.2
+xci_n16 xn fn cap_cmim w=10u l=10u $ Ci1 = 5 Cs1 in 50 units, k1 = 0.2
+xci_n17 xn fn cap_cmim w=10u l=10u $ Ci1 = 5 Cs1 in 50 units, k1 = 0.2
+xci_n18 xn fn cap_cmim w=10u l=10u $ Ci1 = 5 Cs1 in 50 units, k1 = 0.2
+xci_n19 xn fn cap_cmim w=10u l=10u $ Ci1 = 5 Cs1 in 50 units, k1 = 0.2
+xci_n20 xn fn cap_cmim w=10u l=10u $ Ci1 = 5 Cs1 in 50 units, k1 = 0.2
+xci_n21 xn fn cap_cmim w=10u l=10u $ Ci1 = 5 Cs1 in 50 units, k1 = 0.2
+xci_n22 xn fn cap_cmim w=10u l=10u $ Ci1 = 5 Cs1 in 50 units, k1 = 0.2
+xci_n23 xn fn cap_cmim w=10u l=10u $ Ci1 = 5 Cs1 in 50 units, k1 = 0.2
+xci_n24 xn fn cap_cmim w=10u l=10u $ Ci1 = 5 Cs1 in 50 units, k1 = 0.2
+xci_n25 xn fn cap_cmim w=10u l=10u $ Ci1 = 5 Cs1 in 50 units, k1 = 0.2
+xci_n26 xn fn cap_cmim w=10u l=10u $ Ci1 = 5 Cs1 in 50 units, k1 = 0.2
+xci_n27 xn fn cap_cmim w=10u l=10u $ Ci1 = 5 Cs1 in 50 units, k1 = 0.2
+xci_n28 xn fn cap_cmim w=10u l=10u $ Ci1 = 5 Cs1 in 50 units, k1 = 0.2
+xci_n29 xn fn cap_cmim w=10u l=10u $ Ci1 = 5 Cs1 in 50 units, k1 = 0.2
+xci_n30 xn fn cap_cmim w=10u l=10u $ Ci1 = 5 Cs1 in 50 units, k1 = 0.2
+xci_n31 xn fn cap_cmim w=10u l=10u $ Ci1 = 5 Cs1 in 50 units, k1 = 0.2
+xci_n32 xn fn cap_cmim w=10u l=10u $ Ci1 = 5 Cs1 in 50 units, k1 = 0.2
+xci_n33 xn fn cap_cmim w=10u l=10u $ Ci1 = 5 Cs1 in 50 units, k1 = 0.2
+xci_n34 xn fn cap_cmim w=10u l=10u $ Ci1 = 5 Cs1 in 50 units, k1 = 0.2
+xci_n35 xn fn cap_cmim w=10u l=10u $ Ci1 = 5 Cs1 in 50 units, k1 = 0.2
+xci_n36 xn fn cap_cmim w=10u l=10u $ Ci1 = 5 Cs1 in 50 units, k1 = 0.2
+xci_n37 xn fn cap_cmim w=10u l=10u $ Ci1 = 5 Cs1 in 50 units, k1 = 0.2
+xci_n38 xn fn cap_cmim w=10u l=10u $ Ci1 = 5 Cs1 in 50 units, k1 = 0.2
+xci_n39 xn fn cap_cmim w=10u l=10u $ Ci1 = 5 Cs1 in 50 units, k1 = 0.2
+xci_n40 xn fn cap_cmim w=10u l=10u $ Ci1 = 5 Cs1 in 50 units, k1 = 0.2
+xci_n41 xn fn cap_cmim w=10u l=10u $ Ci1 = 5 Cs1 in 50 units, k1 = 0.2
+xci_n42 xn fn cap_cmim w=10u l=10u $ Ci1 = 5 Cs1 in 50 units, k1 = 0.2
+xci_n43 xn fn cap_cmim w=10u l=10u $ Ci1 = 5 Cs1 in 50 units, k1 = 0.2
+xci_n44 xn fn cap_cmim w=10u l=10u $ Ci1 = 5 Cs1 in 50 units, k1 = 0.2
+xci_n45 xn fn cap_cmim w=10u l=10u $ Ci1 = 5 Cs1 in 50 units, k1 = 0.2
+xci_n46 xn fn cap_cmim w=10u l=10u $ Ci1 = 5 Cs1 in 50 units, k1 = 0.2
+xci_n47 xn fn cap_cmim w=10u l=10u $ Ci1 = 5 Cs1 in 50 units, k1 = 0.2
+xci_n48 xn fn cap_cmim w=10u l=10u $ Ci1 = 5 Cs1 in 50 units, k1 = 0.2
+xci_n49 xn fn cap_cmim w=10u l=10u $ Ci1 = 5 Cs1 in 50 units, k1 = 0.2
+xci_n50 xn fn cap_cmim w=10u l=10u $ Ci1 = 5 Cs1 in 50 units, k1 = 0.2
 
 * connect Ci1 on p2 only
 xfb_p1 fp x1p p2 p2b vdd vss tgate
@@ -63,20 +172,42 @@ xfb_n1 fn x1n p2 p2b vdd vss tgate
 xfb_n2 fn x1n p2 p2b vdd vss tgate
 
 * common-mode feedback capacitors
-xcm_pp xp x1p cap_cmim w=22.3u l=22.3u $ Ccm/2 = 0.75 pF, common mode within 16 clocks
-xcm_pn xp x1n cap_cmim w=22.3u l=22.3u $ Ccm/2 = 0.75 pF
-xcm_np xn x1p cap_cmim w=22.3u l=22.3u $ Ccm/2 = 0.75 pF
-xcm_nn xn x1n cap_cmim w=22.3u l=22.3u $ Ccm/2 = 0.75 pF
+xcm_pp1 xp x1p cap_cmim w=10u l=10u $ Ccm/2 = 0.76 pF in 5 units, common mode within 16 clocks
+xcm_pp2 xp x1p cap_cmim w=10u l=10u $ Ccm/2 = 0.76 pF in 5 units, common mode within 16 clocks
+xcm_pp3 xp x1p cap_cmim w=10u l=10u $ Ccm/2 = 0.76 pF in 5 units, common mode within 16 clocks
+xcm_pp4 xp x1p cap_cmim w=10u l=10u $ Ccm/2 = 0.76 pF in 5 units, common mode within 16 clocks
+xcm_pp5 xp x1p cap_cmim w=10u l=10u $ Ccm/2 = 0.76 pF in 5 units, common mode within 16 clocks
+xcm_pn1 xp x1n cap_cmim w=10u l=10u $ Ccm/2 = 0.76 pF in 5 units
+xcm_pn2 xp x1n cap_cmim w=10u l=10u $ Ccm/2 = 0.76 pF in 5 units
+xcm_pn3 xp x1n cap_cmim w=10u l=10u $ Ccm/2 = 0.76 pF in 5 units
+xcm_pn4 xp x1n cap_cmim w=10u l=10u $ Ccm/2 = 0.76 pF in 5 units
+xcm_pn5 xp x1n cap_cmim w=10u l=10u $ Ccm/2 = 0.76 pF in 5 units
+xcm_np1 xn x1p cap_cmim w=10u l=10u $ Ccm/2 = 0.76 pF in 5 units
+xcm_np2 xn x1p cap_cmim w=10u l=10u $ Ccm/2 = 0.76 pF in 5 units
+xcm_np3 xn x1p cap_cmim w=10u l=10u $ Ccm/2 = 0.76 pF in 5 units
+xcm_np4 xn x1p cap_cmim w=10u l=10u $ Ccm/2 = 0.76 pF in 5 units
+xcm_np5 xn x1p cap_cmim w=10u l=10u $ Ccm/2 = 0.76 pF in 5 units
+xcm_nn1 xn x1n cap_cmim w=10u l=10u $ Ccm/2 = 0.76 pF in 5 units
+xcm_nn2 xn x1n cap_cmim w=10u l=10u $ Ccm/2 = 0.76 pF in 5 units
+xcm_nn3 xn x1n cap_cmim w=10u l=10u $ Ccm/2 = 0.76 pF in 5 units
+xcm_nn4 xn x1n cap_cmim w=10u l=10u $ Ccm/2 = 0.76 pF in 5 units
+xcm_nn5 xn x1n cap_cmim w=10u l=10u $ Ccm/2 = 0.76 pF in 5 units
 
 * autozero
-xcc_p xp gp cap_cmim w=20u l=20u $ 0.6 pF, ten times the inverter input
-xcc_n xn gn cap_cmim w=20u l=20u $ 0.6 pF, ten times the inverter input
+xcc_p1 xp gp cap_cmim w=10u l=10u $ 0.61 pF in 4 units, ten times the inverter input
+xcc_p2 xp gp cap_cmim w=10u l=10u $ 0.61 pF in 4 units, ten times the inverter input
+xcc_p3 xp gp cap_cmim w=10u l=10u $ 0.61 pF in 4 units, ten times the inverter input
+xcc_p4 xp gp cap_cmim w=10u l=10u $ 0.61 pF in 4 units, ten times the inverter input
+xcc_n1 xn gn cap_cmim w=10u l=10u $ 0.61 pF in 4 units, ten times the inverter input
+xcc_n2 xn gn cap_cmim w=10u l=10u $ 0.61 pF in 4 units, ten times the inverter input
+xcc_n3 xn gn cap_cmim w=10u l=10u $ 0.61 pF in 4 units, ten times the inverter input
+xcc_n4 xn gn cap_cmim w=10u l=10u $ 0.61 pF in 4 units, ten times the inverter input
 xaz_p gp p1a x1p vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 0.5 um for its lower VT, about 5 kOhm at the 0.5 V trip point at slow
 xaz_n gn p1a x1n vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 0.5 um for its lower VT, about 5 kOhm at the 0.5 V trip point at slow
 
 * inverters, boosters refreshed on p1
-xinv_p gp x1p vddi vgn vtn vgp vtp vbb_n vbb_p p1 p1b p2 p2b vdd vss cinv
-xinv_n gn x1n vddi vgn vtn vgp vtp vbb_n vbb_p p1 p1b p2 p2b vdd vss cinv
+xinv_p gp x1p vddi vgn vtn vgp vtp vbb_n vbb_p p1 p1b p2 p2b vdd vss dn_p dp_p cn_p cp_p gboost_n_p gboost_p_p cinv
+xinv_n gn x1n vddi vgn vtn vgp vtp vbb_n vbb_p p1 p1b p2 p2b vdd vss dn_n dp_n cn_n cp_n gboost_n_n gboost_p_n cinv
 
 * replica inverter
 xrep_p trip trip vddi vddi sg13_lv_pmos w=2.5u l=0.5u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ an eighth of the input PMOS, input tied to output
@@ -128,16 +259,4 @@ xpass vddi vpass vdd vdd sg13_lv_pmos w=120u l=0.13u ng=12 as=3.4p ad=3.4p ps=20
 * pair supply decoupling
 xdecap vss vddi vss vss sg13_lv_nmos w=1300u l=10u ng=130 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ about 200 pF of gate, droop below 10 mV
 
-* wire loads
-cw_ap ap vss 10f
-cw_an an vss 10f
-cw_xp xp vss 10f
-cw_xn xn vss 10f
-cw_fp fp vss 5f
-cw_fn fn vss 5f
-cw_x1p x1p vss 10f
-cw_x1n x1n vss 10f
-cw_vddi vddi vss 20f
-cw_seld seld vss 5f
-cw_seldb seldb vss 5f
 .ends int1

@@ -59,8 +59,8 @@ xaz_p gp p2a x2p vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd
 xaz_n gn p2a x2n vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 0.5 um for its lower VT, about 10 kOhm at the 0.5 V trip point at slow
 
 * inverters at a third of int1's width, boosters refreshed on p2
-xinv_p gp x2p vddi vgn vtn vgp vtp vbb_n vbb_p p2 p2b p1 p1b vdd vss cinv wn=2.7u wp=6.7u wc=10.7u ngn=1 ngp=2 ngc=2
-xinv_n gn x2n vddi vgn vtn vgp vtp vbb_n vbb_p p2 p2b p1 p1b vdd vss cinv wn=2.7u wp=6.7u wc=10.7u ngn=1 ngp=2 ngc=2
+xinv_p gp x2p vddi vgn vtn vgp vtp vbb_n vbb_p p2 p2b p1 p1b vdd vss dn_p dp_p cn_p cp_p gboost_n_p gboost_p_p cinv wn=2.7u wp=6.7u wc=10.7u ngn=1 ngp=2 ngc=2
+xinv_n gn x2n vddi vgn vtn vgp vtp vbb_n vbb_p p2 p2b p1 p1b vdd vss dn_n dp_n cn_n cp_n gboost_n_n gboost_p_n cinv wn=2.7u wp=6.7u wc=10.7u ngn=1 ngp=2 ngc=2
 
 * replica inverter
 xrep_p trip trip vddi vddi sg13_lv_pmos w=1.7u l=0.5u ng=1 as=0.578p ad=0.578p ps=4.08u pd=4.08u $ a quarter of the input PMOS, input tied to output
@@ -124,4 +124,26 @@ cw_fn fn vss 3f
 cw_x2p x2p vss 5f
 cw_x2n x2n vss 5f
 cw_vddi vddi vss 10f
+
+* wire loads of the inverters and their boosters
+cw_inv_in_p gp vss 3f
+cw_inv_out_p x2p vss 5f
+cw_dn_p dn_p vss 2f
+cw_dp_p dp_p vss 2f
+cw_cn_p cn_p vss 2f
+cw_cp_p cp_p vss 2f
+cw_gboost_n_p gboost_n_p vss 2f
+cw_boost_out_n_p cn_p vss 3f
+cw_gboost_p_p gboost_p_p vss 2f
+cw_boost_out_p_p cp_p vss 3f
+cw_inv_in_n gn vss 3f
+cw_inv_out_n x2n vss 5f
+cw_dn_n dn_n vss 2f
+cw_dp_n dp_n vss 2f
+cw_cn_n cn_n vss 2f
+cw_cp_n cp_n vss 2f
+cw_gboost_n_n gboost_n_n vss 2f
+cw_boost_out_n_n cn_n vss 3f
+cw_gboost_p_n gboost_p_n vss 2f
+cw_boost_out_p_n cp_n vss 3f
 .ends int2
