@@ -57,14 +57,16 @@ SIZES = {
     "decap": ("nmos", 100, 10, 10),
 }
 DECAP_COPIES = 13
-FLOOR_SEGMENTS = (2, 7)
-RESISTOR = (0.5, 31)
+FLOOR_SEGMENTS = (4, 14)
+RESISTOR = (0.5, 15.5)
 CAPS = {"shift": 11.5, "fly": 8.1, "bias_decap": 18.2}
 UNIT = 10
 UNITS = {"cs": 10, "ci": 50, "cm_p": 5, "cm_n": 5, "cc": 4}
 ARRAY_ROWS = 10
 ARRAY_PATTERN = "PNNPPNNPPNNPPNNP"
 
+CLOCKS = "p1 p1b p1a p1ab p2 p2b p2a p2ab d db seld seld_b seldb seldb_b seld_mid seldb_mid".split()
+QUIET = "xp xn gp gn x1p x1n fp fn".split()
 PORTS = "inp inn x1p x1n refp refn vcm d db p1 p1b p1a p1ab p2 p2b p2a p2ab vbp vbn vdd vss".split()
 
 # layers
@@ -73,8 +75,8 @@ NWELL, VIA3, METAL4, VIA4, METAL5, TOPVIA1, TOPMETAL1 = (31, 0), (49, 0), (50, 0
 METAL3_PIN, METAL3_TEXT = (30, 2), (30, 25)
 
 TRACK_PITCH = 0.6
-ROW_GAP = 1.2
-TAP_EVERY = 10
+ROW_GAP = 0.6
+TAP_EVERY = 15
 
 
 def netlist():
@@ -304,37 +306,43 @@ def draw_mos(layout, name, x, y, nets, gate_contacts=False):
     return contact_x + 0.16, top + 0.5, pins
 
 
-def draw_row(layout, devices, caps):
-    """Capacitors, the floor divider, then NMOS and the two wells of PMOS, all at y = 0."""
+def draw_row(layout, devices):
+    """NMOS, the two wells of PMOS, then the floor divider, all standing on y = 0."""
     table = sizes()
     x = 0.0
     height = 0.0
-    wells = {}
 
-    # bias and booster capacitors, with both plates brought to Metal2 on their left
-    for name, size, top_net, bottom_net in caps:
-        side = CAPS[size]
-        cell_name = pcell_name("cmim", side)
-        top_x, bottom_x = x + 0.82, x + 2.02
-        plate = bottom_x + 0.8
-        layout.place(cell_name, plate + 0.6, 0.6)
-        middle = 0.6 + side / 2
-        layout.box(METAL5, bottom_x - 0.2, middle - 0.2, plate + 0.1, middle + 0.2)
-        layout.stack(bottom_x, middle, 2, 5)
-        layout.box(TOPMETAL1, x, middle - 0.82, plate + 0.6 + 0.5, middle + 0.82)
-        layout.square(TOPVIA1, top_x, middle, 0.21)
-        layout.square(METAL5, top_x, middle, 0.31)
-        layout.stack(top_x, middle, 2, 5)
-        layout.pins_below += [(top_net, top_x, middle), (bottom_net, bottom_x, middle)]
-        x = plate + side + 1.2 + 2.0
-        height = max(height, side + 1.2)
+    # transistors by well, with a tie at least every TAP_EVERY um
+    groups = [("vss", [d for d in devices if table[d[1]][0] == "nmos"]),
+              ("vdd", [d for d in devices if table[d[1]][0] == "pmos" and d[5] == "vdd"]),
+              ("vddi", [d for d in devices if table[d[1]][0] == "pmos" and d[5] == "vddi"])]
+    for bulk, members in groups:
+        start = x
+        last_tap = -1e9
+        for name, size, drain, gate, source, _ in members:
+            if x - last_tap > TAP_EVERY:
+                tap = "ptap" if bulk == "vss" else "ntap"
+                offset = 0.24 if tap == "ntap" else 0.0
+                middle = 0.39 if tap == "ptap" else 0.5
+                layout.place(tap, x + offset, 0)
+                layout.via1(x + offset + middle, middle)
+                layout.pins_below.append((bulk, x + offset + middle, middle))
+                last_tap = x
+                x += 1.2 + 2 * offset
+            kind, width, length, fingers = table[size]
+            right, top, pins = draw_mos(layout, pcell_name(kind, width, length, fingers), x + (0.31 if kind == "pmos" else 0), 0, (drain, gate, source))
+            layout.pins_below += pins
+            height = max(height, top)
+            x = right + ROW_GAP
+        if bulk != "vss":
+            layout.box(NWELL, start - 0.1, -0.31, x - ROW_GAP + 0.5, height + 0.1)
+        x += 3.0
 
     # floor divider, one series chain of equal segments from vddi down to vss
     cell_name = pcell_name("rhigh", *RESISTOR)
     pitch = 2.0
     count = sum(FLOOR_SEGMENTS)
     bottom_y, top_y = -0.28, RESISTOR[1] + 0.28
-    x += 0.7
     for k in range(count):
         layout.place(cell_name, x + k * pitch, 0)
         for end in (bottom_y, top_y):
@@ -347,34 +355,30 @@ def draw_row(layout, devices, caps):
         layout.pins_below.append((net, x + k * pitch + 0.25, end))
     x += count * pitch + 2.0
     height = max(height, RESISTOR[1] + 0.7)
-
-    # transistors by well, with a tie at least every TAP_EVERY um
-    groups = [("vss", [d for d in devices if table[d[1]][0] == "nmos"]),
-              ("vdd", [d for d in devices if table[d[1]][0] == "pmos" and d[5] == "vdd"]),
-              ("vddi", [d for d in devices if table[d[1]][0] == "pmos" and d[5] == "vddi"])]
-    for bulk, members in groups:
-        start = x
-        last_tap = -1e9
-        for index, (name, size, drain, gate, source, _) in enumerate(members):
-            if x - last_tap > TAP_EVERY:
-                tap = "ptap" if bulk == "vss" else "ntap"
-                offset = 0.24 if tap == "ntap" else 0.0
-                layout.place(tap, x + offset, 0)
-                centre = x + offset + (0.39 if tap == "ptap" else 0.5)
-                layout.via1(centre, 0.39 if tap == "ptap" else 0.5)
-                layout.pins_below.append((bulk, centre, 0.39 if tap == "ptap" else 0.5))
-                last_tap = x
-                x += 1.6 + 2 * offset
-            kind, width, length, fingers = table[size]
-            right, top, pins = draw_mos(layout, pcell_name(kind, width, length, fingers), x + (0.31 if kind == "pmos" else 0), 0, (drain, gate, source))
-            layout.pins_below += pins
-            height = max(height, top)
-            x = right + ROW_GAP
-        if bulk != "vss":
-            wells[bulk] = (start - 0.1, x - ROW_GAP + 0.5)
-            layout.box(NWELL, start - 0.1, -0.31, x - ROW_GAP + 0.5, height + 0.1)
-        x += 3.0
     return x, height
+
+
+def draw_small_caps(layout, caps, x0, y0):
+    """Level-shift, flying and bias decoupling capacitors in a row beside the array, plates taken down on Metal4."""
+    x = x0
+    for name, size, top_net, bottom_net in caps:
+        side = CAPS[size]
+        top_x, bottom_x = x + 0.82, x + 2.02
+        plate = bottom_x + 0.8
+        layout.place(pcell_name("cmim", side), plate + 0.6, y0 + 0.6)
+        middle = y0 + 0.6 + side / 2
+
+        # bottom plate by a Metal5 tab, top plate by TopVia1 beside the plate
+        layout.box(METAL5, bottom_x - 0.2, middle - 0.2, plate + 0.1, middle + 0.2)
+        layout.box(TOPMETAL1, x, middle - 0.82, plate + 0.6 + 0.5, middle + 0.82)
+        layout.square(TOPVIA1, top_x, middle, 0.21)
+        layout.square(METAL5, top_x, middle, 0.31)
+        for net, pin_x in ((top_net, top_x), (bottom_net, bottom_x)):
+            layout.square(VIA4, pin_x, middle, 0.095)
+            layout.box(METAL4, pin_x - 0.1, y0 - 1.0, pin_x + 0.1, middle + 0.145)
+            layout.pins_above.append((net, pin_x, y0 - 1.0))
+        x = plate + side + 1.2 + 2.0
+    return x
 
 
 def draw_decap(layout, x0, y0):
@@ -453,7 +457,7 @@ def draw_array(layout, x0, y0):
     plates = assign_units()
     columns = len(ARRAY_PATTERN)
     plate = UNIT + 1.2
-    gap = 4.0
+    gap = 6.0
     column_pitch = plate + gap
     row_pitch = plate + 0.6
     ring_gap = 4.5
@@ -469,9 +473,11 @@ def draw_array(layout, x0, y0):
     # active units, bottom plates out to the tracks in the gap on their right
     for column, letter in enumerate(ARRAY_PATTERN):
         top_net = "xp" if letter == "P" else "xn"
-        nets = sorted({net for (row, col), net in plates.items() if col == column})
+        # The inverter input's track keeps 2 um from the others, because every fF from it to the output or to fp bypasses Cc1.
+        # The switched plate's track sits between the outputs' and fp's, where it shields fp while fp floats.
+        nets = sorted({net for (row, col), net in plates.items() if col == column}, key=lambda net: "xafg".index(net[0]))
         left = x0 + (column + 1) * column_pitch
-        track = {net: left + plate + 0.5 + k * TRACK_PITCH for k, net in enumerate(nets)}
+        track = {net: left + plate + 0.5 + k * 0.8 + (1.2 if net[0] == "g" else 0) for k, net in enumerate(nets)}
         lowest = {}
         for row in range(ARRAY_ROWS):
             net = plates.get((row, column))
@@ -527,8 +533,17 @@ def draw_channel(layout, y0):
         nets.setdefault(net, []).append(x)
     for port in PORTS:
         nets.setdefault(port, [])
-    order = sorted(nets, key=lambda net: (net not in PORTS, min(nets[net], default=-1e9), net))
-    track_y = {net: y0 + 0.5 + k * TRACK_PITCH for k, net in enumerate(order)}
+    # clocks nearest the row, quiet nets nearest the array with a free track on each side
+    def rank(net):
+        noisy = net in CLOCKS or net.endswith((".top", ".bottom"))
+        return (0 if noisy else 2 if net in QUIET else 1, min(nets[net], default=-1e9), net)
+
+    track_y, slot = {}, 0
+    for net in sorted(nets, key=rank):
+        if net in QUIET:
+            slot += 1
+        track_y[net] = y0 + 0.5 + slot * TRACK_PITCH
+        slot += 1
 
     # no two pins of one metal may share a column
     for pins in (layout.pins_below, layout.pins_above + layout.rails):
@@ -553,7 +568,7 @@ def draw_channel(layout, y0):
         if net in PORTS:
             layout.box(METAL3_PIN, start, track_y[net] - 0.1, start + 1.0, track_y[net] + 0.1)
             layout.top.add(gdstk.Label(net, (start + 0.5, track_y[net]), layer=METAL3_TEXT[0], texttype=METAL3_TEXT[1]))
-    return y0 + len(order) * TRACK_PITCH + 1.0
+    return y0 + slot * TRACK_PITCH + 1.0
 
 
 def build(out, png=None):
@@ -564,15 +579,16 @@ def build(out, png=None):
     cells = build_pcells(devices, caps, folder)
     layout = Layout(cells)
 
-    # row, then the channel above it, then the array
-    row_end, row_top = draw_row(layout, devices, caps)
+    # row, then the channel above it, then the capacitors
+    row_end, row_top = draw_row(layout, devices)
     decap_bottom = draw_decap(layout, -1.0, -2.0)
     channel_y = row_top + 2.0
-    layout_channel_height = (len({n for n, *_ in layout.pins_below} | set(PORTS)) + 40) * TRACK_PITCH
-    array_right, array_top = draw_array(layout, 6.0, channel_y + layout_channel_height + 2.0)
+    channel_height = (len({net for net, *_ in layout.pins_below} | set(PORTS) | set(QUIET)) + len(QUIET) + 4) * TRACK_PITCH + 2.0
+    array_right, array_top = draw_array(layout, 6.0, channel_y + channel_height)
+    caps_right = draw_small_caps(layout, caps, array_right + 4.0, channel_y + channel_height)
     channel_top = draw_channel(layout, channel_y)
-    assert channel_top < channel_y + layout_channel_height + 1.0, "channel overlaps the array"
-    print(f"int1: row {row_end:.1f} um long, array {array_right:.1f} um wide, top at {array_top:.1f} um, decoupling down to {decap_bottom:.1f} um")
+    assert channel_top < channel_y + channel_height - 1.0, "channel overlaps the array"
+    print(f"int1: row {row_end:.1f} um long, array and capacitors {caps_right:.1f} um wide, top at {array_top:.1f} um, decoupling down to {decap_bottom:.1f} um")
 
     library = gdstk.Library("int1")
     for name in sorted(layout.used):
