@@ -89,6 +89,8 @@ end
 
 
 * read each stacked device's saturation voltage from its operating point
+* An extracted netlist has no device names, so these reads fail there and only the gain is printed.
+let vdsat_read = 1
 foreach clock 17 20
   let t_end = $clock * 500n + end_offset
   foreach half p n
@@ -96,25 +98,25 @@ foreach clock 17 20
     meas tran vdsat_{$clock}_{$half}_xn_in find @n.xint1.xinv_{$half}.xn_in.nsg13_lv_nmos[vdss] at=$&t_end
     let value = vdsat_{$clock}_{$half}_xn_in
     if value < -1e29
-      let failed = 1
+      let vdsat_read = 0
     end
     let vdsat_{$clock}_{$half}_xn_cas = -1e30
     meas tran vdsat_{$clock}_{$half}_xn_cas find @n.xint1.xinv_{$half}.xn_cas.nsg13_lv_nmos[vdss] at=$&t_end
     let value = vdsat_{$clock}_{$half}_xn_cas
     if value < -1e29
-      let failed = 1
+      let vdsat_read = 0
     end
     let vdsat_{$clock}_{$half}_xp_cas = -1e30
     meas tran vdsat_{$clock}_{$half}_xp_cas find @n.xint1.xinv_{$half}.xp_cas.nsg13_lv_pmos[vdss] at=$&t_end
     let value = vdsat_{$clock}_{$half}_xp_cas
     if value < -1e29
-      let failed = 1
+      let vdsat_read = 0
     end
     let vdsat_{$clock}_{$half}_xp_in = -1e30
     meas tran vdsat_{$clock}_{$half}_xp_in find @n.xint1.xinv_{$half}.xp_in.nsg13_lv_pmos[vdss] at=$&t_end
     let value = vdsat_{$clock}_{$half}_xp_in
     if value < -1e29
-      let failed = 1
+      let vdsat_read = 0
     end
   end
 end
@@ -173,26 +175,28 @@ if failed = 0
       let vds_p_in = stop_{$clock}_xint1.vddi - stop_{$clock}_xint1.dp_{$half}
       echo "vds_ncas_{$clock}_{$half} = $&vds_n_cas"
       echo "vds_pcas_{$clock}_{$half} = $&vds_p_cas"
-      let vdsat = vdsat_{$clock}_{$half}_xn_in
-      let vdsat = abs(vdsat)
-      let spare = vds_n_in - vdsat
-      echo "vdsat_xn_in_{$clock}_{$half} = $&vdsat"
-      echo "spare_xn_in_{$clock}_{$half} = $&spare"
-      let vdsat = vdsat_{$clock}_{$half}_xn_cas
-      let vdsat = abs(vdsat)
-      let spare = vds_n_cas - vdsat
-      echo "vdsat_xn_cas_{$clock}_{$half} = $&vdsat"
-      echo "spare_xn_cas_{$clock}_{$half} = $&spare"
-      let vdsat = vdsat_{$clock}_{$half}_xp_cas
-      let vdsat = abs(vdsat)
-      let spare = vds_p_cas - vdsat
-      echo "vdsat_xp_cas_{$clock}_{$half} = $&vdsat"
-      echo "spare_xp_cas_{$clock}_{$half} = $&spare"
-      let vdsat = vdsat_{$clock}_{$half}_xp_in
-      let vdsat = abs(vdsat)
-      let spare = vds_p_in - vdsat
-      echo "vdsat_xp_in_{$clock}_{$half} = $&vdsat"
-      echo "spare_xp_in_{$clock}_{$half} = $&spare"
+      if vdsat_read = 1
+        let vdsat = vdsat_{$clock}_{$half}_xn_in
+        let vdsat = abs(vdsat)
+        let spare = vds_n_in - vdsat
+        echo "vdsat_xn_in_{$clock}_{$half} = $&vdsat"
+        echo "spare_xn_in_{$clock}_{$half} = $&spare"
+        let vdsat = vdsat_{$clock}_{$half}_xn_cas
+        let vdsat = abs(vdsat)
+        let spare = vds_n_cas - vdsat
+        echo "vdsat_xn_cas_{$clock}_{$half} = $&vdsat"
+        echo "spare_xn_cas_{$clock}_{$half} = $&spare"
+        let vdsat = vdsat_{$clock}_{$half}_xp_cas
+        let vdsat = abs(vdsat)
+        let spare = vds_p_cas - vdsat
+        echo "vdsat_xp_cas_{$clock}_{$half} = $&vdsat"
+        echo "spare_xp_cas_{$clock}_{$half} = $&spare"
+        let vdsat = vdsat_{$clock}_{$half}_xp_in
+        let vdsat = abs(vdsat)
+        let spare = vds_p_in - vdsat
+        echo "vdsat_xp_in_{$clock}_{$half} = $&vdsat"
+        echo "spare_xp_in_{$clock}_{$half} = $&spare"
+      end
     end
     let common_mode = (stop_{$clock}_x1p + stop_{$clock}_x1n) / 2
     echo "common_mode_$clock = $&common_mode"

@@ -1,0 +1,56 @@
+"""int1 layout plan tests"""
+
+import re
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "layout"))
+int1 = pytest.importorskip("int1")
+
+
+def centroid(slots):
+    rows = [row for row, _ in slots]
+    columns = [column for _, column in slots]
+    return sum(rows) / len(rows), sum(columns) / len(columns)
+
+
+def test_each_capacitor_has_its_unit_count():
+    plates = int1.assign_units()
+    for half in "pn":
+        counts = {net: sum(1 for slot, plate in plates.items() if plate == net
+                           and int1.ARRAY_PATTERN[slot[1]] == half.upper()) for net in (f"a{half}", f"f{half}", f"g{half}", "x1p", "x1n")}
+        assert counts == {f"a{half}": 10, f"f{half}": 50, f"g{half}": 4, "x1p": 5, "x1n": 5}
+
+
+def test_capacitors_share_the_array_centre():
+    plates = int1.assign_units()
+    middle = ((int1.ARRAY_ROWS - 1) / 2, (len(int1.ARRAY_PATTERN) - 1) / 2)
+    for net in ("ap", "fp", "gp", "an", "fn", "gn"):
+        row, column = centroid([slot for slot, plate in plates.items() if plate == net])
+        assert row == pytest.approx(middle[0]) and column == pytest.approx(middle[1]), net
+    for half in "PN":
+        slots = [slot for slot, plate in plates.items() if int1.ARRAY_PATTERN[slot[1]] == half]
+        row, column = centroid(slots)
+        assert abs(row - middle[0]) < 0.1 and abs(column - middle[1]) < 0.1, half
+
+
+def test_halves_swap_under_point_reflection():
+    pattern = int1.ARRAY_PATTERN
+    assert pattern == pattern[::-1]
+    assert pattern.count("P") == pattern.count("N")
+
+
+def test_schematic_units_match_the_plan():
+    text = (ROOT / "cells" / "int1.spice").read_text()
+    units = re.findall(r"^x(cs|ci|cm|cc)_(\w+?)\d+ (\w+) (\w+) cap_cmim w=(\S+) l=(\S+)", text, re.M)
+    assert len(units) == 2 * sum(int1.UNITS.values())
+    assert {(width, length) for *_, width, length in units} == {(f"{int1.UNIT}u", f"{int1.UNIT}u")}
+    assert {top for _, _, top, _, _, _ in units} == {"xp", "xn"}
+
+
+def test_unknown_size_fails():
+    with pytest.raises(KeyError):
+        int1.sizes()["no_such_device"]
