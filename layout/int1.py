@@ -306,19 +306,68 @@ def draw_mos(layout, name, x, y, nets, gate_contacts=False):
     return contact_x + 0.16, top + 0.5, pins
 
 
-def draw_row(layout, devices):
-    """NMOS, the two wells of PMOS, then the floor divider, all standing on y = 0."""
+def row_plan(devices, caps):
+    """Groups of the row from left to right: each inverter's devices and booster capacitors sit together, the input devices between them."""
+    table = sizes()
+
+    def kind(device):
+        return table[device[1]][0]
+
+    def own(half, device):
+        return device[0].startswith(f"xinv_{half}.") and ".xn_in." not in device[0] and ".xp_in." not in device[0]
+
+    shared = [device for device in devices if not device[0].startswith("xinv_")]
+    inputs = [device for device in devices if ".xn_in." in device[0] or ".xp_in." in device[0]]
+    plan = [("vss", [d for d in shared if kind(d) == "nmos"])]
+    for half in "pn":
+        mine = [device for device in devices if own(half, device)]
+        wells = [("caps", [cap for cap in caps if cap[0].startswith(f"xinv_{half}.")]),
+                 ("vss", [d for d in mine if kind(d) == "nmos"]),
+                 ("vdd", [d for d in mine if kind(d) == "pmos" and d[5] == "vdd"]),
+                 ("vddi", [d for d in mine if kind(d) == "pmos" and d[5] == "vddi"])]
+        if half == "p":
+            plan += wells + [("vss", [d for d in inputs if kind(d) == "nmos"]), ("vddi", [d for d in inputs if kind(d) == "pmos"])]
+        else:
+            plan += wells[::-1]
+    plan += [("vdd", [d for d in shared if kind(d) == "pmos" and d[5] == "vdd"]),
+             ("vddi", [d for d in shared if kind(d) == "pmos" and d[5] == "vddi"])]
+    return [(bulk, members) for bulk, members in plan if members]
+
+
+def draw_row_caps(layout, caps, x):
+    """Booster capacitors in the row, both plates brought down to Metal2 on their left."""
+    for name, size, top_net, bottom_net in caps:
+        side = CAPS[size]
+        top_x, bottom_x = x + 0.82, x + 2.02
+        plate = bottom_x + 0.8
+        layout.place(pcell_name("cmim", side), plate + 0.6, 0.6)
+        middle = 0.6 + side / 2
+        layout.box(METAL5, bottom_x - 0.2, middle - 0.2, plate + 0.1, middle + 0.2)
+        layout.stack(bottom_x, middle, 2, 5)
+        layout.box(TOPMETAL1, x, middle - 0.82, plate + 0.6 + 0.5, middle + 0.82)
+        layout.square(TOPVIA1, top_x, middle, 0.21)
+        layout.square(METAL5, top_x, middle, 0.31)
+        layout.stack(top_x, middle, 2, 5)
+        layout.pins_below += [(top_net, top_x, middle), (bottom_net, bottom_x, middle)]
+        x = plate + side + 1.2 + 2.0
+    return x
+
+
+def draw_row(layout, devices, caps):
+    """The row of transistors and booster capacitors, then the floor divider, all standing on y = 0."""
     table = sizes()
     x = 0.0
     height = 0.0
 
     # transistors by well, with a tie at least every TAP_EVERY um
-    groups = [("vss", [d for d in devices if table[d[1]][0] == "nmos"]),
-              ("vdd", [d for d in devices if table[d[1]][0] == "pmos" and d[5] == "vdd"]),
-              ("vddi", [d for d in devices if table[d[1]][0] == "pmos" and d[5] == "vddi"])]
-    for bulk, members in groups:
+    for bulk, members in row_plan(devices, caps):
+        if bulk == "caps":
+            x = draw_row_caps(layout, members, x) + 1.0
+            height = max(height, max(CAPS[cap[1]] for cap in members) + 1.2)
+            continue
         start = x
         last_tap = -1e9
+        well_top = 0.0
         for name, size, drain, gate, source, _ in members:
             if x - last_tap > TAP_EVERY:
                 tap = "ptap" if bulk == "vss" else "ntap"
@@ -332,10 +381,11 @@ def draw_row(layout, devices):
             kind, width, length, fingers = table[size]
             right, top, pins = draw_mos(layout, pcell_name(kind, width, length, fingers), x + (0.31 if kind == "pmos" else 0), 0, (drain, gate, source))
             layout.pins_below += pins
-            height = max(height, top)
+            well_top = max(well_top, top)
             x = right + ROW_GAP
+        height = max(height, well_top)
         if bulk != "vss":
-            layout.box(NWELL, start - 0.1, -0.31, x - ROW_GAP + 0.5, height + 0.1)
+            layout.box(NWELL, start - 0.1, -0.31, x - ROW_GAP + 0.5, well_top + 0.1)
         x += 3.0
 
     # floor divider, one series chain of equal segments from vddi down to vss
@@ -359,7 +409,7 @@ def draw_row(layout, devices):
 
 
 def draw_small_caps(layout, caps, x0, y0):
-    """Level-shift, flying and bias decoupling capacitors in a row beside the array, plates taken down on Metal4."""
+    """Bias decoupling capacitors in a row beside the array, plates taken down on Metal4."""
     x = x0
     for name, size, top_net, bottom_net in caps:
         side = CAPS[size]
@@ -533,10 +583,10 @@ def draw_channel(layout, y0):
         nets.setdefault(net, []).append(x)
     for port in PORTS:
         nets.setdefault(port, [])
-    # clocks nearest the row, quiet nets nearest the array with a free track on each side
+    # inverter nets nearest the row for short stubs, then clocks, and quiet nets nearest the array with a free track on each side
     def rank(net):
-        noisy = net in CLOCKS or net.endswith((".top", ".bottom"))
-        return (0 if noisy else 2 if net in QUIET else 1, min(nets[net], default=-1e9), net)
+        inner = net.startswith(("dn_", "dp_", "cn_", "cp_", "gboost_")) or net.endswith((".top", ".bottom"))
+        return (0 if inner else 1 if net in CLOCKS else 3 if net in QUIET else 2, min(nets[net], default=-1e9), net)
 
     track_y, slot = {}, 0
     for net in sorted(nets, key=rank):
@@ -580,12 +630,12 @@ def build(out, png=None):
     layout = Layout(cells)
 
     # row, then the channel above it, then the capacitors
-    row_end, row_top = draw_row(layout, devices)
+    row_end, row_top = draw_row(layout, devices, [cap for cap in caps if cap[0].startswith("xinv_")])
     decap_bottom = draw_decap(layout, -1.0, -2.0)
     channel_y = row_top + 2.0
     channel_height = (len({net for net, *_ in layout.pins_below} | set(PORTS) | set(QUIET)) + len(QUIET) + 4) * TRACK_PITCH + 2.0
     array_right, array_top = draw_array(layout, 6.0, channel_y + channel_height)
-    caps_right = draw_small_caps(layout, caps, array_right + 4.0, channel_y + channel_height)
+    caps_right = draw_small_caps(layout, [cap for cap in caps if not cap[0].startswith("xinv_")], array_right + 4.0, channel_y + channel_height)
     channel_top = draw_channel(layout, channel_y)
     assert channel_top < channel_y + channel_height - 1.0, "channel overlaps the array"
     print(f"int1: row {row_end:.1f} um long, array and capacitors {caps_right:.1f} um wide, top at {array_top:.1f} um, decoupling down to {decap_bottom:.1f} um")
