@@ -57,8 +57,8 @@ SIZES = {
     "decap": ("nmos", 100, 10, 10),
 }
 DECAP_COPIES = 13
-FLOOR_SEGMENTS = (4, 14)
-RESISTOR = (0.5, 15.5)
+FLOOR_SEGMENTS = (2, 7)
+RESISTOR = (0.5, 31)
 CAPS = {"shift": 11.5, "fly": 8.1, "bias_decap": 18.2}
 UNIT = 10
 UNITS = {"cs": 10, "ci": 50, "cm_p": 5, "cm_n": 5, "cc": 4}
