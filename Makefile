@@ -6,7 +6,7 @@ CONFIG := signoff/barim.toml
 CONFIGS := $(wildcard signoff/*.toml)
 STAMP := build/.setup
 
-.PHONY: all setup modulator test pytest signoff tables headroom loop bench crossings pending layout layout-plot clean
+.PHONY: all setup modulator test pytest signoff tables headroom loop bench crossings pending layout layout-plot drc clean
 
 all: modulator
 
@@ -40,6 +40,10 @@ signoff: $(STAMP) layout
 # draw int1 with the kit's PCells
 layout: $(STAMP)
 	$(PYTHON) layout/int1.py --out build/gds/int1.gds
+
+# run the kit's DRC deck on int1 on one thread, density aside
+drc: layout
+	$(PYTHON) $$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py --path=build/gds/int1.gds --topcell=int1 --mp=1 --density_thr=1 --no_density --run_dir=build/drc
 
 # redraw the committed picture of int1
 layout-plot: $(STAMP)

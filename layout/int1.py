@@ -354,7 +354,7 @@ def draw_row_caps(layout, caps, x):
 
 
 def draw_row(layout, devices, caps):
-    """The row of transistors and booster capacitors, then the floor divider, all standing on y = 0."""
+    """The row of transistors and booster capacitors, all standing on y = 0."""
     table = sizes()
     x = 0.0
     height = 0.0
@@ -388,24 +388,30 @@ def draw_row(layout, devices, caps):
             layout.box(NWELL, start - 0.1, -0.31, x - ROW_GAP + 0.5, well_top + 0.1)
         x += 3.0
 
-    # floor divider, one series chain of equal segments from vddi down to vss
+    return x, height
+
+
+def draw_divider(layout, right, top):
+    """The floor divider, one series chain of equal segments from vddi down to vss, left of the decoupling and below the row."""
     cell_name = pcell_name("rhigh", *RESISTOR)
     pitch = 2.0
     count = sum(FLOOR_SEGMENTS)
-    bottom_y, top_y = -0.28, RESISTOR[1] + 0.28
+    x = right - count * pitch
+    y = top - RESISTOR[1] - 0.7
+    bottom_y, top_y = y - 0.28, y + RESISTOR[1] + 0.28
     for k in range(count):
-        layout.place(cell_name, x + k * pitch, 0)
+        layout.place(cell_name, x + k * pitch, y)
         for end in (bottom_y, top_y):
             layout.square(METAL1, x + k * pitch + 0.25, end, 0.145)
         if k + 1 < count:
             end = bottom_y if k % 2 == 0 else top_y
             layout.box(METAL1, x + k * pitch + 0.1, end - 0.13, x + (k + 1) * pitch + 0.4, end + 0.13)
+
+    # take the three ends up to the channel on Metal4, clear of the row
     for net, k, end in (("vddi", 0, top_y), ("vsense", FLOOR_SEGMENTS[0] - 1, top_y), ("vss", count - 1, bottom_y if count % 2 == 1 else top_y)):
-        layout.square(VIA1, x + k * pitch + 0.25, end, 0.095)
-        layout.pins_below.append((net, x + k * pitch + 0.25, end))
-    x += count * pitch + 2.0
-    height = max(height, RESISTOR[1] + 0.7)
-    return x, height
+        layout.stack(x + k * pitch + 0.25, end, 1, 4)
+        layout.rails.append((net, x + k * pitch + 0.25, end))
+    return x
 
 
 def draw_small_caps(layout, caps, x0, y0):
@@ -632,6 +638,7 @@ def build(out, png=None):
     # row, then the channel above it, then the capacitors
     row_end, row_top = draw_row(layout, devices, [cap for cap in caps if cap[0].startswith("xinv_")])
     decap_bottom = draw_decap(layout, -1.0, -2.0)
+    draw_divider(layout, -6.0, -2.0)
     channel_y = row_top + 2.0
     channel_height = (len({net for net, *_ in layout.pins_below} | set(PORTS) | set(QUIET)) + len(QUIET) + 4) * TRACK_PITCH + 2.0
     array_right, array_top = draw_array(layout, 6.0, channel_y + channel_height)
