@@ -23,13 +23,16 @@ The capacitors follow from these ratios:
 ============  ========  ========================================
 Capacitor     Value     Basis
 ============  ========  ========================================
-Cs1           1.5 pF    kT/C at 85 C (7.3 uVrms in band)
-Ci1           7.5 pF    Cs1 / k1, five Cs1 units
-Ccm (int1)    1.5 pF    common mode settles in 16 clocks
+Cs1           1.52 pF   kT/C at 85 C (7.3 uVrms in band), ten units
+Ci1           7.6 pF    Cs1 / k1, fifty units
+Ccm (int1)    1.52 pF   common mode settles in 16 clocks, ten units
 Cs2           0.5 pF    a third of Cs1
 Ci2           1.0 pF    Cs2 / a2
 Cd2           0.1 pF    b2 Ci2
 ============  ========  ========================================
+
+int1's capacitors are built from one 0.152 pF ``cap_cmim`` unit, as ``doc/layout.rst``
+describes.
 
 Pair supply headroom
 --------------------

@@ -270,3 +270,47 @@ stopped by signoff's 30-minute limit before it finished, so the fast corner of t
 first judged by CI. A 2 ns clock edge also ran at slow (0.75) but was not taken, because the
 port table sets 1 ns edges. The whole-modulator benches now allow 60 minutes a run, since
 the sign-off run took about 25 minutes for each with eight runs sharing the machine.
+
+int1 layout, first cuts
+-----------------------
+
+The kit's ``ntap1`` PCell draws a square of nBuLay, and where that square met the corner of a
+row's NWell, KLayout's deck reported NBL.a (minimum nBuLay width 1.00 um) at the first tie of
+each PMOS well. The script now drops the nBuLay shape from the tie; LVS takes ``ntap1`` as a
+wire, so nothing else changed. The first DRC run also reported M1.d (minimum Metal1 area) on the
+via pads of the 0.3 um booster switches, whose diffusion column is too short to add area. The
+via pads grew from 0.29 um to 0.31 um square.
+
+The first layout placed every transistor and all twelve small capacitors in one 783 um row.
+Its extracted ``int1_settle`` took 382 ns at typical (run ``build/lay_settle_tt``, commit
+937d122), against 102 ns on the schematic. The cascode gates carried 60 to 80 fF and the
+booster gates 67 to 89 fF of wiring against 2 to 5 fF of estimated load, because each
+booster's devices and capacitors were spread along the row. The second cut (commit aaa957e)
+moved the small capacitors beside the array and kept the quiet tracks apart. It gave 142.5 ns
+at typical (``build/lay_barim_settle_tt``), 904 ns at slow (``build/lay_settle_ss``) and
+312 ns at fast (``build/lay_settle_ff``), and 52.6 dB for ``int1_gain`` at typical
+(``build/lay_gain_tt2``). The third cut (commit b803274) groups each inverter's devices and
+booster capacitors in the row, puts the input devices between the two inverters, and gives
+the inverters' inner nets the tracks nearest the row. The cascode gates then carry 16 to
+23 fF, and the cut gave 131.4 ns and 57.6 dB at typical (``build/lay3_settle_tt``,
+``build/lay3_gain_tt``).
+
+That third cut split the floor divider into eighteen 15.5 um segments, and at slow its
+``int1_settle`` stopped with "Timestep too small" at 0.76 us on a node between two
+segments, after a singular matrix at the operating point on the next such node
+(``build/lay3_settle_ss``). The divider is nine 31 um segments again, as in the second cut,
+which ran at slow. In the row those segments made it 32 um tall and lengthened every stub
+to the channel, which raised the cascode sources to about 80 fF (commit ef1f556, which gave
+135.5 ns at typical, 997 ns at slow and 83.5 ns at fast for ``int1_settle`` and 0 dB at slow
+for ``int1_gain``, runs ``build/lay4_*``). The divider now stands below the row beside the
+decoupling, with its three ends taken up on Metal4 (commit 4d456a2).
+
+``int1_gain`` read each stacked device's VDsat by its schematic name and gave no figure when a
+read failed. An extracted netlist has no such names, so the first extracted run printed no
+gain. The reads are now diagnostics: when one fails, the bench prints the gain without them.
+
+With int1's ``layout`` key in ``signoff/barim.toml``, ``int1_settle`` ran on the extracted
+int1 at typical (142.5 ns, second cut). The key was not kept, because the ``noise`` bench
+reads int1's capacitors by instance name (``@c.xint1.xcs_p1.c1``) and ``benches/noise.py``
+groups the noise of int1's inverters and reference switches by instance name, and the
+extracted netlist has neither.

@@ -136,7 +136,8 @@ Findings of the second review
      - major
      - A second configuration of kind analog lists int1 as its drawn cell and holds the
        ``int1_gain`` and ``int1_settle`` rows at all three corners.
-     - Not built yet: int1 has no layout. Listed in ``signoff/pending``.
+     - ``signoff/int1.toml`` (DRC, LVS, and both rows on the extracted int1 at three
+       corners). The layout is described in ``doc/layout.rst``.
    * - C4
      - In autozero the inverter runs at unity feedback with only Cc1 and the drains as load,
        so its crossover is about 1.9 times higher than in integration and two poles that

@@ -1,0 +1,118 @@
+int1 layout
+===========
+
+int1 is drawn by ``layout/int1.py`` with gdstk. The transistors, resistors and capacitors are
+the kit's PCells, made one at a time in KLayout's Python by ``layout/pcells.py``, and every wire
+is drawn by the script. ``make layout`` writes ``build/gds/int1.gds``, and ``make signoff``
+builds it before it runs ``signoff run`` on every configuration. The device sizes are the
+``SIZES`` table at the top of the script. They must agree with ``cells/int1.spice`` and its
+subcells, which LVS checks.
+
+.. image:: plots/int1_layout.png
+
+``make layout-plot`` redraws the picture above from the same script.
+
+Floorplan
+---------
+
+The cell is built in four parts:
+
+- A row of transistors stands on y = 0. It holds the shared NMOS (reference select gates,
+  switch NMOS, summing-node and autozero switches, replica and bias NMOS), then each
+  inverter's cascodes, boosters and booster capacitors in their own wells, with the input
+  devices of both halves between the two inverters, and last the shared PMOS on ``vdd`` and
+  on ``vddi``.
+- A channel above the row holds one horizontal Metal3 track for each net. Every pin of the row
+  comes up to its track on its own Metal2 stub, and every capacitor pin comes down to its track
+  on Metal4. No two stubs of one metal share a column, which the script asserts, so the wiring
+  cannot short. The inverters' inner nets take the tracks nearest the row, the clocks come
+  next, and the summing nodes, inverter inputs, outputs and ``fp``/``fn`` take the tracks
+  nearest the array with a free track on each side.
+- The unit capacitor array sits above the channel, with the bias decoupling capacitors
+  (``vtn``, ``vtp``, ``vgn``, ``vgp``) beside it.
+- The pair-supply decoupling (13 NMOS of 100 um by 10 um in parallel, 1300 um of gate in all)
+  is stacked below the row, with the floor divider to its left. Metal4 rails take their nets
+  up to the channel, clear of the row.
+
+Every port is labelled on its Metal3 track at the left end of the channel. The floor divider is
+a chain of nine equal ``rhigh`` segments of 31 um (two for the 200 kOhm top, seven for the
+700 kOhm bottom), which LVS merges back into the two schematic resistors.
+
+Unit capacitor and array
+------------------------
+
+Cs1, Ci1, the common-mode capacitors and Cc1 are built from one 10 um by 10 um ``cap_cmim``
+unit of 0.152 pF (1.5 fF/um2 and its edge). The schematic values were moved to whole units:
+
+==================  ===========  =====  =========  ==========================
+Capacitor           Schematic    Units  Built      Ratio to Cs1
+==================  ===========  =====  =========  ==========================
+Cs1, per side       1.50 pF      10     1.52 pF    1
+Ci1, per side       7.50 pF      50     7.60 pF    5 (k1 = 0.2 exactly)
+Ccm/2, each of 4    0.75 pF      5      0.76 pF    0.5
+Cc1, per side       0.60 pF      4      0.61 pF    0.4
+==================  ===========  =====  =========  ==========================
+
+Every value grows by 1.3% or less, and every ratio is exact. The summing node now takes the
+top plate of each Cs1 unit as it does for the other capacitors, so each array column has one
+top-plate net (``xp`` or ``xn``) on one TopMetal1 strap, and the bottom plates (Metal5) reach
+Metal4 tracks in the gap beside the column.
+
+The array has 16 columns of 10 units. The columns belong to the halves in the pattern
+``PNNPPNNPPNNPPNNP``, so both halves have their centroid at the array's centre. Within each
+half the units are dealt in pairs that are point-symmetric about the centre, so Cs1, Ci1 and
+Cc1 of each half have their centroid exactly there. The two common-mode capacitors of a half
+have five units each, so one pair holds one unit of each, and their centroids lie a unit's
+distance either side of the centre. The outermost three pairs of each half are left empty
+(the array has 80 slots a half for 74 units). A ring of dummy units with both plates on
+``vss`` surrounds the array.
+
+The input devices are split into single fingers in common-centroid order: the NMOS inputs as
+``PNNP`` and the PMOS inputs as ``PNNPPNNP``.
+
+The booster level-shift (200 fF) and flying (100 fF) capacitors and the four 0.5 pF bias
+decoupling capacitors keep their schematic sizes and are drawn as single devices, the booster
+ones in the row beside their boosters. The refresh ratio is therefore set by two sizes, not by
+one unit.
+
+Results
+-------
+
+The figures below are from the extracted netlist of the layout at commit 4d456a2 (Magic's
+capacitance extraction through ``signoff extract``). Each was run with ``signoff sim
+signoff/int1.toml BENCH --corner CORNER --samples 0``, in the folder that the table names.
+
+========================  ===================================================  =========
+Check                     Result                                               Run
+========================  ===================================================  =========
+KLayout DRC (kit deck)    no marker, density and antenna rules aside           make drc
+LVS (Magic and netgen)    circuits match uniquely                              signoff
+Wiring capacitance        6.2 pF in all, of which 1.9 pF on ``vddi``           signoff
+Area                      0.231 mm2 (bounding box)                             signoff
+========================  ===================================================  =========
+
+=================  ==============  =========  =========  =========  =====================
+Row                Limit           Typical    Slow       Fast       Schematic (typical)
+=================  ==============  =========  =========  =========  =====================
+int1_gain          at least 60 dB  58.0 dB    46.6 dB    53.0 dB    57.6 dB
+int1_settle        at most 220 ns  131.1 ns   1026 ns    78.8 ns    102.2 ns
+=================  ==============  =========  =========  =========  =====================
+
+The run folders are ``build/lay5_gain_tt``, ``build/lay5_gain_ss``, ``build/lay5_gain_ff``,
+``build/lay5_settle_tt``, ``build/lay5_settle_ss`` and ``build/lay5_settle_ff``. The DRC line
+is the kit's own ``run_drc.py`` on one thread (``make drc``, maximal rule set), and
+``signoff run signoff/int1.toml --only drc,lvs`` gives the same. The schematic column is
+from the clean-clone run of commit 2d6907f (``README.md``). The schematic misses the gain row
+at every corner and the settling row at slow (766 ns there), and the extracted int1 misses
+the same ones. At slow, ``vddi`` droops 3.7 mV at the step and recovers in 670 ns, as on the
+schematic. The gain runs took 6.5 minutes each and the settling runs 2 to 3 minutes, on one
+ngspice thread with another run beside them.
+
+The extracted wiring is about 210 to 220 fF on each summing node, 110 to 120 fF on each
+inverter input, 240 to 290 fF on each output, 47 to 64 fF on each cascode source, 14 to
+21 fF on each cascode gate and 22 to 34 fF on each booster gate. The schematic's estimated
+loads on the last three were 2 to 5 fF, so the boosters are slower on the layout.
+
+The layout fault ``tests/faults/int1_top_plate_via.patch`` draws the via under each array
+column's top-plate strap on the wrong layer. ``signoff/int1.toml`` lists it as a
+``[[fault]]``, and LVS catches it.

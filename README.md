@@ -23,7 +23,7 @@ findings in `doc/design_review.rst`, and design failures in `doc/design_notes.rs
 
 Every figure below comes from the schematic with junction areas and estimated wire loads,
 on transistors, at the typical corner (tt, 27 C, 1.2 V), except noise, which the
-specification sets at 85 C. Nothing is extracted yet, and there is no model yet. The figures
+specification sets at 85 C. Nothing was extracted in that run, and there is no model yet. The figures
 are those of one `signoff run signoff/barim.toml` in a clean clone of commit 2d6907f, read
 from its run folders (`build/signoff/barim/spec/BENCH/typical`). You can print any one of
 them with `signoff sim signoff/barim.toml BENCH --corner typical --samples 0`.
@@ -57,6 +57,11 @@ Run time: in that run the spec check took 3155 s of wall time on 8 cores, and th
 typical --samples 0`, one ngspice thread), against the 10 CPU-minutes that the plan allows a
 whole-modulator run. The settings that were tried to shorten them are recorded in
 `doc/design_notes.rst`.
+
+int1 is now drawn. `signoff/int1.toml` checks its layout with DRC and LVS and holds the
+int1_gain and int1_settle rows on its extracted netlist at three corners. `doc/layout.rst`
+describes the layout and gives those figures. `make layout` draws it, and `make drc` runs the
+kit's DRC deck on it.
 
 ## Set-up and use
 
