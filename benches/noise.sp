@@ -85,6 +85,22 @@ vhold_shift1_nn hold_shift1_nn xint1.dn_n dc 0.17
 lhold_shift1_np xint1.dp_n hold_shift1_np 1G
 vhold_shift1_np hold_shift1_np xint1.gboost_p_n dc 0.29
 
+* int1 is drawn and its schematic carries no wire loads, so each node that a hold reaches gets 2 fF here; gear cannot start the transient on a bare inductor.
+cnode_xp xint1.xp 0 2f
+cnode_xn xint1.xn 0 2f
+cnode_fp xint1.fp 0 2f
+cnode_fn xint1.fn 0 2f
+cnode_gp xint1.gp 0 2f
+cnode_gn xint1.gn 0 2f
+cnode_gboost_n_p xint1.gboost_n_p 0 2f
+cnode_gboost_p_p xint1.gboost_p_p 0 2f
+cnode_gboost_n_n xint1.gboost_n_n 0 2f
+cnode_gboost_p_n xint1.gboost_p_n 0 2f
+cnode_dn_p xint1.dn_p 0 2f
+cnode_dp_p xint1.dp_p 0 2f
+cnode_dn_n xint1.dn_n 0 2f
+cnode_dp_n xint1.dp_n 0 2f
+
 * holds in int2, which autozeroes and refreshes in that phase
 lhold_ci2_p xint2.xp hold_ci2_p 1G
 vhold_ci2_p hold_ci2_p xint2.fp dc -0.07

@@ -314,3 +314,11 @@ int1 at typical (142.5 ns, second cut). The key was not kept, because the ``nois
 reads int1's capacitors by instance name (``@c.xint1.xcs_p1.c1``) and ``benches/noise.py``
 groups the noise of int1's inverters and reference switches by instance name, and the
 extracted netlist has neither.
+
+The noise bench at typical stopped at its first time point ("Timestep too small ... trouble
+with node vdd") once int1's schematic lost its estimated wire loads, which the drawn cell
+may not hold. With the loads put back at int1's level in a scratch copy it ran again
+(23.07 uVrms), so the bench now puts 2 fF from each int1 node that its inductor holds reach
+to ground. It then gives 23.08 uVrms at typical, against 23.12 uVrms before the change.
+``int1_settle`` (101.8 ns) and ``int2_gain`` (66.8 dB) at typical on ``signoff/barim.toml``
+are unchanged by the move of the loads.

@@ -56,6 +56,7 @@ SIZES = {
     "pass": ("pmos", 120, 0.13, 12),
     "decap": ("nmos", 100, 10, 10),
 }
+# The schematic's decoupling (w = 1300 um, 130 fingers) is drawn as this many copies of "decap".
 DECAP_COPIES = 13
 FLOOR_SEGMENTS = (2, 7)
 RESISTOR = (0.5, 31)
@@ -201,10 +202,6 @@ def pcell_name(kind, *numbers):
     return kind + "_" + "_".join(f"{n:g}".replace(".", "p") for n in numbers)
 
 
-def name_is_tap(name):
-    return name == "ntap"
-
-
 def build_pcells(devices, caps, folder):
     table = sizes()
     wanted = {}
@@ -229,7 +226,7 @@ def build_pcells(devices, caps, folder):
         # drop the PCells' pin shapes and texts, which would read as labels
         cell.filter([(layer, 2) for layer in range(256)], True)
         # The tie's own buried-layer square trips NBL.a where it meets the well's corner, so it goes.
-        if name_is_tap(cell.name):
+        if cell.name == "ntap":
             cell.filter([(32, 0)], True)
         cell.remove(*cell.labels)
         cells[cell.name] = cell
@@ -678,7 +675,7 @@ def draw_png(top, path):
     axes.set_ylabel("y (um)")
     axes.set_title("int1")
     figure.tight_layout()
-    figure.savefig(path)
+    figure.savefig(path, metadata={"Title": "int1 layout", "Software": "layout/int1.py --png, from make layout-plot"})
     print(f"int1: wrote {path}")
 
 
