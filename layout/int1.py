@@ -218,7 +218,7 @@ def build_pcells(devices, caps, folder):
     request, path = folder / "int1_pcells.json", folder / "int1_pcells.gds"
     request.write_text(json.dumps(wanted, indent=1))
     if not path.exists() or path.stat().st_mtime < request.stat().st_mtime:
-        python = os.environ.get("PYTHON_EXE", "python3")
+        python = os.environ.get("PYTHON_EXE", sys.executable)
         subprocess.run([python, str(Path(__file__).with_name("pcells.py")), str(request), str(path)], check=True)
     library = gdstk.read_gds(str(path))
     cells = {}
