@@ -108,6 +108,12 @@ the same ones. At slow, ``vddi`` droops 3.7 mV at the step and recovers in 670 n
 schematic. The gain runs took 6.5 minutes each and the settling runs 2 to 3 minutes, on one
 ngspice thread with another run beside them.
 
+The whole ``signoff run signoff/int1.toml -j 2`` at commit f0df9dd took 15.7 minutes of wall
+time and ended ``SIGNOFF OPEN``: lock, DRC, LVS, extraction and the fault pass, and the two
+rows are open in ``signoff/pending``. Its figures agree with the table within 0.1 dB and 2 ns
+(``build/signoff/int1/spec/values.csv``). It notes that each bench's operating point
+converged only through ngspice's transient fallback, which the schematic runs show as well.
+
 The extracted wiring is about 210 to 220 fF on each summing node, 110 to 120 fF on each
 inverter input, 240 to 290 fF on each output, 47 to 64 fF on each cascode source, 14 to
 21 fF on each cascode gate and 22 to 34 fF on each booster gate. The schematic's estimated
