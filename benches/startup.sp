@@ -48,7 +48,7 @@ cload dout 0 20f
 
 .options reltol=1e-4 method=gear
 .control
-save v(clk) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.xint1.vddi) v(xdut.xint2.vddi) v(xdut.vbp) v(xdut.vbn) v(xdut.xint1.vgn) v(xdut.xint1.vtn) v(xdut.xint2.vgn) v(xdut.xint2.vtn) v(xdut.xint1.xinv_p.cn) v(xdut.xint1.xinv_n.cn) v(xdut.xint1.xinv_p.cp) v(xdut.xint1.xinv_n.cp) v(xdut.xint2.xinv_p.cn) v(xdut.xint2.xinv_n.cn) v(xdut.xint2.xinv_p.cp) v(xdut.xint2.xinv_n.cp)
+save v(clk) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.xint1.vddi) v(xdut.xint2.vddi) v(xdut.vbp) v(xdut.vbn) v(xdut.xint1.vgn) v(xdut.xint1.vtn) v(xdut.xint2.vgn) v(xdut.xint2.vtn) v(xdut.xint1.cn_p) v(xdut.xint1.cn_n) v(xdut.xint1.cp_p) v(xdut.xint1.cp_n) v(xdut.xint2.cn_p) v(xdut.xint2.cn_n) v(xdut.xint2.cp_p) v(xdut.xint2.cp_n)
 tran 1n 22u
 let cm1 = (v(xdut.x1p) + v(xdut.x1n)) / 2
 let cm2 = (v(xdut.x2p) + v(xdut.x2n)) / 2
@@ -56,10 +56,10 @@ let vddi1 = v(xdut.xint1.vddi)
 let vddi2 = v(xdut.xint2.vddi)
 
 * average the halves' booster gates, which also carry each half's own signal
-let cascode_n1 = (v(xdut.xint1.xinv_p.cn) + v(xdut.xint1.xinv_n.cn)) / 2
-let cascode_p1 = (v(xdut.xint1.xinv_p.cp) + v(xdut.xint1.xinv_n.cp)) / 2
-let cascode_n2 = (v(xdut.xint2.xinv_p.cn) + v(xdut.xint2.xinv_n.cn)) / 2
-let cascode_p2 = (v(xdut.xint2.xinv_p.cp) + v(xdut.xint2.xinv_n.cp)) / 2
+let cascode_n1 = (v(xdut.xint1.cn_p) + v(xdut.xint1.cn_n)) / 2
+let cascode_p1 = (v(xdut.xint1.cp_p) + v(xdut.xint1.cp_n)) / 2
+let cascode_n2 = (v(xdut.xint2.cn_p) + v(xdut.xint2.cn_n)) / 2
+let cascode_p2 = (v(xdut.xint2.cp_p) + v(xdut.xint2.cp_n)) / 2
 set wr_singlescale
 set wr_vecnames
 wrdata startup.txt v(clk) cm1 cm2 vddi1 vddi2 v(xdut.vbp) v(xdut.vbn) v(xdut.xint1.vgn) v(xdut.xint1.vtn) v(xdut.xint2.vgn) v(xdut.xint2.vtn) cascode_n1 cascode_p1 cascode_n2 cascode_p2
