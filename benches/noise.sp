@@ -217,7 +217,7 @@ if failed = 0
     end
     echo "cm1_$half $&capacitance" >> noise_values.txt
     let capacitance = 0
-    foreach unit 1 2 3 4
+    foreach unit 1 2 3 4 5 6 7 8 9 10
       let capacitance = capacitance + @c.xint1.xcc_{$half}{$unit}.c1[capacitance]
     end
     echo "cc1_$half $&capacitance" >> noise_values.txt

@@ -194,14 +194,26 @@ xcm_nn4 xn x1n cap_cmim w=10u l=10u $ Ccm/2 = 0.76 pF in 5 units
 xcm_nn5 xn x1n cap_cmim w=10u l=10u $ Ccm/2 = 0.76 pF in 5 units
 
 * autozero
-xcc_p1 xp gp cap_cmim w=10u l=10u $ 0.61 pF in 4 units, ten times the inverter input
-xcc_p2 xp gp cap_cmim w=10u l=10u $ 0.61 pF in 4 units, ten times the inverter input
-xcc_p3 xp gp cap_cmim w=10u l=10u $ 0.61 pF in 4 units, ten times the inverter input
-xcc_p4 xp gp cap_cmim w=10u l=10u $ 0.61 pF in 4 units, ten times the inverter input
-xcc_n1 xn gn cap_cmim w=10u l=10u $ 0.61 pF in 4 units, ten times the inverter input
-xcc_n2 xn gn cap_cmim w=10u l=10u $ 0.61 pF in 4 units, ten times the inverter input
-xcc_n3 xn gn cap_cmim w=10u l=10u $ 0.61 pF in 4 units, ten times the inverter input
-xcc_n4 xn gn cap_cmim w=10u l=10u $ 0.61 pF in 4 units, ten times the inverter input
+xcc_p1 xp gp cap_cmim w=10u l=10u $ 1.52 pF in 10 units, for the autozero kT/C
+xcc_p2 xp gp cap_cmim w=10u l=10u $ 1.52 pF in 10 units, for the autozero kT/C
+xcc_p3 xp gp cap_cmim w=10u l=10u $ 1.52 pF in 10 units, for the autozero kT/C
+xcc_p4 xp gp cap_cmim w=10u l=10u $ 1.52 pF in 10 units, for the autozero kT/C
+xcc_p5 xp gp cap_cmim w=10u l=10u $ 1.52 pF in 10 units, for the autozero kT/C
+xcc_p6 xp gp cap_cmim w=10u l=10u $ 1.52 pF in 10 units, for the autozero kT/C
+xcc_p7 xp gp cap_cmim w=10u l=10u $ 1.52 pF in 10 units, for the autozero kT/C
+xcc_p8 xp gp cap_cmim w=10u l=10u $ 1.52 pF in 10 units, for the autozero kT/C
+xcc_p9 xp gp cap_cmim w=10u l=10u $ 1.52 pF in 10 units, for the autozero kT/C
+xcc_p10 xp gp cap_cmim w=10u l=10u $ 1.52 pF in 10 units, for the autozero kT/C
+xcc_n1 xn gn cap_cmim w=10u l=10u $ 1.52 pF in 10 units, for the autozero kT/C
+xcc_n2 xn gn cap_cmim w=10u l=10u $ 1.52 pF in 10 units, for the autozero kT/C
+xcc_n3 xn gn cap_cmim w=10u l=10u $ 1.52 pF in 10 units, for the autozero kT/C
+xcc_n4 xn gn cap_cmim w=10u l=10u $ 1.52 pF in 10 units, for the autozero kT/C
+xcc_n5 xn gn cap_cmim w=10u l=10u $ 1.52 pF in 10 units, for the autozero kT/C
+xcc_n6 xn gn cap_cmim w=10u l=10u $ 1.52 pF in 10 units, for the autozero kT/C
+xcc_n7 xn gn cap_cmim w=10u l=10u $ 1.52 pF in 10 units, for the autozero kT/C
+xcc_n8 xn gn cap_cmim w=10u l=10u $ 1.52 pF in 10 units, for the autozero kT/C
+xcc_n9 xn gn cap_cmim w=10u l=10u $ 1.52 pF in 10 units, for the autozero kT/C
+xcc_n10 xn gn cap_cmim w=10u l=10u $ 1.52 pF in 10 units, for the autozero kT/C
 xaz_p gp p1a x1p vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 0.5 um for its lower VT, about 5 kOhm at the 0.5 V trip point at slow
 xaz_n gn p1a x1n vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 0.5 um for its lower VT, about 5 kOhm at the 0.5 V trip point at slow
 

@@ -50,7 +50,7 @@ Capacitor           Schematic    Units  Built      Ratio to Cs1
 Cs1, per side       1.50 pF      10     1.52 pF    1
 Ci1, per side       7.50 pF      50     7.60 pF    5 (k1 = 0.2 exactly)
 Ccm/2, each of 4    0.75 pF      5      0.76 pF    0.5
-Cc1, per side       0.60 pF      4      0.61 pF    0.4
+Cc1, per side       1.50 pF      10     1.52 pF    1
 ==================  ===========  =====  =========  ==========================
 
 Every value grows by 1.3% or less, and every ratio is exact. The summing node now takes the
@@ -63,8 +63,7 @@ The array has 16 columns of 10 units. The columns belong to the halves in the pa
 half the units are dealt in pairs that are point-symmetric about the centre, so Cs1, Ci1 and
 Cc1 of each half have their centroid exactly there. The two common-mode capacitors of a half
 have five units each, so one pair holds one unit of each, and their centroids lie a unit's
-distance either side of the centre. The outermost three pairs of each half are left empty
-(the array has 80 slots a half for 74 units). A ring of dummy units with both plates on
+distance either side of the centre. Each half fills its 80 slots with 80 units. A ring of dummy units with both plates on
 ``vss`` surrounds the array.
 
 The input devices are split into single fingers in common-centroid order: the NMOS inputs as

@@ -62,7 +62,7 @@ FLOOR_SEGMENTS = (2, 7)
 RESISTOR = (0.5, 31)
 CAPS = {"shift": 11.5, "fly": 8.1, "bias_decap": 18.2}
 UNIT = 10
-UNITS = {"cs": 10, "ci": 50, "cm_p": 5, "cm_n": 5, "cc": 4}
+UNITS = {"cs": 10, "ci": 50, "cm_p": 5, "cm_n": 5, "cc": 10}
 ARRAY_ROWS = 10
 ARRAY_PATTERN = "PNNPPNNPPNNPPNNP"
 

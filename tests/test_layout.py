@@ -22,7 +22,7 @@ def test_each_capacitor_has_its_unit_count():
     for half in "pn":
         counts = {net: sum(1 for slot, plate in plates.items() if plate == net
                            and int1.ARRAY_PATTERN[slot[1]] == half.upper()) for net in (f"a{half}", f"f{half}", f"g{half}", "x1p", "x1n")}
-        assert counts == {f"a{half}": 10, f"f{half}": 50, f"g{half}": 4, "x1p": 5, "x1n": 5}
+        assert counts == {f"a{half}": 10, f"f{half}": 50, f"g{half}": 10, "x1p": 5, "x1n": 5}
 
 
 def test_capacitors_share_the_array_centre():
