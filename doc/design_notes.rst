@@ -322,7 +322,9 @@ settled state, the differential gate change gives about 79 dB. The feed is now 7
 ``vddi`` at slow rises from 0.956 V to 0.994 V, so the feed drop stays under 0.1 V, and the
 bench reads 67.3 dB at slow, 66.8 dB at typical and 61.7 dB at fast. At fast the pair draws far
 more than the feed at the floor, so only the regulator's share changes. At typical ``vddi``
-sits at 0.914 V, and ``modulator_dc`` reads 124.6 uW against 124.9 uW before. The floor
+sits at 0.914 V, and ``modulator_dc`` reads 124.6 uW against 124.9 uW before. A copy of the
+slow deck at reltol 1e-7 and vntol 1e-10 gave 67.34 dB against 67.33 dB. ``modulator_dc`` at
+slow on the same commit gives a density of 0.758 and 37.3 uW, against 0.75 and 34.2 uW before. The floor
 loop kick in ``stability`` now sinks 8.5 uA from int2's ``vddi`` rather than 6 uA, so that the
 floor loop is still closed at slow with the larger feed.
 
