@@ -59,8 +59,9 @@ xcomp x2p x2n p1a comp_d comp_db vdd 0 comparator
 * kicks, 100 ns into a phase, one phase each
 * Each is a small current step into the loop's own node, held for 125 ns and removed before the phase ends. The bench runs once with every kick at zero and once with the kicks, and the difference is the loop's own response.
 vk_main_int1_autozero k_main_int1_autozero 0 pulse(0 {kick} 2106n 1n 1n 125n 10)
-gk_main_int1_autozero_p 0 xint1.gp k_main_int1_autozero 0 1u
-gk_main_int1_autozero_n xint1.gn 0 k_main_int1_autozero 0 1u
+* kick int1's outputs in its sampling phase and read its inputs, as for int2 below
+gk_main_int1_autozero_p 0 x1p k_main_int1_autozero 0 1u
+gk_main_int1_autozero_n x1n 0 k_main_int1_autozero 0 1u
 vk_main_int1_integration k_main_int1_integration 0 pulse(0 {kick} 2356n 1n 1n 125n 10)
 gk_main_int1_integration_p 0 x1p k_main_int1_integration 0 0.3u
 gk_main_int1_integration_n x1n 0 k_main_int1_integration 0 0.3u
@@ -107,7 +108,7 @@ gk_regulator_int2 0 xint2.vddi k_regulator_int2 0 0.7u
 .control
 set wr_singlescale
 set wr_vecnames
-save v(x1p) v(x1n) v(x2p) v(x2n) v(xint2.gp) v(xint2.gn) v(xint1.vddi) v(xint2.vddi) v(xint1.dn_p) v(xint1.dp_p) v(xint2.dn_p) v(xint2.dp_p) v(k_main_int1_autozero) v(k_main_int1_integration) v(k_main_int2_integration) v(k_main_int2_autozero) v(k_main_int1_integration_common) v(k_main_int2_integration_common) v(k_booster_int1_n_autozero) v(k_booster_int1_n_integration) v(k_booster_int1_p_autozero) v(k_booster_int1_p_integration) v(k_booster_int2_n_integration) v(k_booster_int2_n_autozero) v(k_booster_int2_p_integration) v(k_booster_int2_p_autozero) v(k_regulator_int1) v(k_regulator_int2)
+save v(x1p) v(x1n) v(x2p) v(x2n) v(xint1.gp) v(xint1.gn) v(xint2.gp) v(xint2.gn) v(xint1.vddi) v(xint2.vddi) v(xint1.dn_p) v(xint1.dp_p) v(xint2.dn_p) v(xint2.dp_p) v(k_main_int1_autozero) v(k_main_int1_integration) v(k_main_int2_integration) v(k_main_int2_autozero) v(k_main_int1_integration_common) v(k_main_int2_integration_common) v(k_booster_int1_n_autozero) v(k_booster_int1_n_integration) v(k_booster_int1_p_autozero) v(k_booster_int1_p_integration) v(k_booster_int2_n_integration) v(k_booster_int2_n_autozero) v(k_booster_int2_p_integration) v(k_booster_int2_p_autozero) v(k_regulator_int1) v(k_regulator_int2)
 
 * run quiet, then kicked
 let pass = 0
@@ -122,9 +123,9 @@ while pass < 2
   tran 0.1n 9u 0 0.5n
 
   * pair each response with its kick
-  let resp_main_int1_autozero_p = v(x1p)
+  let resp_main_int1_autozero_p = v(xint1.gp)
   let kick_main_int1_autozero_p = v(k_main_int1_autozero)
-  let resp_main_int1_autozero_n = -v(x1n)
+  let resp_main_int1_autozero_n = -v(xint1.gn)
   let kick_main_int1_autozero_n = v(k_main_int1_autozero)
   let resp_main_int1_integration = v(x1p) - v(x1n)
   let kick_main_int1_integration = v(k_main_int1_integration)
@@ -142,9 +143,10 @@ while pass < 2
   let kick_booster_int1_n_autozero = v(k_booster_int1_n_autozero)
   let resp_booster_int1_n_integration = v(xint1.dn_p)
   let kick_booster_int1_n_integration = v(k_booster_int1_n_integration)
-  let resp_booster_int1_p_autozero = v(xint1.dp_p)
+  * read both PMOS boosters against their own vddi, as int2's below
+  let resp_booster_int1_p_autozero = v(xint1.dp_p) - v(xint1.vddi)
   let kick_booster_int1_p_autozero = v(k_booster_int1_p_autozero)
-  let resp_booster_int1_p_integration = v(xint1.dp_p)
+  let resp_booster_int1_p_integration = v(xint1.dp_p) - v(xint1.vddi)
   let kick_booster_int1_p_integration = v(k_booster_int1_p_integration)
   let resp_booster_int2_n_integration = v(xint2.dn_p)
   let kick_booster_int2_n_integration = v(k_booster_int2_n_integration)
