@@ -66,8 +66,9 @@ save v(x1p) v(x1n) v(xint1.gp) v(xint1.gn) v(xint1.vddi) v(xint1.xinv_p.dn) v(xi
 tran 1n 10.5u
 
 * sample at the end of p1 and of p2 in each clock used
+* The end sample is taken 2 ns before p2a falls, when int2 samples x1, because that edge kicks x1 through int2's switches.
 let reference_offset = 240n
-let end_offset = 494n
+let end_offset = 490n
 let failed = 0
 foreach clock 14 15 17 20
   let t_ref = $clock * 500n + reference_offset
