@@ -17,8 +17,8 @@ xsel_db_inp seldb seldb_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.6
 xsel_db_inn seldb seldb_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ unit inverter
 
 * half P input plate
-xin_p1 ap inp p1 p1b vdd vss tgate
-xin_p2 ap inp p1 p1b vdd vss tgate
+xin_p1 ap inp p1 p1b vdd vss tgate wn=4u wp=8u l=0.5u $ 0.5 um, about 4 kOhm per unit over the 0.2 to 0.7 V input at slow
+xin_p2 ap inp p1 p1b vdd vss tgate wn=4u wp=8u l=0.5u $ 0.5 um, about 4 kOhm per unit over the 0.2 to 0.7 V input at slow
 xrefp_p1 ap refp seld seld_b vdd vss tgate
 xrefp_p2 ap refp seld seld_b vdd vss tgate
 xrefp_p3 ap refp seld seld_b vdd vss tgate
@@ -27,8 +27,8 @@ xrefn_p2 ap refn seldb seldb_b vdd vss tgate
 xrefn_p3 ap refn seldb seldb_b vdd vss tgate
 
 * half N input plate
-xin_n1 an inn p1 p1b vdd vss tgate
-xin_n2 an inn p1 p1b vdd vss tgate
+xin_n1 an inn p1 p1b vdd vss tgate wn=4u wp=8u l=0.5u $ 0.5 um, about 4 kOhm per unit over the 0.2 to 0.7 V input at slow
+xin_n2 an inn p1 p1b vdd vss tgate wn=4u wp=8u l=0.5u $ 0.5 um, about 4 kOhm per unit over the 0.2 to 0.7 V input at slow
 xrefn_n1 an refn seld seld_b vdd vss tgate
 xrefn_n2 an refn seld seld_b vdd vss tgate
 xrefn_n3 an refn seld seld_b vdd vss tgate
@@ -109,7 +109,7 @@ xgp_decap vgp vddi cap_cmim w=18.2u l=18.2u $ 0.5 pF against the flying capacito
 * pair supply feed
 xfeed_sink vfeed vbn vss vss sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 1 uA, copy of the vbn diode
 xfeed_diode vfeed vfeed vdd vdd sg13_lv_pmos w=10u l=1u ng=2 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ 0.1 uA/um keeps the feed in weak inversion, under 0.1 V of VDsat at slow
-xfeed vddi vfeed vdd vdd sg13_lv_pmos w=100u l=1u ng=20 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ 10 uA, two inverters at 4 uA at slow with their bias branches
+xfeed vddi vfeed vdd vdd sg13_lv_pmos w=140u l=1u ng=28 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ 14 uA, about 6 uA an inverter at slow, whose gm sets the settling there
 
 * floor reference
 * The floor is a fixed ratio of refp, so neither the pair current nor the resistor corner moves it.

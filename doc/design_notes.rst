@@ -270,3 +270,62 @@ stopped by signoff's 30-minute limit before it finished, so the fast corner of t
 first judged by CI. A 2 ns clock edge also ran at slow (0.75) but was not taken, because the
 port table sets 1 ns edges. The whole-modulator benches now allow 60 minutes a run, since
 the sign-off run took about 25 minutes for each with eight runs sharing the machine.
+
+int1 gain read after the p2a edge
+---------------------------------
+
+``int1_gain`` read each step end 494 ns into the clock, 1 to 2 ns after ``p2a`` falls. That
+edge opens int2's summing-node and autozero switches, whose charge moves ``x1p`` and ``x1n``
+by about 1.4 mV at slow, and int1 has not recovered when the sample is taken. The gate change
+in the last 14 ns was 0.8 mV against about 0.15 mV for the gain itself. The bench now reads
+2 ns before ``p2a`` falls, which is the instant at which int2 samples ``x1``.
+
+The two changes of the typical loss were run apart at typical with the old read time. With the
+old 1 um boosters and the new autozero switches the figure is 58.6 dB against 57.6 dB, so the
+wider boosters cost about 1 dB. With the new read time and the present boosters and switches
+it is 67.0 dB (67.0 to 69.8 dB on the four step ends). The same commit that widened the
+boosters also gave int2 a larger autozero switch on ``p2a``, which makes the kick larger. That
+switch was not run apart.
+
+int1 settling bench start
+-------------------------
+
+``int1_settle`` stepped in clock 4. At slow the booster drains were then still 30 mV
+(``dn``) and 75 mV (``dp``) from their targets and ``vddi`` was still rising from the start,
+so the slow tail came from the start rather than from the step. The figure also depended on
+the start. The same netlist read 766 ns from the sign-off deck and 317 ns from a copy that
+saved more vectors. The bench now holds the state for 16 clocks, as ``int1_gain`` does, and
+steps in clock 16. At slow it then read 220.4 ns. In a copy of the run with the wider Ci1
+switches described below, which saved more vectors, the error fell at a single time constant and stayed within 1 uV of its final value
+from 500 ns on, so no creep is left from ``vddi``, whose 3.9 mV droop still recovers over
+about 1 us. The bench also prints the autozero error at the end of the last sampling
+phase, ``gp`` minus ``x1p`` and ``gn`` minus ``x1n``, which is -0.7 uV and -0.6 uV at slow.
+
+Mid-rail switches in int1
+-------------------------
+
+The Ci1 switches (two 2/4 um units of 0.13 um on each side) pass ``x1p`` near 0.5 V at slow,
+where the on-resistance table gives tens of kOhm. In the slow settling transient the drop
+across them is 4.7 mV at 40 ns after the step against 103 mV of settling error, so they do
+not set the settling. Two 4/8 um units of 0.5 um, about 2 kOhm in all at slow, made
+``int1_settle`` at slow worse, 380 ns instead of 221 ns, and the time constant rose from about
+31 ns to 37 ns. The Ci1 switches therefore keep their size.
+
+The input switches pass 0.2 to 0.7 V, and the 0.13 um units reach 64 kOhm each at 0.54 V at
+slow, a 48 ns time constant with Cs1 against a 236 ns sampling phase. They are now 4/8 um
+units of 0.5 um, about 4 kOhm each at worst, and ``tgate`` takes its widths and length as
+parameters whose defaults are the old unit. With them ``int1_settle`` at slow read 221.3 ns.
+The autozero switch, 2/0.5 um at the 0.5 V trip point, leaves less than 1 uV at the end of the
+sampling phase and keeps its size.
+
+Pair current at slow
+--------------------
+
+With the bench fixed, ``int1_settle`` at slow was still at the limit, because each inverter
+drew about 4 uA from the 10 uA feed. A 14 uA feed gives 128.7 ns with ``vddi`` at 0.976 V, and
+an 18 uA feed 146 ns at 0.995 V, near the most that the feed can give at slow. Why the
+larger feed is slower was not looked into. The feed is now 14 uA. The floor sets the pair current at typical and fast, so
+only the regulator's share of it changes there. ``int1_gain`` at slow then reads 64.0 dB (64.0
+to 86.3 dB on the four step ends). The spread between the two halves in one clock shows that the
+common-mode correction at slow is good only to about 45 uV of gate voltage, so the lowest
+step end is the figure's pessimistic side.
