@@ -284,8 +284,8 @@ The two changes of the typical loss were run apart at typical with the old read 
 old 1 um boosters and the new autozero switches the figure is 58.6 dB against 57.6 dB, so the
 wider boosters cost about 1 dB. With the new read time and the present boosters and switches
 it is 67.0 dB (67.0 to 69.8 dB on the four step ends). The same commit that widened the
-boosters also gave int2 a larger autozero switch on ``p2a``, which makes the kick larger. That
-switch was not run apart.
+boosters also gave int2 a larger autozero switch on ``p2a``, which probably makes the kick
+larger. That switch was not run apart.
 
 int1 settling bench start
 -------------------------
@@ -296,10 +296,12 @@ so the slow tail came from the start rather than from the step. The figure also 
 the start. The same netlist read 766 ns from the sign-off deck and 317 ns from a copy that
 saved more vectors. The bench now holds the state for 16 clocks, as ``int1_gain`` does, and
 steps in clock 16. At slow it then read 220.4 ns. In a copy of the run with the wider Ci1
-switches described below, which saved more vectors, the error fell at a single time constant and stayed within 1 uV of its final value
-from 500 ns on, so no creep is left from ``vddi``, whose 3.9 mV droop still recovers over
-about 1 us. The bench also prints the autozero error at the end of the last sampling
-phase, ``gp`` minus ``x1p`` and ``gn`` minus ``x1n``, which is -0.7 uV and -0.6 uV at slow.
+switches described below, which saved more vectors, the error fell at a single time constant
+and stayed within 1 uV of its final value from 500 ns on, so no creep is left from ``vddi``,
+whose 3.9 mV droop still recovers over about 1 us. Some start dependence is left: that design
+read 380.7 ns from the sign-off deck and 360.7 ns from the copy. The bench also prints the
+autozero error at the end of the last sampling phase, ``gp`` minus ``x1p`` and ``gn`` minus
+``x1n``, which is -0.7 uV and -0.6 uV at slow.
 
 Mid-rail switches in int1
 -------------------------
@@ -309,7 +311,8 @@ where the on-resistance table gives tens of kOhm. In the slow settling transient
 across them is 4.7 mV at 40 ns after the step against 103 mV of settling error, so they do
 not set the settling. Two 4/8 um units of 0.5 um, about 2 kOhm in all at slow, made
 ``int1_settle`` at slow worse, 380 ns instead of 221 ns, and the time constant rose from about
-31 ns to 37 ns. The Ci1 switches therefore keep their size.
+31 ns to 37 ns. The Ci1 switches therefore keep their size, and the trade against the
+common-mode loop is given under the next heading.
 
 The input switches pass 0.2 to 0.7 V, and the 0.13 um units reach 64 kOhm each at 0.54 V at
 slow, a 48 ns time constant with Cs1 against a 236 ns sampling phase. They are now 4/8 um
@@ -321,11 +324,44 @@ sampling phase and keeps its size.
 Pair current at slow
 --------------------
 
-With the bench fixed, ``int1_settle`` at slow was still at the limit, because each inverter
-drew about 4 uA from the 10 uA feed. A 14 uA feed gives 128.7 ns with ``vddi`` at 0.976 V, and
-an 18 uA feed 146 ns at 0.995 V, near the most that the feed can give at slow. Why the
-larger feed is slower was not looked into. The feed is now 14 uA. The floor sets the pair current at typical and fast, so
-only the regulator's share of it changes there. ``int1_gain`` at slow then reads 64.0 dB (64.0
-to 86.3 dB on the four step ends). The spread between the two halves in one clock shows that the
-common-mode correction at slow is good only to about 45 uV of gate voltage, so the lowest
-step end is the figure's pessimistic side.
+With the benches fixed and the 10 uA feed, each int1 inverter draws about 4 uA at slow, and
+``int1_settle`` at slow reads 221.3 ns and ``int1_gain`` 54.7 dB (54.7 to 60.5 dB on the four
+step ends). In the gain bench the gate is still settling at the end of the integration phase,
+so the figure falls by about 2 dB when it is read 10 ns earlier. The common-mode correction of
+the gain bench at slow is good only to some tens of microvolts of gate voltage, as the spread
+between the two halves of one clock shows (54.7 and 60.5 dB in clock 20), so the lowest step
+end is the pessimistic side of the figure.
+
+A larger feed speeds both rows up, but it lowers the reading of int1's common-mode loop in
+``stability`` at slow. That loop's kick response does not ring. It rises to a peak about 30 ns
+after the kick and then falls with a time constant near 35 ns, and ``ringing.py`` reads the
+fall as overshoot. Its size follows the resistance of the Ci1 switches, since the
+common-mode feedback capacitors reach the summing node directly while Ci1 reaches it through
+the switch. The runs at slow, each in a copy of the design, were:
+
+=========================  =====================  ============  ===========  ===================
+Feed                       Ci1 switch units       int1_settle   int1_gain    int1 common-mode
+                                                                              loop in stability
+=========================  =====================  ============  ===========  ===================
+10 uA                      2/4 um, 0.13 um        221.3 ns      54.7 dB      60.7 deg
+12 uA                      2/4 um, 0.13 um        176.4 ns      not run      no figure (note 1)
+14 uA                      2/4 um, 0.13 um        128.7 ns      64.0 dB      55.0 deg
+14 uA                      3/6 um, 0.13 um        233.2 ns      not run      not run
+14 uA                      2/4 um, 0.5 um         262.4 ns      not run      71.9 deg
+14 uA                      4/8 um, 0.5 um         292.4 ns      61.1 dB      71.8 deg
+18 uA                      2/4 um, 0.13 um        146.3 ns      not run      not run
+=========================  =====================  ============  ===========  ===================
+
+Note 1: the response to int1's P-side autozero kick was still moving at the end of its
+window, so the bench gave no figure.
+
+Two other causes of the slow fall were tried at 14 uA and the small switches, and neither
+moved the reading: 0.5 pF on each booster current bias (``vbb_n``, ``vbb_p``) read 55.0 deg,
+and int2's ``x1`` switches as 4/8 um units of 0.5 um read 52.8 deg. ``vddi`` rises by about
+150 uV during the kick, linearly rather than with the fall's time constant.
+
+No setting passes all three rows at slow, so the feed stays at 10 uA and the Ci1 switches keep
+their size, and ``int1_settle`` and ``int1_gain`` remain open at slow. The settling time moves
+by a factor of two between switch sizes whose resistance differs by 1.5, which points to a
+small slow component of the differential response that lies close to the 20 uV band. That
+component was not identified.
