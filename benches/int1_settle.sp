@@ -32,7 +32,7 @@ rvcm vcm_source vcm 50
 cvcm vcm 0 10p
 
 * phases, 2 MHz, p1 while the clock is high
-* Clocks 0 to 15 hold the state while vddi and the booster level shifts settle, and the step comes in clock 16. The plain phases then stop low and the integration phase stays on until the output is flat.
+* Clocks 0 to 15 hold the state while vddi and the booster level shifts settle, and the step comes in clock 16. After it p1 stays low and p2 stays on until the output is flat.
 vp1 p1 0 pulse(0 {vdd} 5n 1n 1n 239n 500n 17)
 vp1b p1b 0 pulse({vdd} 0 5n 1n 1n 239n 500n 17)
 vp1a p1a 0 pulse(0 {vdd} 5n 1n 1n 236n 500n 17)
