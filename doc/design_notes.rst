@@ -365,3 +365,23 @@ their size, and ``int1_settle`` and ``int1_gain`` remain open at slow. The settl
 by a factor of two between switch sizes whose resistance differs by 1.5, which points to a
 small slow component of the differential response that lies close to the 20 uV band. That
 component was not identified.
+
+int1 figures after the bench fixes
+----------------------------------
+
+These are schematic figures from ``signoff sim signoff/barim.toml BENCH --corner CORNER
+--samples 0`` with the 10 uA feed, the 0.5 um input switches and the benches above. No
+mismatch run was made.
+
+==================================  ============  ============  ============
+Figure                              typical       slow          fast
+==================================  ============  ============  ============
+``int1_gain.min_db``                66.3 dB       54.7 dB       61.0 dB
+``int1_settle.t_ns``                109.4 ns      221.3 ns      61.3 ns
+int1 autozero error (P, N)          0.1, 0.0 uV   -0.7, -0.6 uV  0.4, 0.4 uV
+``vddi`` droop after the step       2.2 mV        3.9 mV        1.5 mV
+==================================  ============  ============  ============
+
+In ``stability`` the worst of int1's own loops reads 60.7 deg for the main loops at slow (the
+common-mode loop) and 46.8 deg for the boosters at fast (the PMOS booster in the sampling
+phase). int2's loops set the row figures at fast.
