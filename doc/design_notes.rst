@@ -384,4 +384,5 @@ int1 autozero error (P, N)          0.1, 0.0 uV   -0.7, -0.6 uV  0.4, 0.4 uV
 
 In ``stability`` the worst of int1's own loops reads 60.7 deg for the main loops at slow (the
 common-mode loop) and 46.8 deg for the boosters at fast (the PMOS booster in the sampling
-phase). int2's loops set the row figures at fast.
+phase). int2's loops set the row figures at fast. ``modulator_dc`` at typical gives a density
+of 0.75 and 125.0 uW.
