@@ -17,6 +17,8 @@ SIZES = {
     "sel_inv_n": ("nmos", 1, 0.13, 1),
     "tgate_n": ("nmos", 2, 0.13, 1),
     "tgate_p": ("pmos", 4, 0.13, 1),
+    "input_n": ("nmos", 4, 0.5, 1),
+    "input_p": ("pmos", 8, 0.5, 1),
     "vcm": ("nmos", 6, 0.13, 2),
     "az": ("nmos", 2, 0.5, 1),
     "in_p": ("pmos", 20, 0.5, 4),
@@ -87,9 +89,9 @@ def netlist():
     def mos(name, size, drain, gate, source, bulk):
         devices.append((name, size, drain, gate, source, bulk))
 
-    def tgate(name, a, b, on, onb):
-        mos(f"{name}.xn", "tgate_n", a, on, b, "vss")
-        mos(f"{name}.xp", "tgate_p", a, onb, b, "vdd")
+    def tgate(name, a, b, on, onb, size="tgate"):
+        mos(f"{name}.xn", f"{size}_n", a, on, b, "vss")
+        mos(f"{name}.xp", f"{size}_p", a, onb, b, "vdd")
 
     # reference select gates
     for bit, inverted in (("d", "seld"), ("db", "seldb")):
@@ -104,7 +106,7 @@ def netlist():
     for half, source, same, other in (("p", "inp", "refp", "refn"), ("n", "inn", "refn", "refp")):
         plate = f"a{half}"
         for k in (1, 2):
-            tgate(f"xin_{half}{k}", plate, source, "p1", "p1b")
+            tgate(f"xin_{half}{k}", plate, source, "p1", "p1b", size="input")
         for k in (1, 2, 3):
             tgate(f"xref_same_{half}{k}", plate, same, "seld", "seld_b")
             tgate(f"xref_other_{half}{k}", plate, other, "seldb", "seldb_b")
