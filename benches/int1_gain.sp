@@ -15,7 +15,8 @@
 .options method=gear reltol=1e-6 vntol=1e-9
 
 * supply and bias
-vdd vdd 0 {vdd}
+* Ramp the supply from a discharged start, with no operating point, so no held node starts where a fallback left it.
+vdd vdd 0 pwl(0 0 200n {vdd})
 ibias vdd ibias 1u
 xbias ibias vbp vbn vdd 0 bias
 
@@ -63,7 +64,7 @@ cload_n x2n 0 20f
 
 .control
 save v(x1p) v(x1n) v(xint1.gp) v(xint1.gn) v(xint1.vddi) v(xint1.dn_p) v(xint1.dp_p) v(xint1.dn_n) v(xint1.dp_n) @n.xint1.xinv_p.xn_in.nsg13_lv_nmos[vdss] @n.xint1.xinv_p.xn_cas.nsg13_lv_nmos[vdss] @n.xint1.xinv_p.xp_cas.nsg13_lv_pmos[vdss] @n.xint1.xinv_p.xp_in.nsg13_lv_pmos[vdss] @n.xint1.xinv_n.xn_in.nsg13_lv_nmos[vdss] @n.xint1.xinv_n.xn_cas.nsg13_lv_nmos[vdss] @n.xint1.xinv_n.xp_cas.nsg13_lv_pmos[vdss] @n.xint1.xinv_n.xp_in.nsg13_lv_pmos[vdss]
-tran 1n 10.5u
+tran 1n 10.5u uic
 
 * sample at the end of p1 and of p2 in each clock used
 * The end sample is taken 2 ns before p2a falls, when int2 samples x1, because that edge kicks x1 through int2's switches.

@@ -16,7 +16,8 @@
 .options method=gear reltol=1e-6 vntol=1e-9
 
 * supply and bias
-vdd vdd 0 {vdd}
+* Ramp the supply from a discharged start, with no operating point, so no held node starts where a fallback left it.
+vdd vdd 0 pwl(0 0 200n {vdd})
 ibias vdd ibias 1u
 xbias ibias vbp vbn vdd 0 bias
 
@@ -62,7 +63,7 @@ cload_n x2n 0 20f
 
 .control
 save v(x1p) v(x1n) v(xint1.gp) v(xint1.gn) v(xint1.vddi) v(p2) v(vdd)
-tran 1n 11.5u
+tran 1n 11.5u uic
 
 * find the step and the final value
 let failed = 0

@@ -15,7 +15,8 @@
 .options method=gear reltol=1e-6 vntol=1e-9
 
 * feed supply and bias
-vdd vdd 0 {vdd}
+* Ramp the supply from a discharged start, with no operating point, so no held node starts where a fallback left it.
+vdd vdd 0 pwl(0 0 200n {vdd})
 ibias vdd ibias 1u
 xbias ibias vbp vbn vdd 0 bias
 
@@ -62,7 +63,7 @@ xcomp x2p x2n p1a d_cmp db_cmp vdd 0 comparator
 
 .control
 save v(x2p) v(x2n) v(xint2.gp) v(xint2.gn) v(xint2.vddi) v(xint2.dn_p) v(xint2.dp_p) v(xint2.dn_n) v(xint2.dp_n) @n.xint2.xinv_p.xn_in.nsg13_lv_nmos[vdss] @n.xint2.xinv_p.xn_cas.nsg13_lv_nmos[vdss] @n.xint2.xinv_p.xp_cas.nsg13_lv_pmos[vdss] @n.xint2.xinv_p.xp_in.nsg13_lv_pmos[vdss] @n.xint2.xinv_n.xn_in.nsg13_lv_nmos[vdss] @n.xint2.xinv_n.xn_cas.nsg13_lv_nmos[vdss] @n.xint2.xinv_n.xp_cas.nsg13_lv_pmos[vdss] @n.xint2.xinv_n.xp_in.nsg13_lv_pmos[vdss]
-tran 1n 10.25u
+tran 1n 10.25u uic
 
 * sample at the end of autozero and of integration
 * The end sample is taken 2 ns before p1a falls, because the comparator's kickback disturbs both outputs from then on.

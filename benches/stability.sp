@@ -17,7 +17,8 @@
 .options method=gear reltol=1e-5 vntol=1e-8
 
 * supply and bias
-vdd vdd 0 {vdd}
+* Ramp the supply from a discharged start, with no operating point, so no held node starts where a fallback left it.
+vdd vdd 0 pwl(0 0 200n {vdd})
 ibias vdd ibias 1u
 xbias ibias vbp vbn vdd 0 bias
 
@@ -120,7 +121,7 @@ while pass < 2
   else
     set run = quiet
   end
-  tran 0.1n 9u 0 0.5n
+  tran 0.1n 9u 0 0.5n uic
 
   * pair each response with its kick
   let resp_main_int1_autozero_p = v(xint1.gp)
