@@ -42,9 +42,9 @@ vp2a p2a 0 pulse(0 {vdd} 255n 1n 1n 236n 500n)
 vp2ab p2ab 0 pulse({vdd} 0 255n 1n 1n 236n 500n)
 
 * charge steps, one clock each
-* Clocks 0 to 15 hold the state at the trip point while vddi and the boosters settle, 16 and 17 move half P down by 0.1 V and 0.05 V, 18 to 20 move it up by 0.1 V each.
+* Clocks 0 to 31 hold the state at the trip point while vddi and the boosters settle, 32 and 33 move half P down by 0.1 V and 0.05 V, 34 to 36 move it up by 0.1 V each.
 * The hold is long because each booster level shift closes only a third of its error per refresh, and the output common mode drifts until it has.
-.param first=8u
+.param first=16u
 vinp inp_source 0 pwl(0 0.7 {first-2n} 0.7 {first} 0.2 {first+498n} 0.2 {first+500n} 0.45 {first+998n} 0.45 {first+1u} 0.7)
 vinn inn_source 0 pwl(0 0.2 {first-2n} 0.2 {first} 0.7 {first+498n} 0.7 {first+500n} 0.45 {first+998n} 0.45 {first+1u} 0.2)
 rinp inp_source inp 1k
@@ -53,7 +53,7 @@ vd d 0 pwl(0 {vdd} {first+1099n} {vdd} {first+1100n} 0)
 vdb db 0 pwl(0 0 {first+1099n} 0 {first+1100n} {vdd})
 
 * known vddi change with no output step
-* Clock 14 gives each half's gate shift over one clock with no output step, which holds the booster refresh offset. A 10 uA pulse into vddi during p2 of clock 15 adds a known vddi change, and the opposite pulse on p1 of clock 16 puts vddi back before the steps.
+* Clock 30 gives each half's gate shift over one clock with no output step, which holds the booster refresh offset. A 10 uA pulse into vddi during p2 of clock 31 adds a known vddi change, and the opposite pulse on p1 of clock 32 puts vddi back before the steps.
 ivddi 0 xint1.vddi pwl(0 0 {first-245n} 0 {first-244n} 10u {first-6n} 10u {first-5n} 0 {first+5n} 0 {first+6n} -10u {first+244n} -10u {first+245n} 0)
 
 * integrator under test, loaded by int2
@@ -64,14 +64,14 @@ cload_n x2n 0 20f
 
 .control
 save v(x1p) v(x1n) v(xint1.gp) v(xint1.gn) v(xint1.vddi) v(xint1.dn_p) v(xint1.dp_p) v(xint1.dn_n) v(xint1.dp_n) @n.xint1.xinv_p.xn_in.nsg13_lv_nmos[vdss] @n.xint1.xinv_p.xn_cas.nsg13_lv_nmos[vdss] @n.xint1.xinv_p.xp_cas.nsg13_lv_pmos[vdss] @n.xint1.xinv_p.xp_in.nsg13_lv_pmos[vdss] @n.xint1.xinv_n.xn_in.nsg13_lv_nmos[vdss] @n.xint1.xinv_n.xn_cas.nsg13_lv_nmos[vdss] @n.xint1.xinv_n.xp_cas.nsg13_lv_pmos[vdss] @n.xint1.xinv_n.xp_in.nsg13_lv_pmos[vdss]
-tran 1n 10.5u uic
+tran 1n 18.5u uic
 
 * sample at the end of p1 and of p2 in each clock used
 * The end sample is taken 2 ns before p2a falls, when int2 samples x1, because that edge kicks x1 through int2's switches.
 let reference_offset = 240n
 let end_offset = 490n
 let failed = 0
-foreach clock 14 15 17 20
+foreach clock 30 31 33 36
   let t_ref = $clock * 500n + reference_offset
   let t_end = $clock * 500n + end_offset
   foreach node x1p x1n xint1.gp xint1.gn xint1.vddi
@@ -81,7 +81,7 @@ foreach clock 14 15 17 20
     meas tran stop_{$clock}_$node find v($node) at=$&t_end
   end
 end
-foreach clock 17 20
+foreach clock 33 36
   let t_end = $clock * 500n + end_offset
   foreach node xint1.dn_p xint1.dp_p xint1.dn_n xint1.dp_n
     let stop_{$clock}_$node = -1e30
@@ -93,7 +93,7 @@ end
 * read each stacked device's saturation voltage from its operating point
 * An extracted netlist has no device names, so these reads fail there and only the gain is printed.
 let vdsat_read = 1
-foreach clock 17 20
+foreach clock 33 36
   let t_end = $clock * 500n + end_offset
   foreach half p n
     let vdsat_{$clock}_{$half}_xn_in = -1e30
@@ -124,13 +124,13 @@ foreach clock 17 20
 end
 * remove each half's own vddi sensitivity
 foreach half p n
-  let quiet_gate = stop_14_xint1.g{$half} - start_14_xint1.g{$half}
-  let quiet_supply = stop_14_xint1.vddi - start_14_xint1.vddi
-  let moved_gate = stop_15_xint1.g{$half} - start_15_xint1.g{$half}
-  let moved_supply = stop_15_xint1.vddi - start_15_xint1.vddi
+  let quiet_gate = stop_30_xint1.g{$half} - start_30_xint1.g{$half}
+  let quiet_supply = stop_30_xint1.vddi - start_30_xint1.vddi
+  let moved_gate = stop_31_xint1.g{$half} - start_31_xint1.g{$half}
+  let moved_supply = stop_31_xint1.vddi - start_31_xint1.vddi
   let shift_{$half} = (moved_gate - quiet_gate) / (moved_supply - quiet_supply)
   let offset_{$half} = quiet_gate - shift_{$half} * quiet_supply
-  foreach clock 17 20
+  foreach clock 33 36
     let trip = start_{$clock}_xint1.g{$half} + offset_{$half} + shift_{$half} * (stop_{$clock}_xint1.vddi - start_{$clock}_xint1.vddi)
     let swing_{$clock}_{$half} = stop_{$clock}_x1{$half} - trip
     let gain_{$clock}_{$half} = swing_{$clock}_{$half} / (trip - stop_{$clock}_xint1.g{$half})
@@ -139,7 +139,7 @@ end
 
 * check every sample
 let lowest = 1e30
-foreach clock 14 15 17 20
+foreach clock 30 31 33 36
   foreach node x1p x1n xint1.gp xint1.gn xint1.vddi
     let first = start_{$clock}_$node
     let last = stop_{$clock}_$node
@@ -158,7 +158,7 @@ if failed = 0
   echo "vddi_shift_n = $&shift_n"
   echo "clock_offset_p = $&offset_p"
   echo "clock_offset_n = $&offset_n"
-  foreach clock 17 20
+  foreach clock 33 36
     foreach half p n
       let gain = gain_{$clock}_{$half}
       let gain_db = 0

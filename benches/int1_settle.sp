@@ -12,7 +12,7 @@
 .include ../cells/int2.spice
 
 .param vdd=1.2
-.param step=8256n
+.param step=16256n
 .options method=gear reltol=1e-6 vntol=1e-9
 
 * supply and bias
@@ -33,27 +33,27 @@ rvcm vcm_source vcm 50
 cvcm vcm 0 10p
 
 * phases, 2 MHz, p1 while the clock is high
-* Clocks 0 to 15 hold the state while vddi and the booster level shifts settle, and the step comes in clock 16. After it p1 stays low and p2 stays on until the output is flat.
-vp1 p1 0 pulse(0 {vdd} 5n 1n 1n 239n 500n 17)
-vp1b p1b 0 pulse({vdd} 0 5n 1n 1n 239n 500n 17)
-vp1a p1a 0 pulse(0 {vdd} 5n 1n 1n 236n 500n 17)
-vp1ab p1ab 0 pulse({vdd} 0 5n 1n 1n 236n 500n 17)
+* Clocks 0 to 31 hold the state while vddi and the booster level shifts settle, and the step comes in clock 32. After it p1 stays low and p2 stays on until the output is flat.
+vp1 p1 0 pulse(0 {vdd} 5n 1n 1n 239n 500n 33)
+vp1b p1b 0 pulse({vdd} 0 5n 1n 1n 239n 500n 33)
+vp1a p1a 0 pulse(0 {vdd} 5n 1n 1n 236n 500n 33)
+vp1ab p1ab 0 pulse({vdd} 0 5n 1n 1n 236n 500n 33)
 vp2 p2 p2_clock pwl(0 0 {step-1n} 0 {step} {vdd})
-vp2_clock p2_clock 0 pulse(0 {vdd} 255n 1n 1n 239n 500n 16)
+vp2_clock p2_clock 0 pulse(0 {vdd} 255n 1n 1n 239n 500n 32)
 vp2b p2b p2b_clock pwl(0 0 {step-1n} 0 {step} {-vdd})
-vp2b_clock p2b_clock 0 pulse({vdd} 0 255n 1n 1n 239n 500n 16)
+vp2b_clock p2b_clock 0 pulse({vdd} 0 255n 1n 1n 239n 500n 32)
 vp2a p2a p2a_clock pwl(0 0 {step-1n} 0 {step} {vdd})
-vp2a_clock p2a_clock 0 pulse(0 {vdd} 255n 1n 1n 236n 500n 16)
+vp2a_clock p2a_clock 0 pulse(0 {vdd} 255n 1n 1n 236n 500n 32)
 vp2ab p2ab p2ab_clock pwl(0 0 {step-1n} 0 {step} {-vdd})
-vp2ab_clock p2ab_clock 0 pulse({vdd} 0 255n 1n 1n 236n 500n 16)
+vp2ab_clock p2ab_clock 0 pulse({vdd} 0 255n 1n 1n 236n 500n 32)
 
-* full-scale input, held by the loop until clock 16, then against the opposite reference
+* full-scale input, held by the loop until clock 32, then against the opposite reference
 vinp inp_source 0 0.7
 vinn inn_source 0 0.2
 rinp inp_source inp 1k
 rinn inn_source inn 1k
-vd d 0 pwl(0 {vdd} 8099n {vdd} 8100n 0)
-vdb db 0 pwl(0 0 8099n 0 8100n {vdd})
+vd d 0 pwl(0 {vdd} 16099n {vdd} 16100n 0)
+vdb db 0 pwl(0 0 16099n 0 16100n {vdd})
 
 * integrator under test, loaded by int2
 xint1 inp inn x1p x1n refp refn vcm d db p1 p1b p1a p1ab p2 p2b p2a p2ab vbp vbn vdd 0 int1
@@ -63,7 +63,7 @@ cload_n x2n 0 20f
 
 .control
 save v(x1p) v(x1n) v(xint1.gp) v(xint1.gn) v(xint1.vddi) v(p2) v(vdd)
-tran 1n 11.5u uic
+tran 1n 19.5u uic
 
 * find the step and the final value
 let failed = 0
@@ -72,9 +72,9 @@ let step_start = -1e30
 let output = v(x1p) - v(x1n)
 let initial = -1e30
 let final = -1e30
-meas tran step_start when v(p2)=$&half_supply rise=17
-meas tran initial find output at=8240n
-meas tran final avg output from=11.3u to=11.5u
+meas tran step_start when v(p2)=$&half_supply rise=33
+meas tran initial find output at=16240n
+meas tran final avg output from=19.3u to=19.5u
 if step_start < 0
   let failed = 1
 end
@@ -99,8 +99,8 @@ let supply_before = -1e30
 let supply_lowest = -1e30
 let supply_final = -1e30
 meas tran supply_before find v(xint1.vddi) at=$&step_start
-meas tran supply_lowest min v(xint1.vddi) from=$&step_start to=11u
-meas tran supply_final avg v(xint1.vddi) from=11.3u to=11.5u
+meas tran supply_lowest min v(xint1.vddi) from=$&step_start to=19u
+meas tran supply_final avg v(xint1.vddi) from=19.3u to=19.5u
 let supply_error = abs(v(xint1.vddi) - supply_final)
 let supply_settled = -1e30
 meas tran supply_settled when supply_error=1m cross=last
@@ -110,10 +110,10 @@ let autozero_p = -1e30
 let autozero_n = -1e30
 let gate_p = -1e30
 let gate_n = -1e30
-meas tran autozero_p find v(x1p) at=8240n
-meas tran autozero_n find v(x1n) at=8240n
-meas tran gate_p find v(xint1.gp) at=8240n
-meas tran gate_n find v(xint1.gn) at=8240n
+meas tran autozero_p find v(x1p) at=16240n
+meas tran autozero_n find v(x1n) at=16240n
+meas tran gate_p find v(xint1.gp) at=16240n
+meas tran gate_n find v(xint1.gn) at=16240n
 if autozero_p < -1e29
   let failed = 1
 end

@@ -43,9 +43,9 @@ vp2ab p2ab 0 pulse({vdd} 0 255n 1n 1n 236n 500n)
 
 * step x1 and hold the DAC bit
 * A level set in the gap after p1 of clock k-1 is sampled on its p2 and lands on p1 of clock k. Each clock moves x2p by a2 (x1p - x1n) / 2, less b2 (refp - refn) / 2 at d = 1 or plus it at d = 0, so 0.1 V across x1 holds the state at d = 1.
-* Clocks 1 to 15 hold the state, 16 and 17 move half P down by 0.1 V and 0.05 V, and 18 to 20 move it up by 0.1 V each. The hold is long because each booster level shift starts from the operating point and closes a third of its error per refresh, and the quiet clock's gate offset must match that of the step clocks.
+* Clocks 1 to 31 hold the state, 32 and 33 move half P down by 0.1 V and 0.05 V, and 34 to 36 move it up by 0.1 V each. The hold is long because each booster level shift starts from the operating point and closes a third of its error per refresh, and the quiet clock's gate offset must match that of the step clocks.
 * x1 starts equal on both sides, so the first p1, whose plates start from the operating point, integrates nothing differential.
-.param first=8u
+.param first=16u
 vx1p x1p_source 0 pwl(0 0.40 248n 0.40 250n 0.45 {first-252n} 0.45 {first-250n} 0.25 {first+248n} 0.25 {first+250n} 0.35 {first+748n} 0.35 {first+750n} 0.55)
 vx1n x1n_source 0 pwl(0 0.40 248n 0.40 250n 0.35 {first-252n} 0.35 {first-250n} 0.55 {first+248n} 0.55 {first+250n} 0.45 {first+748n} 0.45 {first+750n} 0.25)
 rx1p x1p_source x1p 1k
@@ -54,7 +54,7 @@ vd d 0 pwl(0 {vdd} {first+748n} {vdd} {first+750n} 0)
 vdb db 0 pwl(0 0 {first+748n} 0 {first+750n} {vdd})
 
 * add a known vddi change with no output step
-* Clock 14 gives each half's gate shift over one clock with no output step. A 2 uA pulse into vddi during p1 of clock 15 adds a known vddi change, and the opposite pulse on the following p2 takes most of it back before the steps.
+* Clock 30 gives each half's gate shift over one clock with no output step. A 2 uA pulse into vddi during p1 of clock 31 adds a known vddi change, and the opposite pulse on the following p2 takes most of it back before the steps.
 ivddi 0 xint2.vddi pwl(0 0 {first-495n} 0 {first-494n} 2u {first-256n} 2u {first-255n} 0 {first-245n} 0 {first-244n} -2u {first-6n} -2u {first-5n} 0)
 
 * load int2 with the comparator
@@ -63,14 +63,14 @@ xcomp x2p x2n p1a d_cmp db_cmp vdd 0 comparator
 
 .control
 save v(x2p) v(x2n) v(xint2.gp) v(xint2.gn) v(xint2.vddi) v(xint2.dn_p) v(xint2.dp_p) v(xint2.dn_n) v(xint2.dp_n) @n.xint2.xinv_p.xn_in.nsg13_lv_nmos[vdss] @n.xint2.xinv_p.xn_cas.nsg13_lv_nmos[vdss] @n.xint2.xinv_p.xp_cas.nsg13_lv_pmos[vdss] @n.xint2.xinv_p.xp_in.nsg13_lv_pmos[vdss] @n.xint2.xinv_n.xn_in.nsg13_lv_nmos[vdss] @n.xint2.xinv_n.xn_cas.nsg13_lv_nmos[vdss] @n.xint2.xinv_n.xp_cas.nsg13_lv_pmos[vdss] @n.xint2.xinv_n.xp_in.nsg13_lv_pmos[vdss]
-tran 1n 10.25u uic
+tran 1n 18.25u uic
 
 * sample at the end of autozero and of integration
 * The end sample is taken 2 ns before p1a falls, because the comparator's kickback disturbs both outputs from then on.
 let reference_offset = -10n
 let end_offset = 240n
 let failed = 0
-foreach clock 14 15 17 20
+foreach clock 30 31 33 36
   let t_ref = $clock * 500n + reference_offset
   let t_end = $clock * 500n + end_offset
   foreach node x2p x2n xint2.gp xint2.gn xint2.vddi
@@ -80,7 +80,7 @@ foreach clock 14 15 17 20
     meas tran stop_{$clock}_$node find v($node) at=$&t_end
   end
 end
-foreach clock 17 20
+foreach clock 33 36
   let t_end = $clock * 500n + end_offset
   foreach node xint2.dn_p xint2.dp_p xint2.dn_n xint2.dp_n
     let stop_{$clock}_$node = -1e30
@@ -89,7 +89,7 @@ foreach clock 17 20
 end
 
 * check every sample
-foreach clock 14 15 17 20
+foreach clock 30 31 33 36
   foreach node x2p x2n xint2.gp xint2.gn xint2.vddi
     let first_sample = start_{$clock}_$node
     let last_sample = stop_{$clock}_$node
@@ -101,7 +101,7 @@ foreach clock 14 15 17 20
     end
   end
 end
-foreach clock 17 20
+foreach clock 33 36
   foreach node xint2.dn_p xint2.dp_p xint2.dn_n xint2.dp_n
     let last_sample = stop_{$clock}_$node
     if last_sample < -1e29
@@ -112,7 +112,7 @@ end
 
 
 * read each stacked device's saturation voltage from its operating point
-foreach clock 17 20
+foreach clock 33 36
   let t_end = $clock * 500n + end_offset
   foreach half p n
     let vdsat_{$clock}_{$half}_xn_in = -1e30
@@ -144,13 +144,13 @@ end
 * remove each half's own vddi sensitivity
 if failed = 0
   foreach half p n
-    let quiet_gate = stop_14_xint2.g{$half} - start_14_xint2.g{$half}
-    let quiet_supply = stop_14_xint2.vddi - start_14_xint2.vddi
-    let moved_gate = stop_15_xint2.g{$half} - start_15_xint2.g{$half}
-    let moved_supply = stop_15_xint2.vddi - start_15_xint2.vddi
+    let quiet_gate = stop_30_xint2.g{$half} - start_30_xint2.g{$half}
+    let quiet_supply = stop_30_xint2.vddi - start_30_xint2.vddi
+    let moved_gate = stop_31_xint2.g{$half} - start_31_xint2.g{$half}
+    let moved_supply = stop_31_xint2.vddi - start_31_xint2.vddi
     let shift_{$half} = (moved_gate - quiet_gate) / (moved_supply - quiet_supply)
     let offset_{$half} = quiet_gate - shift_{$half} * quiet_supply
-    foreach clock 17 20
+    foreach clock 33 36
       let trip = start_{$clock}_xint2.g{$half} + offset_{$half} + shift_{$half} * (stop_{$clock}_xint2.vddi - start_{$clock}_xint2.vddi)
       let swing_{$clock}_{$half} = stop_{$clock}_x2{$half} - trip
       let gain_{$clock}_{$half} = swing_{$clock}_{$half} / (trip - stop_{$clock}_xint2.g{$half})
@@ -165,7 +165,7 @@ if failed = 0
   echo "vddi_shift_n = $&shift_n"
   echo "clock_offset_p = $&offset_p"
   echo "clock_offset_n = $&offset_n"
-  foreach clock 17 20
+  foreach clock 33 36
     foreach half p n
       let gain = gain_{$clock}_{$half}
       let gain_db = 0

@@ -563,3 +563,28 @@ In ``stability`` the worst of int1's own loops reads 60.7 deg for the main loops
 common-mode loop) and 46.8 deg for the boosters at fast (the PMOS booster in the sampling
 phase). int2's loops set the row figures at fast. ``modulator_dc`` at typical gives a density
 of 0.75 and 125.0 uW.
+
+Block benches from two starts
+-----------------------------
+
+The block benches reached their first point through ngspice's transient fallback, because
+gmin and source stepping fail on the capacitor plates that the switches hold. They now ramp
+the supply over 200 ns from a discharged start (``uic``), so no held node starts where the
+fallback left it. Both starts were run at typical on the same netlist (``signoff sim
+signoff/barim.toml BENCH --corner typical --samples 0``, the fallback start in a copy of the
+commit before the change):
+
+==============  =================  ============================
+Bench           Fallback start     Discharged start, 200 ns ramp
+==============  =================  ============================
+int1_gain       66.40 dB           66.13 dB
+int1_settle     99.4 ns            99.9 ns
+int2_gain       66.81 dB           65.86 dB
+stability       72.2, 58.4, 72.2   72.2, 58.3, 72.2 deg
+==============  =================  ============================
+
+The stability figures are the main, booster and floor-loop margins. The gain benches differ
+by up to 1 dB, which at 66 dB is about 6 uV at the inverter input for a 100 mV output step.
+The decision bench already started from a supply ramp, and the noise bench starts inside the
+integration phase, where every floating node is held. The whole-modulator decks start from
+their own supply ramp.

@@ -177,11 +177,12 @@ Findings of the review of the first cut and of the pair supply
      - Switches on mid-rail nodes at slow: the Ci1 switch gives 8 to 42 kOhm in series with
        7.5 pF, and the 0.5/0.13 um autozero switch 70 to 480 kOhm inside the autozero loop.
      - blocker
-     - Autozero switches lengthened to 0.5 um (2 um wide in int1, 1 um in int2), which left
-       31 mV of autozero error at slow before. The Ci1 and Ci2 connection switches and
-       int2's x1 switch are not resized yet.
-     - int2_gain and stability at slow (CI). The autozero error print in int1_settle is not
-       written yet.
+     - Autozero switches lengthened to 0.5 um (2 um wide in int1, 1 um in int2), and int1's
+       input switches made 4/8 um at 0.5 um (about 4 kOhm over 0.2 to 0.7 V at slow). The
+       Ci1 switches keep their size, because larger ones made settling at slow worse
+       (``doc/design_notes.rst``).
+     - int1_settle prints the autozero error left at the end of the sampling phase, under
+       1.5 uV at slow and at every crossing (``doc/crossings.rst``).
    * - R13
      - The stability bench stopped in its first transient at every corner and analysed only
        the integration phase.
@@ -201,19 +202,21 @@ Findings of the review of the first cut and of the pair supply
      - Benches reach their operating point only through ngspice's transient fallback, so
        held nodes start arbitrarily.
      - major
-     - The decision bench starts from a supply ramp. For modulator_dc two starts give the
-       same density (0.75) and power within 0.2%. The start-up count moves with the start,
-       because it follows breaks in the idle pattern on int1's booster gates.
-     - Two-start comparison in ``doc/design_notes.rst`` for modulator_dc and startup. Not
-       yet done for the block benches.
+     - Every block bench starts from a discharged 200 ns supply ramp with no operating point,
+       and the gain and settling benches hold 32 clocks before they measure, which the slow
+       corner needs from that start. The start-up deck starts as modulator_dc does and reads
+       the halves' mean on the booster gates, so the idle pattern no longer sets its count.
+     - Two-start comparisons in ``doc/design_notes.rst`` for the block benches and
+       modulator_dc.
    * - R16
      - Whole-modulator runs take 13 to 15 CPU-minutes, and startup is a third run per
        corner.
      - major
-     - None found yet: every looser step control tried ends in "timestep too small" at some
-       corner or start. Benches share no results, so startup keeps its own run.
+     - None found for modulator_dc: every looser step control tried ends in "timestep too
+       small" at some corner or start. Benches share no results and signoff judges a figure
+       only under its own bench, so startup keeps its own run, now 22 us long.
      - CPU times in the README and ``doc/design_notes.rst`` (modulator_dc 23 to 26.5 CPU-
-       minutes, startup 9.9). Still open.
+       minutes, startup 8 to 9). modulator_dc is still over the 10 CPU-minutes.
    * - R17
      - A headroom sum over the whole stack hid a short NMOS side at ff, 85 C with 0.5 um
        inputs.
@@ -240,7 +243,7 @@ Findings of the review of the first cut and of the pair supply
    * - R20
      - At slow vddi recovers over 1.2 to 1.7 us, so settling rests on the halves' matching.
      - minor
-     - Not fixed. At slow int1_settle reaches 0.15% in 250 ns and then creeps for about 500
-       ns while vddi recovers from a 3.7 mV droop with a 630 ns time constant.
+     - Not fixed. At slow vddi still recovers from its step droop over about 1 us, and
+       int1_settle misses its row there (``signoff/pending``).
      - int1_settle prints vddi across the window (CI). int1_settle_mismatch at slow is
        listed in ``signoff/pending``.
