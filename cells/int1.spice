@@ -252,7 +252,7 @@ xgp_decap vgp vddi cap_cmim w=18.2u l=18.2u $ 0.5 pF against the flying capacito
 * pair supply feed
 xfeed_sink vfeed vbn vss vss sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 1 uA, copy of the vbn diode
 xfeed_diode vfeed vfeed vdd vdd sg13_lv_pmos w=10u l=1u ng=2 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ 0.1 uA/um keeps the feed in weak inversion, under 0.1 V of VDsat at slow
-xfeed vddi vfeed vdd vdd sg13_lv_pmos w=100u l=1u ng=20 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ 10 uA, two inverters at 4 uA at slow with their bias branches
+xfeed vddi vfeed vdd vdd sg13_lv_pmos w=120u l=1u ng=24 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ 12 uA, two inverters at 4 uA at slow with their bias branches and the divider
 
 * floor reference
 * The floor is a fixed ratio of refp, so neither the pair current nor the resistor corner moves it.

@@ -48,7 +48,7 @@ SIZES = {
     "gp_sink": ("nmos", 2, 4, 1),
     "feed_sink": ("nmos", 1, 4, 1),
     "feed_diode": ("pmos", 10, 1, 2),
-    "feed": ("pmos", 100, 1, 20),
+    "feed": ("pmos", 60, 1, 12),
     "err_tail": ("nmos", 3, 4, 1),
     "err_sense": ("nmos", 4, 0.5, 1),
     "err_ref": ("nmos", 4, 0.5, 1),
@@ -164,7 +164,9 @@ def netlist():
     # pair supply feed, floor amplifier and pass device
     mos("xfeed_sink", "feed_sink", "vfeed", "vbn", "vss", "vss")
     mos("xfeed_diode", "feed_diode", "vfeed", "vfeed", "vdd", "vdd")
-    mos("xfeed", "feed", "vddi", "vfeed", "vdd", "vdd")
+    # draw the feed (120 um, 24 fingers) as two halves, so a well tie sits within 20 um of every finger
+    mos("xfeed.a", "feed", "vddi", "vfeed", "vdd", "vdd")
+    mos("xfeed.b", "feed", "vddi", "vfeed", "vdd", "vdd")
     mos("xerr_tail", "err_tail", "tail", "vbn", "vss", "vss")
     mos("xerr_sense", "err_sense", "erra", "vsense", "tail", "vss")
     mos("xerr_ref", "err_ref", "vpass", "refp", "tail", "vss")
@@ -367,7 +369,7 @@ def draw_row(layout, devices, caps):
         start = x
         last_tap = -1e9
         well_top = 0.0
-        for name, size, drain, gate, source, _ in members:
+        for index, member in enumerate(members + [None]):
             if x - last_tap > TAP_EVERY:
                 tap = "ptap" if bulk == "vss" else "ntap"
                 offset = 0.24 if tap == "ntap" else 0.0
@@ -377,6 +379,9 @@ def draw_row(layout, devices, caps):
                 layout.pins_below.append((bulk, x + offset + middle, middle))
                 last_tap = x
                 x += 1.2 + 2 * offset
+            if member is None:
+                break
+            name, size, drain, gate, source, _ = member
             kind, width, length, fingers = table[size]
             right, top, pins = draw_mos(layout, pcell_name(kind, width, length, fingers), x + (0.31 if kind == "pmos" else 0), 0, (drain, gate, source))
             layout.pins_below += pins
