@@ -588,3 +588,16 @@ by up to 1 dB, which at 66 dB is about 6 uV at the inverter input for a 100 mV o
 The decision bench already started from a supply ramp, and the noise bench starts inside the
 integration phase, where every floating node is held. The whole-modulator decks start from
 their own supply ramp.
+
+Slow corner from the discharged start
+-------------------------------------
+
+From the discharged start the gain and settling benches read worse at slow than from the
+fallback start, because the booster level shifts had not converged after 16 clocks:
+int2_gain read 0 dB on two step ends (69.2 dB after 32 clocks), int1_gain 57.5 dB and
+int1_settle 501 ns. The benches now hold 32 clocks before they measure. With the 10 uA feed
+int1 then read 56.6 dB and 220.7 ns at slow. A 12 uA feed (``xfeed`` 120 um) gives 61.4 dB,
+184.6 ns and a main-loop margin of 63.0 deg at slow, and 99.1 ns at typical, where the floor
+regulator holds ``vddi`` and the feed changes little. It is taken. The wider feed device broke
+the kit's latch-up rule LU.a (an n-well tie within 20 um of every P+ diffusion), so the layout
+draws it as two halves of 60 um with a tie between them.
