@@ -21,41 +21,36 @@ findings in `doc/design_review.rst`, and design failures in `doc/design_notes.rs
 
 ## Results
 
-Every figure below comes from the schematic with junction areas and estimated wire loads,
-on transistors, at the typical corner (tt, 27 C, 1.2 V), except noise, which the
-specification sets at 85 C. Nothing was extracted in that run, and there is no model yet. The figures
-are those of one `signoff run signoff/barim.toml` in a clean clone of commit 2d6907f, read
-from its run folders (`build/signoff/barim/spec/BENCH/typical`). You can print any one of
-them with `signoff sim signoff/barim.toml BENCH --corner typical --samples 0`.
+The table gives each transistor row of the specification at the three sign-off corners
+(typical: tt, 27 C, 1.2 V; slow: ss, -40 C, 1.08 V; fast: ff, 85 C, 1.32 V), except noise,
+which the specification sets at 85 C. Every figure comes from the schematic with junction
+areas, on transistors. int1's schematic has no estimated wire loads since int1 was drawn; its
+extracted figures are in `doc/layout.rst`. There is no model yet. Each figure was printed by
+`signoff sim signoff/barim.toml BENCH --corner CORNER --samples 0` on the commit named
+beside it, or on a copy that differed from it only in comments.
 
-| Row | Bench | Limit | Typical |
-|---|---|---|---|
-| int1_gain, worst half and step end | int1_gain | at least 60 dB | 57.6 dB, missed |
-| int1_settle, to 0.01% of the final value | int1_settle | at most 220 ns | 102.2 ns |
-| int2_gain, worst half and step end | int2_gain | at least 60 dB | 66.8 dB |
-| stability_main, worst main loop, both phases | stability | at least 60 deg | 71.6 deg |
-| stability_booster, worst booster loop | stability | at least 45 deg | 45.5 deg |
-| stability_regulator, floor loops (own row) | stability | at least 60 deg | 72 deg or more |
-| startup, clocks after the supply ramp | startup | at most 16 | 14 |
-| density_typical and density, half-scale DC | modulator_dc | 0.73 to 0.77 | 0.75 |
-| power | modulator_dc | at most 200 uW | 124.9 uW |
-| noise, in band, input-referred, 85 C (estimate) | noise | at most 12 uVrms | 23.1 uVrms, missed |
+| Row | Limit | Typical | Slow | Fast | Commit |
+|---|---|---|---|---|---|
+| int1_gain, worst half and step end | at least 60 dB | 66.5 dB | 61.4 dB | 61.8 dB | cc9e2f9 (typical), d0b8f07 |
+| int1_settle, to 0.01% of the final value | at most 220 ns | 99.1 ns | 184.6 ns | 55.9 ns | d0b8f07, cc9e2f9 (fast) |
+| int2_gain, worst half and step end | at least 60 dB | 67.6 dB | 69.2 dB | 62.0 dB | cc9e2f9 |
+| stability_main, worst main loop, both phases | at least 60 deg | 72.2 deg | 63.0 deg | 67.8 deg | 3fd3307 (typical), d0b8f07 |
+| stability_booster, worst booster loop | at least 45 deg | 58.3 deg | 60.2 deg | 50.3 deg | 3fd3307 (typical), d0b8f07 |
+| stability_regulator, floor loops (own row) | at least 60 deg | 72 deg or more | 72 deg or more | 72 deg or more | as above |
+| startup, clocks after the supply ramp | at most 16 | 21, missed | 20, missed | 22, missed | 123b470 |
+| noise, in band, input-referred, 85 C (estimate) | at most 12 uVrms | 19.0 uVrms, missed | 18.1 uVrms, missed | 19.9 uVrms, missed | a2f9848 with Cc1 at 1.5 pF |
 
-In that run `modulator_dc` stopped at slow with "timestep too small" on the bench's clock
-node, so `density` had no value there. Its clock is now a plain pulse source that starts after
-the supply ramp, which gives 0.75 at slow and typical (`doc/design_notes.rst`); its fast corner
-has not yet run to the end with that clock.
+The whole-modulator rows (density 0.73 to 0.77 at every corner, power at most 200 uW at
+typical) were last read on the pair-supply cut: density 0.75 and 124.9 uW at typical and 0.75
+at slow (commit 978e239), and 0.75 and 125.0 uW at typical after the int1 bench fixes (commit 0fc16f6). The
+phase generator and comparator rows (gap, advance, d/db overlap, held decisions) are met at
+all three corners and at the crossings of the ranges (`doc/crossings.rst`). The mismatch rows,
+the start-up and noise rows and what is not built yet are listed with their figures in
+`signoff/pending`, which CI prints.
 
-The decision rows of the phase generator and comparator (gap, advance, d/db overlap, held
-decisions) are met at all three corners in that run, and so is the floor-loop row. The slow
-and fast corners of the other rows, the mismatch rows and what is not built yet are listed
-with their figures in `signoff/pending`, which CI prints.
-
-Run time: in that run the spec check took 3155 s of wall time on 8 cores, and the whole of
-`.ci/run` about 51 minutes. One `modulator_dc` run takes 23 to 26 CPU-minutes and one
-`startup` run about 10 (user time of `time signoff sim signoff/barim.toml BENCH --corner
-typical --samples 0`, one ngspice thread), against the 10 CPU-minutes that the plan allows a
-whole-modulator run. The settings that were tried to shorten them are recorded in
+Run time: one `modulator_dc` run takes 23 to 26 CPU-minutes and one `startup` run 8 to 9
+(user time of `signoff sim`, one ngspice thread), against the 10 CPU-minutes that the plan
+allows a whole-modulator run. The settings that were tried to shorten them are recorded in
 `doc/design_notes.rst`.
 
 int1 is now drawn. `signoff/int1.toml` checks its layout with DRC and LVS and holds the
