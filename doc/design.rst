@@ -106,36 +106,29 @@ does: ``vtn`` is 0.168 V rather than 0.112 V, and each stacked device of int1 si
 Results
 ~~~~~~~
 
-These are schematic figures with junction areas and estimated wire loads, each from
-``signoff sim signoff/barim.toml BENCH --corner CORNER --samples 0``. No mismatch run and no
-crossing at ff, 85 C, 1.08 V was made with this supply.
+These are schematic figures, each from ``signoff sim signoff/barim.toml BENCH --corner CORNER
+--samples 0`` on the commits that the README's results table names. int1's schematic has no
+estimated wire loads since it was drawn. The block benches start from a discharged supply ramp
+and hold 32 clocks before they measure (``doc/design_notes.rst``).
 
 =====================================  =========  =========  =========  ===============
 Figure                                 typical    slow       fast       Limit
 =====================================  =========  =========  =========  ===============
-``int1_gain.min_db``                   57.6 dB    0 dB       56.6 dB    at least 60 dB
-``int1_settle.t_ns``                   102 ns     766 ns     57 ns      at most 220 ns
-``int2_gain.min_db``                   66.8 dB    67.3 dB    61.7 dB    at least 60 dB
-``stability.main_pm_deg``              72.2 deg   61.0 deg   67.9 deg   at least 60 deg
-``stability.booster_pm_deg``           54.9 deg   59.7 deg   46.8 deg   at least 45 deg
+``int1_gain.min_db``                   66.5 dB    61.4 dB    61.8 dB    at least 60 dB
+``int1_settle.t_ns``                   99.1 ns    184.6 ns   55.9 ns    at most 220 ns
+``int2_gain.min_db``                   67.6 dB    69.2 dB    62.0 dB    at least 60 dB
+``stability.main_pm_deg``              72.2 deg   63.0 deg   67.8 deg   at least 60 deg
+``stability.booster_pm_deg``           58.3 deg   60.2 deg   50.3 deg   at least 45 deg
 ``stability.regulator_pm_deg``         72.2 deg   72.2 deg   72.2 deg   at least 60 deg
 =====================================  =========  =========  =========  ===============
 
-At slow, int1's per-half gain reads 0 dB on the low step ends because both gates drift by
-about 0.7 mV in common mode in the step clocks against 0.3 mV in the quiet clock, which the
-bench takes as the offset. The differential gate change over the 0.3 V differential step is
-about 36 uV. The slow settling time is set by ``vddi``, which recovers from its 3.7 mV droop
-with a time constant of about 630 ns while the floor regulator is off. A transient of both
-integrators and the bias cell at typical draws 105 uA from ``vdd``, so about 140 uW is
-expected for the running modulator with its clocking and comparator.
-
-The int2 and stability rows come from commit 20933f4, which raised int2's feed to 7 uA, halved
-its PMOS booster current and changed how the bench reads int2's sampling-phase loop and PMOS
-booster (``doc/design_notes.rst``). With it, every stability row is set by int1. int2's own
-worst figures are 67.9 deg for its main loops (the common-mode loop at slow) and 50.4 deg for
-its boosters (the NMOS booster in the sampling phase at fast). ``modulator_dc`` at typical on
-that commit gives a density of 0.75 and 124.6 uW. A regulator margin of 72.2 deg is the
-bench's floor reading, an overshoot under 0.5%.
+The slow corner is set by int1's 12 uA feed, which holds about 4 uA in each inverter there;
+with 10 uA int1 read 56.6 dB and 220.7 ns at slow. ``vddi`` at slow still recovers from its
+step droop over about 1 us, which the settling row does not see in the nominal run but the
+mismatch runs do (``signoff/pending``). Both integrators' sampling-phase loops are kicked at
+their outputs and read at their inputs, and their PMOS boosters are read against their own
+``vddi`` (``doc/design_notes.rst``). A regulator margin of 72.2 deg is the bench's floor
+reading, an overshoot under 0.5%.
 
 Loop stability
 --------------
