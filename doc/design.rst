@@ -115,7 +115,7 @@ and hold 32 clocks before they measure (``doc/design_notes.rst``).
 Figure                                 typical    slow       fast       Limit
 =====================================  =========  =========  =========  ===============
 ``int1_gain.min_db``                   66.5 dB    61.4 dB    61.8 dB    at least 60 dB
-``int1_settle.t_ns``                   99.1 ns    184.6 ns   55.9 ns    at most 220 ns
+``int1_settle.t_ns``                   99.1 ns    184.6 ns   55.7 ns    at most 220 ns
 ``int2_gain.min_db``                   67.6 dB    69.2 dB    62.0 dB    at least 60 dB
 ``stability.main_pm_deg``              72.2 deg   63.0 deg   67.8 deg   at least 60 deg
 ``stability.booster_pm_deg``           58.3 deg   60.2 deg   50.3 deg   at least 45 deg

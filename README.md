@@ -27,12 +27,14 @@ which the specification sets at 85 C. Every figure comes from the schematic with
 areas, on transistors. int1's schematic has no estimated wire loads since int1 was drawn; its
 extracted figures are in `doc/layout.rst`. There is no model yet. Each figure was printed by
 `signoff sim signoff/barim.toml BENCH --corner CORNER --samples 0` on the commit named
-beside it, or on a copy that differed from it only in comments.
+beside it, or on a copy that differed from it only in comments. The int1 rows were read from
+the run folders of a `signoff run` of commit b1dffe7 in a clean clone, which was still running
+its other benches when they were recorded.
 
 | Row | Limit | Typical | Slow | Fast | Commit |
 |---|---|---|---|---|---|
-| int1_gain, worst half and step end | at least 60 dB | 66.5 dB | 61.4 dB | 61.8 dB | cc9e2f9 (typical), d0b8f07 |
-| int1_settle, to 0.01% of the final value | at most 220 ns | 99.1 ns | 184.6 ns | 55.9 ns | d0b8f07, cc9e2f9 (fast) |
+| int1_gain, worst half and step end | at least 60 dB | 66.5 dB | 61.4 dB | 61.8 dB | b1dffe7, clean-clone sign-off run |
+| int1_settle, to 0.01% of the final value | at most 220 ns | 99.1 ns | 184.6 ns | 55.7 ns | b1dffe7, clean-clone sign-off run |
 | int2_gain, worst half and step end | at least 60 dB | 67.6 dB | 69.2 dB | 62.0 dB | cc9e2f9 |
 | stability_main, worst main loop, both phases | at least 60 deg | 72.2 deg | 63.0 deg | 67.8 deg | 3fd3307 (typical), d0b8f07 |
 | stability_booster, worst booster loop | at least 45 deg | 58.3 deg | 60.2 deg | 50.3 deg | 3fd3307 (typical), d0b8f07 |
