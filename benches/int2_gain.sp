@@ -43,8 +43,8 @@ vp2ab p2ab 0 pulse({vdd} 0 255n 1n 1n 236n 500n)
 
 * step x1 and hold the DAC bit
 * A level set in the gap after p1 of clock k-1 is sampled on its p2 and lands on p1 of clock k. Each clock moves x2p by a2 (x1p - x1n) / 2, less b2 (refp - refn) / 2 at d = 1 or plus it at d = 0, so 0.1 V across x1 holds the state at d = 1.
-* Clocks 1 to 31 hold the state, 32 and 33 move half P down by 0.1 V and 0.05 V, and 34 to 36 move it up by 0.1 V each. The hold is long because each booster level shift starts from the operating point and closes a third of its error per refresh, and the quiet clock's gate offset must match that of the step clocks.
-* x1 starts equal on both sides, so the first p1, whose plates start from the operating point, integrates nothing differential.
+* Clocks 1 to 31 hold the state, 32 and 33 move half P down by 0.1 V and 0.05 V, and 34 to 36 move it up by 0.1 V each. The hold is long because each booster level shift starts discharged and closes a third of its error per refresh, and the quiet clock's gate offset must match that of the step clocks.
+* x1 starts equal on both sides, so the first p1, whose plates start discharged, integrates nothing differential.
 .param first=16u
 vx1p x1p_source 0 pwl(0 0.40 248n 0.40 250n 0.45 {first-252n} 0.45 {first-250n} 0.25 {first+248n} 0.25 {first+250n} 0.35 {first+748n} 0.35 {first+750n} 0.55)
 vx1n x1n_source 0 pwl(0 0.40 248n 0.40 250n 0.35 {first-252n} 0.35 {first-250n} 0.55 {first+248n} 0.55 {first+250n} 0.45 {first+748n} 0.45 {first+750n} 0.25)
