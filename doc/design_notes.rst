@@ -550,14 +550,14 @@ These are schematic figures from ``signoff sim signoff/barim.toml BENCH --corner
 --samples 0`` with the 10 uA feed, the 0.5 um input switches and the benches above. No
 mismatch run was made.
 
-==================================  ============  ============  ============
-Figure                              typical       slow          fast
-==================================  ============  ============  ============
-``int1_gain.min_db``                66.3 dB       54.7 dB       61.0 dB
-``int1_settle.t_ns``                109.4 ns      221.3 ns      61.3 ns
+==================================  ============  =============  ============
+Figure                              typical       slow           fast
+==================================  ============  =============  ============
+``int1_gain.min_db``                66.3 dB       54.7 dB        61.0 dB
+``int1_settle.t_ns``                109.4 ns      221.3 ns       61.3 ns
 int1 autozero error (P, N)          0.1, 0.0 uV   -0.7, -0.6 uV  0.4, 0.4 uV
-``vddi`` droop after the step       2.2 mV        3.9 mV        1.5 mV
-==================================  ============  ============  ============
+``vddi`` droop after the step       2.2 mV        3.9 mV         1.5 mV
+==================================  ============  =============  ============
 
 In ``stability`` the worst of int1's own loops reads 60.7 deg for the main loops at slow (the
 common-mode loop) and 46.8 deg for the boosters at fast (the PMOS booster in the sampling
