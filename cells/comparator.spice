@@ -3,9 +3,9 @@
 .subckt comparator inp inn lat d db vdd vss
 
 * tail and input pair
-xtail tail lat vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ evaluates when lat falls, twice the old tail for the wider pair
-xin_p fp inp tail vdd sg13_lv_pmos w=16u l=0.26u ng=4 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 0.26 um lowers VT, so the pair still conducts at a 0.6 V input at ss, -40 C, 1.08 V
-xin_n fn inn tail vdd sg13_lv_pmos w=16u l=0.26u ng=4 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 0.26 um lowers VT, so the pair still conducts at a 0.6 V input at ss, -40 C, 1.08 V
+xtail tail lat vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u $ evaluates when lat falls, twice the old tail for the wider pair
+xin_p fp inp tail vdd sg13_lv_pmos w=16u l=0.26u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ 0.26 um lowers VT, so the pair still conducts at a 0.6 V input at ss, -40 C, 1.08 V
+xin_n fn inn tail vdd sg13_lv_pmos w=16u l=0.26u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ 0.26 um lowers VT, so the pair still conducts at a 0.6 V input at ss, -40 C, 1.08 V
 
 * regenerative pair
 xcross_pp outp outn fp vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ regeneration gain

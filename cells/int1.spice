@@ -60,8 +60,8 @@ xcs_n9 xn an cap_cmim w=10u l=10u $ Cs1 = 1.52 pF in 10 units, kT/C at 85 C
 xcs_n10 xn an cap_cmim w=10u l=10u $ Cs1 = 1.52 pF in 10 units, kT/C at 85 C
 
 * summing node precharge
-xvcm_p xp p1a vcm vss sg13_lv_nmos w=6u l=0.13u ng=2 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ 0.5 kOhm at 0.3 V, ss, leaves the reference switch its share of 2 kOhm
-xvcm_n xn p1a vcm vss sg13_lv_nmos w=6u l=0.13u ng=2 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ 0.5 kOhm at 0.3 V, ss, leaves the reference switch its share of 2 kOhm
+xvcm_p xp p1a vcm vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u $ 0.5 kOhm at 0.3 V, ss, leaves the reference switch its share of 2 kOhm
+xvcm_n xn p1a vcm vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u $ 0.5 kOhm at 0.3 V, ss, leaves the reference switch its share of 2 kOhm
 
 * integrating capacitors, five Cs1 each
 xci_p1 xp fp cap_cmim w=10u l=10u $ Ci1 = 5 Cs1 in 50 units, k1 = 0.2
@@ -227,13 +227,13 @@ xrep_n trip trip vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.6
 
 * NMOS drain target from a replica held at the edge of saturation
 xtn_source gtn trip vddi vddi sg13_lv_pmos w=2.5u l=0.5u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ copy of the replica PMOS at its own VSD, carries the replica current
-xtn_top gtn gtn vtn vss sg13_lv_nmos w=13u l=0.13u ng=2 as=2.21p ad=2.21p ps=13.68u pd=13.68u $ 13 times the bottom device, which then runs at 93% of its saturated current
+xtn_top gtn gtn vtn vss sg13_lv_nmos w=13u l=0.13u ng=2 as=4.42p ad=2.47p ps=27.36u pd=13.76u $ 13 times the bottom device, which then runs at 93% of its saturated current
 xtn_bottom vtn gtn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ replica NMOS copy, at the input devices' current density
 xtn_decap vtn vss cap_cmim w=18.2u l=18.2u $ 0.5 pF against the flying capacitors' charge
 
 * PMOS drain target, the same from vddi
 xtp_sink gtp trip vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ copy of the replica NMOS at its own VDS, carries the replica current
-xtp_top gtp gtp vtp vddi sg13_lv_pmos w=32.5u l=0.5u ng=5 as=2.21p ad=2.21p ps=13.68u pd=13.68u $ 13 times the bottom device
+xtp_top gtp gtp vtp vddi sg13_lv_pmos w=32.5u l=0.5u ng=5 as=7.15p ad=7.15p ps=41.2u pd=41.2u $ 13 times the bottom device
 xtp_bottom vtp gtp vddi vddi sg13_lv_pmos w=2.5u l=0.5u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ replica PMOS copy, at the input devices' current density
 xtp_decap vtp vddi cap_cmim w=18.2u l=18.2u $ 0.5 pF against the flying capacitors' charge
 
@@ -251,8 +251,8 @@ xgp_decap vgp vddi cap_cmim w=18.2u l=18.2u $ 0.5 pF against the flying capacito
 
 * pair supply feed
 xfeed_sink vfeed vbn vss vss sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 1 uA, copy of the vbn diode
-xfeed_diode vfeed vfeed vdd vdd sg13_lv_pmos w=10u l=1u ng=2 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ 0.1 uA/um keeps the feed in weak inversion, under 0.1 V of VDsat at slow
-xfeed vddi vfeed vdd vdd sg13_lv_pmos w=120u l=1u ng=24 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ 12 uA, two inverters at 4 uA at slow with their bias branches and the divider
+xfeed_diode vfeed vfeed vdd vdd sg13_lv_pmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ 0.1 uA/um keeps the feed in weak inversion, under 0.1 V of VDsat at slow
+xfeed vddi vfeed vdd vdd sg13_lv_pmos w=120u l=1u ng=24 as=24.3p ad=22.8p ps=139.7u pd=129.1u $ 12 uA, two inverters at 4 uA at slow with their bias branches and the divider
 
 * floor reference
 * The floor is a fixed ratio of refp, so neither the pair current nor the resistor corner moves it.
@@ -266,9 +266,9 @@ xerr_ref vpass refp tail vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=
 xerr_load erra erra vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ diode load
 xpass_offset vpass vbp vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 1 uA taken from the 3 uA tail, so the pass device is off until vddi is within about 1 nUT of the floor
 xpass_diode vpass vpass vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ pass mirror unit, low impedance keeps the gate pole far above the vddi pole
-xpass vddi vpass vdd vdd sg13_lv_pmos w=120u l=0.13u ng=12 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ 120 units, up to 240 uA at the fast floor
+xpass vddi vpass vdd vdd sg13_lv_pmos w=120u l=0.13u ng=12 as=25.8p ad=22.8p ps=145.2u pd=124.6u $ 120 units, up to 240 uA at the fast floor
 
 * pair supply decoupling
-xdecap vss vddi vss vss sg13_lv_nmos w=1300u l=10u ng=130 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ about 200 pF of gate, droop below 10 mV
+xdecap vss vddi vss vss sg13_lv_nmos w=1300u l=10u ng=130 as=250p ad=247p ps=1370u pd=1349u $ about 200 pF of gate, droop below 10 mV
 
 .ends int1

@@ -74,7 +74,7 @@ xtn_decap vtn vss cap_cmim w=18.2u l=18.2u $ 0.5 pF against the flying capacitor
 
 * PMOS drain target, the same from vddi
 xtp_sink gtp trip vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u $ copy of the replica NMOS at its own VDS, carries the replica current
-xtp_top gtp gtp vtp vddi sg13_lv_pmos w=22.1u l=0.5u ng=4 as=1.879p ad=1.879p ps=11.73u pd=11.73u $ 13 times the bottom device
+xtp_top gtp gtp vtp vddi sg13_lv_pmos w=22.1u l=0.5u ng=4 as=5.857p ad=4.199p ps=35.27u pd=23.62u $ 13 times the bottom device
 xtp_bottom vtp gtp vddi vddi sg13_lv_pmos w=1.7u l=0.5u ng=1 as=0.578p ad=0.578p ps=4.08u pd=4.08u $ replica PMOS copy, at the input devices' current density
 xtp_decap vtp vddi cap_cmim w=18.2u l=18.2u $ 0.5 pF against the flying capacitors' charge
 
@@ -92,8 +92,8 @@ xgp_decap vgp vddi cap_cmim w=18.2u l=18.2u $ 0.5 pF against the flying capacito
 
 * pair supply feed
 xfeed_sink vfeed vbn vss vss sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 1 uA, copy of the vbn diode
-xfeed_diode vfeed vfeed vdd vdd sg13_lv_pmos w=10u l=1u ng=2 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ 0.1 uA/um keeps the feed in weak inversion, under 0.1 V of VDsat at slow
-xfeed vddi vfeed vdd vdd sg13_lv_pmos w=70u l=1u ng=14 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ 7 uA, so the pair still settles within p1 at slow after the divider and bias branches take 2.4 uA
+xfeed_diode vfeed vfeed vdd vdd sg13_lv_pmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ 0.1 uA/um keeps the feed in weak inversion, under 0.1 V of VDsat at slow
+xfeed vddi vfeed vdd vdd sg13_lv_pmos w=70u l=1u ng=14 as=14.8p ad=13.3p ps=85.92u pd=75.32u $ 7 uA, so the pair still settles within p1 at slow after the divider and bias branches take 2.4 uA
 
 * floor reference
 * The floor is a fixed ratio of refp, so neither the pair current nor the resistor corner moves it.
@@ -107,10 +107,10 @@ xerr_ref vpass refp tail vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=
 xerr_load erra erra vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ diode load
 xpass_offset vpass vbp vdd vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 0.5 uA taken from the 1.5 uA tail, as in int1
 xpass_diode vpass vpass vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ pass mirror unit, low impedance keeps the gate pole far above the vddi pole
-xpass vddi vpass vdd vdd sg13_lv_pmos w=60u l=0.13u ng=6 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ 60 units, up to 60 uA at the fast floor
+xpass vddi vpass vdd vdd sg13_lv_pmos w=60u l=0.13u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u $ 60 units, up to 60 uA at the fast floor
 
 * pair supply decoupling
-xdecap vss vddi vss vss sg13_lv_nmos w=440u l=10u ng=44 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ a third of int1's decoupling
+xdecap vss vddi vss vss sg13_lv_nmos w=440u l=10u ng=44 as=86.6p ad=83.6p ps=477.3u pd=456.7u $ a third of int1's decoupling
 
 * wire loads
 cw_ap ap vss 5f

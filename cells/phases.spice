@@ -45,20 +45,20 @@ xpre_p1_n p1_pre late1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p 
 xpre_p1_p p1_pre late1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ drives one output stage
 xtg_p1_n late1 vdd p1_tg vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ matches the predriver delay
 xtg_p1_p late1 vss p1_tg vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ matches the predriver delay
-xdrv_p1_n p1 p1_pre vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 300 fF edge under 1 ns at slow
-xdrv_p1_p p1 p1_pre vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 300 fF edge under 1 ns at slow
-xdrv_p1b_n p1b p1_tg vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 300 fF edge under 1 ns at slow
-xdrv_p1b_p p1b p1_tg vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 300 fF edge under 1 ns at slow
+xdrv_p1_n p1 p1_pre vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ 300 fF edge under 1 ns at slow
+xdrv_p1_p p1 p1_pre vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u $ 300 fF edge under 1 ns at slow
+xdrv_p1b_n p1b p1_tg vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ 300 fF edge under 1 ns at slow
+xdrv_p1b_p p1b p1_tg vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u $ 300 fF edge under 1 ns at slow
 
 * p1a and p1ab drivers
 xpre_p1a_n p1a_pre adv1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ drives one output stage
 xpre_p1a_p p1a_pre adv1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ drives one output stage
 xtg_p1a_n adv1 vdd p1a_tg vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ matches the predriver delay
 xtg_p1a_p adv1 vss p1a_tg vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ matches the predriver delay
-xdrv_p1a_n p1a p1a_pre vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 300 fF edge under 1 ns at slow
-xdrv_p1a_p p1a p1a_pre vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 300 fF edge under 1 ns at slow
-xdrv_p1ab_n p1ab p1a_tg vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 300 fF edge under 1 ns at slow
-xdrv_p1ab_p p1ab p1a_tg vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 300 fF edge under 1 ns at slow
+xdrv_p1a_n p1a p1a_pre vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ 300 fF edge under 1 ns at slow
+xdrv_p1a_p p1a p1a_pre vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u $ 300 fF edge under 1 ns at slow
+xdrv_p1ab_n p1ab p1a_tg vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ 300 fF edge under 1 ns at slow
+xdrv_p1ab_p p1ab p1a_tg vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u $ 300 fF edge under 1 ns at slow
 
 * phase 2 delay chain
 xdly2a_n ramp2a_in req2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ unit inverter
@@ -87,20 +87,20 @@ xpre_p2_n p2_pre late2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p 
 xpre_p2_p p2_pre late2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ drives one output stage
 xtg_p2_n late2 vdd p2_tg vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ matches the predriver delay
 xtg_p2_p late2 vss p2_tg vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ matches the predriver delay
-xdrv_p2_n p2 p2_pre vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 300 fF edge under 1 ns at slow
-xdrv_p2_p p2 p2_pre vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 300 fF edge under 1 ns at slow
-xdrv_p2b_n p2b p2_tg vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 300 fF edge under 1 ns at slow
-xdrv_p2b_p p2b p2_tg vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 300 fF edge under 1 ns at slow
+xdrv_p2_n p2 p2_pre vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ 300 fF edge under 1 ns at slow
+xdrv_p2_p p2 p2_pre vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u $ 300 fF edge under 1 ns at slow
+xdrv_p2b_n p2b p2_tg vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ 300 fF edge under 1 ns at slow
+xdrv_p2b_p p2b p2_tg vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u $ 300 fF edge under 1 ns at slow
 
 * p2a and p2ab drivers
 xpre_p2a_n p2a_pre adv2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ drives one output stage
 xpre_p2a_p p2a_pre adv2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ drives one output stage
 xtg_p2a_n adv2 vdd p2a_tg vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ matches the predriver delay
 xtg_p2a_p adv2 vss p2a_tg vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ matches the predriver delay
-xdrv_p2a_n p2a p2a_pre vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 300 fF edge under 1 ns at slow
-xdrv_p2a_p p2a p2a_pre vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 300 fF edge under 1 ns at slow
-xdrv_p2ab_n p2ab p2a_tg vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 300 fF edge under 1 ns at slow
-xdrv_p2ab_p p2ab p2a_tg vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 300 fF edge under 1 ns at slow
+xdrv_p2a_n p2a p2a_pre vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ 300 fF edge under 1 ns at slow
+xdrv_p2a_p p2a p2a_pre vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u $ 300 fF edge under 1 ns at slow
+xdrv_p2ab_n p2ab p2a_tg vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ 300 fF edge under 1 ns at slow
+xdrv_p2ab_p p2ab p2a_tg vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u $ 300 fF edge under 1 ns at slow
 
 * wire loads
 cw_clkb clkb vss 2f

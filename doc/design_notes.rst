@@ -601,3 +601,40 @@ int1 then read 56.6 dB and 220.7 ns at slow. A 12 uA feed (``xfeed`` 120 um) giv
 regulator holds ``vddi`` and the feed changes little. It is taken. The wider feed device broke
 the kit's latch-up rule LU.a (an n-well tie within 20 um of every P+ diffusion), so the layout
 draws it as two halves of 60 um with a tie between them.
+
+Junction areas of multi-finger devices
+--------------------------------------
+
+The kit's MOS subcircuit computes the junction areas and perimeters from the finger count
+only when ``as`` is zero, and takes a given ``as`` as it stands. Every multi-finger device of
+the first cut was given the area of a single finger (for example ``as=0.68p`` for 8 um in four
+fingers, where the kit's own formula gives 2.12 pF of source and 1.52 pF of drain area), and
+``cinv`` gave its input devices and cascodes one finger's area. Every MOS now carries the
+areas and perimeters that the kit's formula gives for its fingers; in ``cinv`` and the
+parameterized cells the odd-finger form is used for every count, which gives the same total
+area. The change was run on the schematic with ``signoff sim signoff/barim.toml BENCH
+--corner CORNER --samples 0`` (run folders ``build/jx_*``):
+
+==================  ======  ============  ============
+Figure              Corner  Before        After
+==================  ======  ============  ============
+``int1_gain``       slow    61.4 dB       61.3 dB
+``int1_settle``     slow    184.6 ns      185.0 ns
+``int2_gain``       fast    62.0 dB       62.0 dB
+``stability``       fast    67.8, 50.3    67.8, 50.1
+``decision.gap``    slow    11.8 ns       11.8 ns
+``noise``           (85 C)  18.98 uVrms   18.98 uVrms
+==================  ======  ============  ============
+
+The stability figures are the main and booster margins in degrees.
+
+Finger width and the PMOS model
+-------------------------------
+
+The kit's PMOS model loses its current above a finger width of about 12 um. A 360 um by
+0.13 um PMOS at ss, -40 C, with 0.58 V of gate drive and 0.58 V across it, carries 1.0 mA in
+36 fingers of 10 um but 9 uA in 12 fingers of 30 um. In four fingers the current per um of
+width is 2.78 uA up to 12 um a finger, 2.47 uA at 15 um, 0.64 uA at 20 um and 0.03 uA at
+30 um, while the NMOS rises smoothly with width. The first attempt to draw the scaled int1
+below with three times the finger width stalled its ``vddi`` at 0.47 V at slow for this
+reason. Every finger in the design is 10 um or narrower.
