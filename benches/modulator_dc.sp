@@ -4,6 +4,7 @@ barim modulator at half-scale DC
 .include ../cells/booster_p.spice
 .include ../cells/cinv.spice
 .include ../cells/bias.spice
+.include ../cells/por.spice
 .include ../cells/int1.spice
 .include ../cells/int2.spice
 .include ../cells/comparator.spice
