@@ -56,7 +56,7 @@ vd d 0 pwl(0 {vdd} 16099n {vdd} 16100n 0)
 vdb db 0 pwl(0 0 16099n 0 16100n {vdd})
 
 * integrator under test, loaded by int2, power-on preset off
-xint1 inp inn x1p x1n refp refn vcm d db p1 p1b p1a p1ab p2 p2b p2a p2ab 0 vdd vbp vbn vdd 0 int1
+xint1 inp inn x1p x1n refp refn vcm d db p1 p1b p1a p1ab p2 p2b p2a p2ab 0 vbp vbn vdd 0 int1
 xint2 x1p x1n x2p x2n refp refn vcm d db p1 p1b p1a p1ab p2 p2b p2a p2ab vbp vbn vdd 0 int2
 cload_p x2p 0 20f
 cload_n x2n 0 20f

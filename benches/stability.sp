@@ -53,7 +53,7 @@ vd d 0 pwl(0 {vdd} 490n {vdd} 500n 0 990n 0 1000n {vdd})
 vdb db 0 pwl(0 0 490n 0 500n {vdd} 990n {vdd} 1000n 0)
 
 * integrators under test, int2 loaded by the comparator, int1's power-on preset off
-xint1 inp inn x1p x1n refp refn vcm d db p1 p1b p1a p1ab p2 p2b p2a p2ab 0 vdd vbp vbn vdd 0 int1
+xint1 inp inn x1p x1n refp refn vcm d db p1 p1b p1a p1ab p2 p2b p2a p2ab 0 vbp vbn vdd 0 int1
 xint2 x1p x1n x2p x2n refp refn vcm d db p1 p1b p1a p1ab p2 p2b p2a p2ab vbp vbn vdd 0 int2
 xcomp x2p x2n p1a comp_d comp_db vdd 0 comparator
 

@@ -5,10 +5,10 @@
 * clocking and bias
 xphases clk p1 p1b p1a p1ab p2 p2b p2a p2ab vdd vss phases
 xbias ibias vbp vbn vdd vss bias
-xpor p1b vbp preset presetb vdd vss por
+xpor p1 p1b p2b preset vdd vss por
 
 * loop filter
-xint1 inp inn x1p x1n refp refn vcm d db p1 p1b p1a p1ab p2 p2b p2a p2ab preset presetb vbp vbn vdd vss int1
+xint1 inp inn x1p x1n refp refn vcm d db p1 p1b p1a p1ab p2 p2b p2a p2ab preset vbp vbn vdd vss int1
 xint2 x1p x1n x2p x2n refp refn vcm d db p1 p1b p1a p1ab p2 p2b p2a p2ab vbp vbn vdd vss int2
 
 * quantizer

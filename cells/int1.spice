@@ -1,6 +1,6 @@
 * First integrator
 
-.subckt int1 inp inn x1p x1n refp refn vcm d db p1 p1b p1a p1ab p2 p2b p2a p2ab preset presetb vbp vbn vdd vss
+.subckt int1 inp inn x1p x1n refp refn vcm d db p1 p1b p1a p1ab p2 p2b p2a p2ab preset vbp vbn vdd vss
 
 * reference select gates
 xsel_d_pu1 seld_b p2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ drives six tgate units
@@ -172,8 +172,8 @@ xfb_n1 fn x1n p2 p2b vdd vss tgate
 xfb_n2 fn x1n p2 p2b vdd vss tgate
 
 * preset Ci1 to vcm less the trip point in the sampling phases after power-up
-xpreset_p fp x1p preset presetb vdd vss tgate wn=1u wp=2u l=0.5u $ 0.5 um for its lower VT, about 10 kOhm at the trip point at slow, off once running
-xpreset_n fn x1n preset presetb vdd vss tgate wn=1u wp=2u l=0.5u $ 0.5 um for its lower VT, about 10 kOhm at the trip point at slow, off once running
+xpreset_p fp preset x1p vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ NMOS alone for the least load on fp and x1p, 0.5 um for its lower VT, about 12 kOhm at the 0.5 V trip point at slow
+xpreset_n fn preset x1n vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ NMOS alone for the least load on fn and x1n, 0.5 um for its lower VT, about 12 kOhm at the 0.5 V trip point at slow
 
 * common-mode feedback capacitors
 xcm_pp1 xp x1p cap_cmim w=10u l=10u $ Ccm/2 = 0.76 pF in 5 units, common mode within 16 clocks
