@@ -2,7 +2,7 @@
 
 .subckt barim inp inn refp refn vcm ibias clk dout vdd vss
 
-* clocking and bias
+* clocking, bias and power-on preset
 xphases clk p1 p1b p1a p1ab p2 p2b p2a p2ab vdd vss phases
 xbias ibias vbp vbn vdd vss bias
 xpor p1 p1b p2b preset vdd vss por

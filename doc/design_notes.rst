@@ -601,3 +601,78 @@ int1 then read 56.6 dB and 220.7 ns at slow. A 12 uA feed (``xfeed`` 120 um) giv
 regulator holds ``vddi`` and the feed changes little. It is taken. The wider feed device broke
 the kit's latch-up rule LU.a (an n-well tie within 20 um of every P+ diffusion), so the layout
 draws it as two halves of 60 um with a tie between them.
+
+Start-up, attempt 2
+-------------------
+
+The common-mode error of int1 at start-up is removed where it arises, in Ci1. A power-on
+block (``cells/por.spice``) asserts ``preset`` in each sampling phase for the first clocks
+after the supply ramp, and while it is asserted one extra switch on each side connects Ci1's
+output plate to the inverter output (``fp`` to ``x1p``, ``fn`` to ``x1n``) in the sampling
+phase as well. The summing node is then held at ``vcm`` and the output is autozeroed, so Ci1
+charges to ``vcm`` less the trip point, its steady common-mode charge, and its differential
+charge to zero. int1 gains the ``preset`` port, ``barim`` places the block, and the block
+benches of int1 tie ``preset`` low, so they run with the switches off.
+
+In this attempt the block was a timer: a 1/8 um PMOS mirrored from ``vbp`` charged a 1.1 pF
+``cap_cmim`` until a long-channel inverter tripped, and a NOR gate with ``p1b`` gave
+``preset``. The switches were transmission gates of 1/2 um at 0.5 um. A scratch deck of
+``bias``, ``phases`` and the block alone released the preset at 4.55 us at typical, 5.10 us
+at slow and 4.11 us at fast, that is after five, six and four sampling phases.
+
+``startup`` (``signoff sim signoff/barim.toml startup --corner CORNER --samples 0``,
+schematic) gave these counts. The same command on the commit before the change read
+20 clocks at typical (``build/st_base_tt``).
+
+=========  ======  ============================  ===================================
+Corner     Clocks  Run                           Last node to settle
+=========  ======  ============================  ===================================
+typical    10      ``build/st_por_tt``           ``cascode_p1`` (``cm1`` at 6)
+slow       15      ``build/st_por_ss``           ``cascode_p2`` (``cm1`` at 8)
+fast       10      ``build/st_por_ff``           ``cascode_p1`` (``cm1`` at 7)
+=========  ======  ============================  ===================================
+
+With the transmission gates ``int1_settle`` read 99.16 ns at typical and 184.89 ns at slow
+against 184.63 ns from the same bench on the commit before the change, and ``int1_gain``
+66.53 dB at typical and 61.31 dB at slow against 61.35 dB. ``stability`` read 72.2, 58.3 and
+72.2 deg at typical and 63.0, 60.2 and 72.2 deg at slow (main, booster and floor-loop
+margins), and ``noise`` 18.98 uVrms at typical and 18.06 uVrms at slow, none of them worse.
+
+The cost is the timer's dependence on the ramp. It starts once ``vbp`` is up, near 0.6 V of
+supply, so with a 10 us ramp the scratch deck released the preset at 6.7 us at typical,
+8.9 us at slow and 5.0 us at fast, before the ramp ended and before the first clock, and no
+preset took place.
+
+Start-up, attempt 3
+-------------------
+
+After attempt 2 the count is no longer set by the common mode. At every corner ``cm1``
+settles by clock 8, and the last nodes are the PMOS booster gates (``cascode_p1``, and
+``cascode_p2`` at slow). Each level-shift capacitor starts discharged and the flying
+capacitor removes a third of its error per clock. The Ci1 preset does not reach those
+capacitors, and presetting them needs nodes inside the booster cells, so that is not built.
+``cm2`` settles by clock 9 at every corner, so int2's Ci gets no preset either.
+
+This attempt makes the preset count clocks instead of time, so it no longer depends on the
+ramp or on ``vbp``. A 100 fF bucket is filled to ``vdd`` on ``p2`` and shared with a 1.05 pF
+timer on ``p1``, and the detector trips near 0.45 ``vdd``. In the scratch deck the preset was
+released early in the sixth sampling phase at every corner, both after a 2 us ramp (4.76 to
+4.78 us) and after a 10 us ramp (12.76 to 12.78 us). Both versions of the block assume that
+the clock starts once the supply is up, as it does in the benches, and neither of them
+re-arms after a short supply dip.
+
+The switches also became single NMOS devices of 1/0.5 um, driven by ``preset`` alone,
+because the transmission gates' extra load had moved ``int1_settle`` at slow by 0.26 ns and
+``int1_gain`` at slow by 0.04 dB. With the NMOS switches these read 184.68 ns
+(``build/st_nsw_settle_ss``) and 61.35 dB (``build/st_nsw_gain_ss``) at slow, and 99.12 ns
+(``build/st_nsw_settle_tt``) and 66.57 dB (``build/st_nsw_gain_tt``) at typical. The first run
+of the new block at typical still had the transmission gates and read 10 clocks
+(``build/st_count_tt``). The runs with the NMOS switches, schematic, gave:
+
+=========  ======  ============================  ===================================
+Corner     Clocks  Run                           Last node to settle
+=========  ======  ============================  ===================================
+typical    10      ``build/st_count_nsw_tt``     ``cascode_p1`` (``cm1`` at 6)
+slow       15      ``build/st_count_nsw_ss``     ``cascode_p2`` (``cm1`` at 6)
+fast       10      ``build/st_count_nsw_ff``     ``cascode_p1`` (``cm1`` at 8)
+=========  ======  ============================  ===================================
