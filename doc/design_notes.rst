@@ -620,9 +620,10 @@ In this attempt the block was a timer: a 1/8 um PMOS mirrored from ``vbp`` charg
 ``bias``, ``phases`` and the block alone released the preset at 4.55 us at typical, 5.10 us
 at slow and 4.11 us at fast, that is after five, six and four sampling phases.
 
-``startup`` (``signoff sim signoff/barim.toml startup --corner CORNER --samples 0``,
-schematic) gave these counts. The same command on the commit before the change read
-20 clocks at typical (``build/st_base_tt``).
+``startup`` gave the counts below (``signoff sim signoff/barim.toml startup --corner CORNER
+--samples 0``, schematic). The same command on the commit before the change read 20 clocks at
+typical (``build/st_base_tt``). The last node to settle was found by applying the settling
+rule of ``benches/measure.py`` to each watched node of the run on its own.
 
 =========  ======  ============================  ===================================
 Corner     Clocks  Run                           Last node to settle
@@ -632,42 +633,34 @@ slow       15      ``build/st_por_ss``           ``cascode_p2`` (``cm1`` at 8)
 fast       10      ``build/st_por_ff``           ``cascode_p1`` (``cm1`` at 7)
 =========  ======  ============================  ===================================
 
-With the transmission gates ``int1_settle`` read 99.16 ns at typical and 184.89 ns at slow
-against 184.63 ns from the same bench on the commit before the change, and ``int1_gain``
-66.53 dB at typical and 61.31 dB at slow against 61.35 dB. ``stability`` read 72.2, 58.3 and
-72.2 deg at typical and 63.0, 60.2 and 72.2 deg at slow (main, booster and floor-loop
-margins), and ``noise`` 18.98 uVrms at typical and 18.06 uVrms at slow, none of them worse.
-
-The cost is the timer's dependence on the ramp. It starts once ``vbp`` is up, near 0.6 V of
-supply, so with a 10 us ramp the scratch deck released the preset at 6.7 us at typical,
-8.9 us at slow and 5.0 us at fast, before the ramp ended and before the first clock, and no
-preset took place.
+The transmission gates' load moved ``int1_settle`` and ``int1_gain`` a little for the worse
+at slow (table in the next entry). The larger cost is the timer's dependence on the ramp. It
+starts once ``vbp`` is up, near 0.6 V of supply, so with a 10 us ramp the scratch deck
+released the preset at 6.7 us at typical, 8.9 us at slow and 5.0 us at fast, before the ramp
+ended and before the first clock, and no preset took place.
 
 Start-up, attempt 3
 -------------------
 
 After attempt 2 the count is no longer set by the common mode. At every corner ``cm1``
 settles by clock 8, and the last nodes are the PMOS booster gates (``cascode_p1``, and
-``cascode_p2`` at slow). Each level-shift capacitor starts discharged and the flying
+int2's ``cascode_p2`` at slow). Each level-shift capacitor starts discharged and the flying
 capacitor removes a third of its error per clock. The Ci1 preset does not reach those
 capacitors, and presetting them needs nodes inside the booster cells, so that is not built.
 ``cm2`` settles by clock 9 at every corner, so int2's Ci gets no preset either.
 
 This attempt makes the preset count clocks instead of time, so it no longer depends on the
 ramp or on ``vbp``. A 100 fF bucket is filled to ``vdd`` on ``p2`` and shared with a 1.05 pF
-timer on ``p1``, and the detector trips near 0.45 ``vdd``. In the scratch deck the preset was
-released early in the sixth sampling phase at every corner, both after a 2 us ramp (4.76 to
-4.78 us) and after a 10 us ramp (12.76 to 12.78 us). Both versions of the block assume that
-the clock starts once the supply is up, as it does in the benches, and neither of them
-re-arms after a short supply dip.
+timer on ``p1``, and the sixth share takes the timer past the detector's threshold. In the
+scratch deck the preset was released early in the sixth sampling phase at every corner, both
+after a 2 us ramp (4.76 to 4.78 us) and after a 10 us ramp (12.76 to 12.78 us). The block
+assumes that the clock starts once the supply is up, as it does in the benches, and it does
+not re-arm after a short supply dip.
 
-The switches also became single NMOS devices of 1/0.5 um, driven by ``preset`` alone,
-because the transmission gates' extra load had moved ``int1_settle`` at slow by 0.26 ns and
-``int1_gain`` at slow by 0.04 dB. With the NMOS switches these read 184.68 ns
-(``build/st_nsw_settle_ss``) and 61.35 dB (``build/st_nsw_gain_ss``) at slow, and 99.12 ns
-(``build/st_nsw_settle_tt``) and 66.57 dB (``build/st_nsw_gain_tt``) at typical. The first run
-of the new block at typical still had the transmission gates and read 10 clocks
-(``build/st_count_tt``). The runs with the NMOS switches, schematic, gave:
+The switches also became single NMOS devices of 1/0.5 um, driven by ``preset`` alone, to
+take the transmission gates' load off ``fp`` and ``x1``. The first run of the new block at
+typical still had the transmission gates and read 10 clocks (``build/st_count_tt``). With the
+NMOS switches ``startup`` gave, on the schematic:
 
 =========  ======  ============================  ===================================
 Corner     Clocks  Run                           Last node to settle
@@ -676,3 +669,30 @@ typical    10      ``build/st_count_nsw_tt``     ``cascode_p1`` (``cm1`` at 6)
 slow       15      ``build/st_count_nsw_ss``     ``cascode_p2`` (``cm1`` at 6)
 fast       10      ``build/st_count_nsw_ff``     ``cascode_p1`` (``cm1`` at 8)
 =========  ======  ============================  ===================================
+
+The other rows were run with ``signoff sim`` on the schematic. The commit before the change
+was run from an export of it (``build/base_main``). Stability gives the main, booster and
+floor-loop margins.
+
+======================  =======================  =======================  =======================
+Figure                  Before the change        Attempt 2                Attempt 3
+======================  =======================  =======================  =======================
+int1_settle, typical    99.14 ns                 99.16 ns                 99.12 ns
+int1_settle, slow       184.63 ns                184.89 ns                184.68 ns
+int1_gain, typical      66.55 dB                 66.53 dB                 66.57 dB
+int1_gain, slow         61.35 dB                 61.31 dB                 61.35 dB
+stability, typical      72.2, 58.3, 72.2 deg     72.2, 58.3, 72.2 deg     72.2, 58.3, 72.2 deg
+stability, slow         63.0, 60.2, 72.2 deg     63.0, 60.2, 72.2 deg     63.0, 60.2, 72.2 deg
+noise, typical          18.98 uVrms              18.98 uVrms              18.98 uVrms
+noise, slow             18.06 uVrms              18.06 uVrms              18.06 uVrms
+======================  =======================  =======================  =======================
+
+The runs of attempt 3 are ``build/st_nsw_settle_tt``, ``build/st_nsw_settle_ss``,
+``build/st_nsw_gain_tt``, ``build/st_nsw_gain_ss``, ``build/st_nsw_stab_tt``,
+``build/st_nsw_stab_ss``, ``build/st_nsw_noise_tt`` and ``build/st_nsw_noise_ss``. Those of
+attempt 2 are the same names with ``st_por_`` and those before the change are under
+``build/base_main/build`` with ``st_base_``. The largest change of attempt 3 is 0.05 ns of
+``int1_settle`` at slow. Attempt 3 is kept. Its cost is the block itself, 1.15 pF of
+``cap_cmim`` and eleven devices, two small NMOS devices in int1, a gate load on ``p1``,
+``p1b`` and ``p2b``, and the ``preset`` port of int1, which the drawn int1 does not have yet.
+``modulator_dc`` was not rerun.
