@@ -21,6 +21,7 @@ SIZES = {
     "input_p": ("pmos", 8, 0.5, 1),
     "vcm": ("nmos", 6, 0.13, 2),
     "az": ("nmos", 2, 0.5, 1),
+    "preset": ("nmos", 1, 0.5, 1),
     "in_p": ("pmos", 20, 0.5, 4),
     "cas_p": ("pmos", 32, 0.13, 4),
     "cas_n": ("nmos", 32, 0.13, 4),
@@ -68,9 +69,9 @@ UNITS = {"cs": 10, "ci": 50, "cm_p": 5, "cm_n": 5, "cc": 10}
 ARRAY_ROWS = 10
 ARRAY_PATTERN = "PNNPPNNPPNNPPNNP"
 
-CLOCKS = "p1 p1b p1a p1ab p2 p2b p2a p2ab d db seld seld_b seldb seldb_b seld_mid seldb_mid".split()
+CLOCKS = "p1 p1b p1a p1ab p2 p2b p2a p2ab d db preset seld seld_b seldb seldb_b seld_mid seldb_mid".split()
 QUIET = "xp xn gp gn x1p x1n fp fn".split()
-PORTS = "inp inn x1p x1n refp refn vcm d db p1 p1b p1a p1ab p2 p2b p2a p2ab vbp vbn vdd vss".split()
+PORTS = "inp inn x1p x1n refp refn vcm d db p1 p1b p1a p1ab p2 p2b p2a p2ab preset vbp vbn vdd vss".split()
 
 # layers
 ACTIV, GATPOLY, CONT, METAL1, METAL2, PSD, VIA1, VIA2, METAL3 = (1, 0), (5, 0), (6, 0), (8, 0), (10, 0), (14, 0), (19, 0), (29, 0), (30, 0)
@@ -114,6 +115,7 @@ def netlist():
         for k in (1, 2):
             tgate(f"xfb_{half}{k}", f"f{half}", f"x1{half}", "p2", "p2b")
         mos(f"xaz_{half}", "az", f"g{half}", "p1a", f"x1{half}", "vss")
+        mos(f"xpreset_{half}", "preset", f"f{half}", "preset", f"x1{half}", "vss")
 
     # inverters and boosters
     for half in "pn":
