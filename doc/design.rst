@@ -41,33 +41,40 @@ Each integrator's inverter pair runs from its own supply ``vddi``, which is buil
 below. int2 holds the same parts at a third of int1's size, except where the table says
 otherwise.
 
-=======================  ==========================================  ==========================================
-Part                     Devices in int1                             Function
-=======================  ==========================================  ==========================================
-Input devices            NMOS 8 um by 0.13 um, PMOS 20 um by 0.5 um  Lengths chosen per side from the headroom
-                                                                     table (int2: 2.7 um and 6.7 um)
-Cascodes                 32 um by 0.13 um, both types                Wide, so their VDsat stays near 4 UT at the
-                                                                     fast floor current (int2: 10.7 um)
-Feed                     ``xfeed`` 100 um by 1 um                    10 uA mirrored from ``vbn`` through a
-                                                                     weak-inversion diode, under 0.1 V of drop at
-                                                                     slow (int2: 7 uA)
-Replica inverter         ``xrep_n`` 1 um, ``xrep_p`` 2.5 um          An eighth of one inverter (int2: a quarter),
-                                                                     input tied to output, so ``trip`` is the
-                                                                     pair's trip point
-NMOS drain target        ``xtn_source``, ``xtn_bottom``, ``xtn_top``  A replica NMOS at the input density, held at
-                                                                     93% of its saturated current by a device 13
-                                                                     times wider above it; its drain is ``vtn``
-PMOS drain target        ``xtp_sink``, ``xtp_bottom``, ``xtp_top``   The same from ``vddi``; its drain is ``vtp``
-Booster bias             ``xbb_*``, ``xgn_*``, ``xgp_*``             Booster currents of a twelfth of one
-                                                                     inverter's current, mirrored from the
-                                                                     replica, and ``vgn``, ``vgp`` from copies of
-                                                                     the booster amplifiers (int2's PMOS
-                                                                     boosters: a twenty-fourth)
-Floor regulator          ``xfloor_*``, ``xerr_*``, ``xpass*``        Holds ``vddi`` at 0.90 V where the feed
-                                                                     alone would leave it lower
-Decoupling               ``xdecap``, 200 pF of MOS gate              The floor loop's dominant pole (int2: a
-                                                                     third)
-=======================  ==========================================  ==========================================
+.. list-table::
+   :header-rows: 1
+   :widths: 18 32 50
+
+   * - Part
+     - Devices in int1
+     - Function
+   * - Input devices
+     - NMOS 8 um by 0.13 um, PMOS 20 um by 0.5 um
+     - Lengths chosen per side from the headroom table (int2: 2.7 um and 6.7 um)
+   * - Cascodes
+     - 32 um by 0.13 um, both types
+     - Wide, so their VDsat stays near 4 UT at the fast floor current (int2: 10.7 um)
+   * - Feed
+     - ``xfeed`` 120 um by 1 um
+     - 12 uA mirrored from ``vbn`` through a weak-inversion diode, under 0.1 V of drop at slow (int2: 7 uA)
+   * - Replica inverter
+     - ``xrep_n`` 1 um, ``xrep_p`` 2.5 um
+     - An eighth of one inverter (int2: a quarter), input tied to output, so ``trip`` is the pair's trip point
+   * - NMOS drain target
+     - ``xtn_source``, ``xtn_bottom``, ``xtn_top``
+     - A replica NMOS at the input density, held at 93% of its saturated current by a device 13 times wider above it. Its drain is ``vtn``.
+   * - PMOS drain target
+     - ``xtp_sink``, ``xtp_bottom``, ``xtp_top``
+     - The same from ``vddi``. Its drain is ``vtp``.
+   * - Booster bias
+     - ``xbb_*``, ``xgn_*``, ``xgp_*``
+     - Booster currents of a twelfth of one inverter's current, mirrored from the replica, and ``vgn``, ``vgp`` from copies of the booster amplifiers (int2's PMOS boosters: a twenty-fourth)
+   * - Floor regulator
+     - ``xfloor_*``, ``xerr_*``, ``xpass*``
+     - Holds ``vddi`` at 0.90 V where the feed alone would leave it lower
+   * - Decoupling
+     - ``xdecap``, 200 pF of MOS gate
+     - The floor loop's dominant pole (int2: a third)
 
 The feed sets the pair current wherever it can, so at the slow corner each int1 inverter draws
 about 4 uA and ``vddi`` sits near 0.95 V. At the typical and fast corners the pair would need
@@ -146,23 +153,35 @@ near the middle of both swings. From the fifth clock on, each phase carries one 
 current step into one loop's own node, held for 125 ns and removed before the advanced
 phase falls:
 
-==============================  ===========================================  ============
-Loop                            Node kicked                                  Step
-==============================  ===========================================  ============
-main, integration phase         both outputs, opposite signs, then the same  0.3 uA, int2 0.1 uA
-main, sampling phase            int1: both inverter inputs, int2: both       1 uA, int2 1 uA
-                                outputs, opposite signs
-NMOS booster, both phases       ``dn`` of the P half's inverter              0.3 uA, int2 0.15 uA
-PMOS booster, both phases       ``dp`` of the P half's inverter              0.3 uA, int2 0.15 uA
-floor regulator                ``vddi`` of each integrator, held            2 uA, int2 0.7 uA
-==============================  ===========================================  ============
+.. list-table::
+   :header-rows: 1
+   :widths: 28 44 28
 
-Each response is read on the node that was kicked, except in the sampling phase. There int1's
-kick is read on its outputs and int2's on its inputs. The autozero switch and capacitor make
-int2's input a plain low-pass of its output, so that reading carries the loop's two poles and
-no zero. int2's PMOS booster is read as ``dp`` less ``vddi``, since its amplifier and its drain
-target ride on ``vddi``, and the one-sided kick moves ``vddi`` for microseconds through the
-floor loop.
+   * - Loop
+     - Node kicked
+     - Step
+   * - main, integration phase
+     - both outputs, opposite signs, then the same
+     - 0.3 uA, int2 0.1 uA
+   * - main, sampling phase
+     - both outputs, opposite signs
+     - 1 uA, int2 1 uA
+   * - NMOS booster, both phases
+     - ``dn`` of the P half's inverter
+     - 0.3 uA, int2 0.15 uA
+   * - PMOS booster, both phases
+     - ``dp`` of the P half's inverter
+     - 0.3 uA, int2 0.15 uA
+   * - floor regulator
+     - ``vddi`` of each integrator, held
+     - 2 uA, int2 0.7 uA
+
+Each response is read on the node that was kicked, except in the sampling phase, where both
+integrators are kicked at their outputs and read at their inverter inputs. The autozero switch
+and Cc make the input a plain low-pass of the output, so that reading carries the loop's two
+poles and no zero. The PMOS boosters are read as ``dp`` less ``vddi``, since their amplifier
+and drain target ride on ``vddi``, and the one-sided kick moves ``vddi`` for microseconds
+through the floor loop.
 
 Before the regulator kicks, both runs sink 16 uA from int1's ``vddi`` and 8.5 uA from int2's.
 This puts ``vddi`` on its floor at every corner, so the floor loop is closed even at slow,
@@ -182,3 +201,21 @@ last fifth of its window is not judged, and the worst figure of its group is the
 printed, so its row fails as not measured.
 This is an estimate, not a loop-gain measurement. It cannot tell a loop with a real third
 pole from a two-pole loop of the same ringing.
+
+Power-on preset
+---------------
+
+Every capacitor starts discharged, while Ci1's steady common-mode voltage is ``vcm`` less the
+trip point, so int1's output common mode starts about 0.28 V from its operating value. The
+capacitive common-mode feedback removes Ci1/(Ci1+Ccm) = 0.83 of that a clock, which would take
+about 21 clocks. The power-on block (``cells/por.spice``) asserts ``preset`` in each of the
+first five sampling phases, and while it is asserted a 1/0.5 um NMOS on each side of int1
+connects Ci1's output plate to the autozeroed inverter output (``fp`` to ``x1p``, ``fn`` to
+``x1n``). Ci1 then charges to its steady common-mode voltage, and its differential charge to
+zero.
+
+The block counts clocks rather than time, so it works for any supply ramp that ends before the
+clock starts. A 100 fF bucket is filled to ``vdd`` on ``p2`` and shared with a 1.05 pF timer
+on ``p1``, and a long-channel inverter trips once the timer passes about 0.45 ``vdd``. The
+timer is not re-armed by a short supply dip, so after one the loop recovers without the preset,
+in about 21 clocks. The int1 block benches tie ``preset`` low.

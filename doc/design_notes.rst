@@ -732,3 +732,88 @@ attempt 2 are the same names with ``st_por_`` and those before the change are un
 ``cap_cmim`` and eleven devices, two small NMOS devices in int1, a gate load on ``p1``,
 ``p1b`` and ``p2b``, and the ``preset`` port of int1, which the drawn int1 does not have yet.
 ``modulator_dc`` was not rerun.
+
+Noise, int1 scaled by three
+---------------------------
+
+This attempt was made on a copy of the design (commit 084714c, not taken) before the junction
+areas above were corrected.
+
+The noise estimate read 19.0, 18.1 and 19.9 uVrms at typical, slow and fast against the
+12 uVrms limit. Each of its terms is kT/C-like, so int1 was scaled by three. Every cap_cmim
+unit of Cs1, Ci1, Cc1 and the CMFB capacitors is now 17.36 um square (0.455 pF, three times the
+0.152 pF of the 10 um unit as the kit's model gives it), the booster level shifts and flying
+capacitors are 0.6 pF and 0.3 pF, and the bias decoupling on ``vtn``, ``vtp``, ``vgn`` and
+``vgp`` is 1.5 pF. Every MOS of int1 has three times its fingers at the same finger width,
+which includes the switches, the select drivers, the inverters, the boosters, the replica and
+target branches, the feed (36 uA), the pass device and the decoupling (about 600 pF). The
+floor divider and the error amplifier keep their size. ``booster_n`` and ``booster_p`` take
+``fingers``, ``shift`` and ``fly``, ``cinv`` passes them on as ``boost``, ``shift`` and
+``fly``, and ``tgate`` takes ``ng``. Their defaults are the old sizes, so int2 is unchanged.
+The int1 kicks of ``stability`` and the vddi pulse of ``int1_gain`` are three times their old
+size, so the nodes move as far as before.
+
+These are schematic figures from ``signoff sim signoff/barim.toml BENCH --corner CORNER
+--samples 0``. The run folders are ``build/sc_noise_tt``, ``build/sc_noise_slow``,
+``build/sc_noise_fast``, ``build/sc_int1_gain_tt``, ``build/sc_int1_gain_slow``,
+``build/sc_int1_gain_fast``, ``build/sc_int1_settle_tt``, ``build/sc_int1_settle_slow``,
+``build/sc_int1_settle_fast``, ``build/sc_int2_gain_typical``, ``build/sc_int2_gain_slow``,
+``build/sc_int2_gain_fast``, ``build/sc_stability_typical``, ``build/sc_stability_slow``,
+``build/sc_stability_fast``, ``build/sc_decision_typical_slow_fast`` and
+``build/sc_modulator_dc_typical``.
+
+==========================  ============  ============  ============  =============
+Figure                      typical       slow          fast          limit
+==========================  ============  ============  ============  =============
+``noise.in_uvrms``          11.05         10.53         11.48         at most 12
+``int1_gain.min_db``        66.98         65.79         62.29         at least 60
+``int1_settle.t_ns``        91.2          156.8         51.7          at most 220
+``int2_gain.min_db``        67.61         69.22         62.03         at least 60
+``stability`` main          72.06         56.90         67.82         at least 60
+``stability`` booster       58.30         60.23         50.38         at least 45
+``stability`` regulator     72.17         64.02         72.17         at least 60
+``decision.gap_ns``         7.79          11.81         5.92          at least 4
+``decision.advance_ns``     4.30          6.61          3.21          at least 2
+``decision.overlap_ns``     0             0             0             at most 0
+``decision.wrong``          0             0             0             at most 0
+``modulator_dc.density``    0.75          not run       not run       0.73 to 0.77
+``modulator_dc.power_uw``   285.2         not run       not run       at most 200
+==========================  ============  ============  ============  =============
+
+At typical the noise terms are 4.17 uVrms for sampling, 6.17 for the inverters, 5.90 for
+autozero, 5.02 for refresh, 2.31 for the network and 1.13 for int2. Each of int1's terms fell
+by close to the square root of three.
+
+Two rows miss. The power at typical is 285 uW, against about 125 uW before. The cause is the
+floor regulator, which holds int1's ``vddi`` at about 0.93 V at typical, where the pair draws
+far more than its feed. A deck run outside the project (int1, int2, the comparator and ideal
+phases at typical, int1 on its own supply) gave 65 uA for the old int1, of which the pass
+device carried 35.5 uA and the feed 14.4 uA. It gave 186 uA for the scaled int1, with 105 uA
+through the pass device and 43 uA through the feed. The pair current on the floor grows with
+the device width, so scaling int1 by three cannot meet both the noise and the power rows while
+the floor stays where it is.
+
+The main loop margin at slow reads 56.9 deg on int1's common-mode loop, against 63.0 deg
+before. As described under "Pair current at slow", that response does not ring. It peaks
+about 28 ns after the kick and then falls by 0.18 mV (0.10 mV before) with a time constant
+near 35 ns, which ``ringing.py`` reads as overshoot. Two runs in copies of the design show
+two causes. With 1 pF added at each int1 output in the bench, which restores the old ratio of
+int2's load to int1's own, the loop read 59.7 deg. With the floor divider at three times its
+current (``rhigh`` w = 1.345 um), so that the pair gets exactly three times its old current
+at slow, it read 57.6 deg. Neither change was kept.
+
+The phase drivers were not changed. The same deck measured the charge that each ideal phase
+source delivers over one edge at typical. The heaviest phase, ``p1b``, takes the charge of
+110 fF before and 243 fF after the scaling, and ``p1`` takes that of 87 fF and 193 fF. The
+``decision`` bench loads each phase with 300 fF, so its rows still bound the scaled load.
+
+The scaled int1 was drawn in a second copy (commit a89f81e, not taken), with the
+unit at 17.36 um, three times the fingers, and the feed and pass device in pieces of 12
+fingers for the latch-up rule. The row grew from 594 um to 1038 um and the array from 410 um
+to 596 um, KLayout's deck reported no marker and signoff's LVS matched. Its extracted
+``int1_settle`` at slow (``signoff sim signoff/int1.toml int1_settle --corner slow``) did not
+finish within signoff's 30 minutes on the shared machine, so no extracted figure exists.
+
+Noise stays open. The attempt shows that int1 can meet the noise row only with wider devices
+whose current at typical is not set by the floor, which needs a lower floor for them and a new
+headroom table at the four crossings. That is not done.

@@ -247,3 +247,46 @@ Findings of the review of the first cut and of the pair supply
        int1_settle misses its row there (``signoff/pending``).
      - int1_settle prints vddi across the window (CI). int1_settle_mismatch at slow is
        listed in ``signoff/pending``.
+
+Review of the power-on preset
+-----------------------------
+
+The start-up count missed its row because every capacitor starts discharged and int1's
+capacitive common-mode feedback removes only Ci1/(Ci1+Ccm) = 0.83 of the output common-mode
+error a clock. The power-on preset (``cells/por.spice``) adds a block and a port of int1, so
+its plan was worked through the same way before it was kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run, and its state
+   * - P1
+     - A timer that charges a capacitor from a bias current starts once ``vbp`` is up, near
+       0.6 V of supply. With a 10 us supply ramp it released the preset at 5.0 to 8.9 us,
+       before the ramp ended and before the first clock, so no preset took place.
+     - blocker
+     - The timer counts clocks: a 100 fF bucket filled on ``p2`` is shared with a 1.05 pF
+       timer on ``p1``, and the preset is released in the sixth sampling phase.
+     - A scratch deck of ``bias``, ``phases`` and the block after 2 us and 10 us ramps
+       (``doc/design_notes.rst``, Start-up, attempt 3; made). ``startup`` itself ramps over
+       2 us, as ``modulator_dc`` does, and has not been run with a 10 us ramp.
+   * - P2
+     - The timer is not re-armed by a short supply dip that leaves it charged, so the preset
+       does not repeat.
+     - minor
+     - Not fixed. The loop then recovers without it, as it did before the preset (20 to 22
+       clocks).
+     - None.
+   * - P3
+     - A preset switch on ``fp`` and ``x1p`` adds load and charge injection to the running
+       integrator. Transmission gates of 1/2 um cost 0.26 ns of ``int1_settle`` at slow.
+     - minor
+     - One 1/0.5 um NMOS per side, driven by ``preset`` alone, which is low once released.
+     - ``int1_settle`` and ``int1_gain`` at typical and slow (``doc/design_notes.rst``;
+       made). The block benches tie ``preset`` low, and ``modulator_dc`` and ``startup`` run
+       the block itself (CI).
