@@ -15,6 +15,10 @@ cascode gates are driven by common-source boosters through refreshed level-shift
                 +-------------------+------ d, db <-----+
 ```
 
+A power-on block (`cells/por.spice`) presets int1's integrating capacitors to their
+common-mode charge in the first five sampling phases, so the loop starts within the 16 clocks
+that the specification allows.
+
 The loop coefficients are k1 = 0.2, a2 = 0.5 and b2 = 0.1 (`design/loop.py`, plot in
 `doc/plots/loop_coefficients.png`). The design is described in `doc/design.rst`, the review
 findings in `doc/design_review.rst`, and design failures in `doc/design_notes.rst`.
@@ -39,15 +43,22 @@ its other benches when they were recorded.
 | stability_main, worst main loop, both phases | at least 60 deg | 72.2 deg | 63.0 deg | 67.8 deg | 3fd3307 (typical), d0b8f07 |
 | stability_booster, worst booster loop | at least 45 deg | 58.3 deg | 60.2 deg | 50.3 deg | 3fd3307 (typical), d0b8f07 |
 | stability_regulator, floor loops (own row) | at least 60 deg | 72 deg or more | 72 deg or more | 72 deg or more | as above |
-| startup, clocks after the supply ramp | at most 16 | 21, missed | 20, missed | 22, missed | 123b470 |
-| noise, in band, input-referred, 85 C (estimate) | at most 12 uVrms | 19.0 uVrms, missed | 18.1 uVrms, missed | 19.9 uVrms, missed | a2f9848 with Cc1 at 1.5 pF |
+| startup, clocks after the supply ramp | at most 16 | 10 | 15 | 10 | bda3a9d |
+| noise, in band, input-referred, 85 C (estimate) | at most 12 uVrms | 19.0 uVrms, missed | 18.1 uVrms, missed | 19.9 uVrms, missed | a2f9848 with Cc1 at 1.5 pF, 18.98 uVrms at typical on 73e84f1 |
+
+Every MOS carries the junction areas that the kit computes for its fingers since commit
+73e84f1. The rows that were rerun after that change moved by at most 0.4 ns, 0.1 dB and 0.2 deg
+(`doc/design_notes.rst`), so the figures above from earlier commits stand. Noise misses by
+half again its limit. A copy of the design with int1 scaled by three met it (11.0, 10.5 and
+11.5 uVrms) but drew 285 uW at typical, because the floor regulator sets int1's current there
+and that current grows with the device width (`doc/design_notes.rst`).
 
 The whole-modulator rows (density 0.73 to 0.77 at every corner, power at most 200 uW at
 typical) were last read on the pair-supply cut: density 0.75 and 124.9 uW at typical and 0.75
 at slow (commit 978e239), and 0.75 and 125.0 uW at typical after the int1 bench fixes (commit 0fc16f6). The
 phase generator and comparator rows (gap, advance, d/db overlap, held decisions) are met at
 all three corners and at the crossings of the ranges (`doc/crossings.rst`). The mismatch rows,
-the start-up and noise rows and what is not built yet are listed with their figures in
+the noise row and what is not built yet are listed with their figures in
 `signoff/pending`, which CI prints.
 
 Run time: one `modulator_dc` run takes 23 to 26 CPU-minutes and one `startup` run 8 to 9
