@@ -20,7 +20,8 @@
 .csparam osr={osr}
 
 * Select Sparse, because KLU breaks .noise.
-.options sparse reltol=1e-4
+* Raise Sparse's pivot threshold to 0.1, because at the default the 1 GH holds leave pivots too small and the transient can stop at its first time point.
+.options sparse reltol=1e-4 pivrel=0.1
 
 * supply and bias
 vdd vdd 0 {vdd}

@@ -817,3 +817,13 @@ finish within signoff's 30 minutes on the shared machine, so no extracted figure
 Noise stays open. The attempt shows that int1 can meet the noise row only with wider devices
 whose current at typical is not set by the floor, which needs a lower floor for them and a new
 headroom table at the four crossings. That is not done.
+
+Noise bench at fast after the junction change
+---------------------------------------------
+
+In the clean-clone sign-off run of commit 75df5ec the ``noise`` bench stopped at fast with
+"Timestep too small; initial timepoint" on the branch of int2's level-shift hold
+(``vhold_shift2_np``). Sparse's default pivot threshold of 0.001 picks pivots too small to solve
+by next to the 1 GH holds. With ``pivrel=0.1`` the bench gives 18.98, 18.06 and 19.90 uVrms at
+typical, slow and fast (``signoff sim signoff/barim.toml noise --corner CORNER --samples 0``,
+run folders ``build/pv_noise_*``, schematic), the figures of the runs before the change.
