@@ -6,7 +6,7 @@ CONFIG := signoff/barim.toml
 CONFIGS := $(wildcard signoff/*.toml)
 STAMP := build/.setup
 
-.PHONY: all setup modulator test pytest signoff tables headroom loop bench crossings pending layout layout-plot drc clean
+.PHONY: all setup modulator test pytest signoff tables headroom loop bench crossings pending layout layout-plot drc flow clean
 
 all: modulator
 
@@ -48,6 +48,10 @@ drc: layout
 # redraw the committed picture of int1
 layout-plot: $(STAMP)
 	$(PYTHON) layout/int1.py --out build/gds/int1.gds --png doc/plots/int1_layout.png
+
+# take the decimator through the stock OpenROAD flow and time it at slow and fast
+flow: $(STAMP)
+	$(PYTHON) flow/run.py
 
 pending:
 	@echo "== signoff/pending"
