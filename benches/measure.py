@@ -75,6 +75,19 @@ def ones_density(time, clock, output, vdd, start, settle=SETTLE, count=AVERAGE):
     return float(np.mean(levels > vdd / 2))
 
 
+def output_timing(time, clock, output, vdd, start):
+    """Worst delay of the output's changes from the nearest falling clock edge, and least time from a change to the next rising edge."""
+    falls = rising_edges(time, -clock, -vdd / 2, start)
+    rises = rising_edges(time, clock, vdd / 2, start)
+    changes = np.sort(np.concatenate([rising_edges(time, output, vdd / 2, start), rising_edges(time, -output, -vdd / 2, start)]))
+    changes = changes[changes < rises[-1]] if rises.size else changes
+    if changes.size == 0 or falls.size == 0:
+        raise MeasureError("the output never changes between clock edges, so its timing cannot be read")
+    nearest = falls[np.argmin(np.abs(changes[:, None] - falls[None, :]), axis=1)]
+    following = rises[np.searchsorted(rises, changes, side="right")]
+    return float(np.max(changes - nearest)), float(np.min(following - changes))
+
+
 def average_power(time, supplies, start, stop):
     """Mean power delivered by the sources, each given as (voltage, current into its + terminal)."""
     if not supplies:
@@ -111,7 +124,8 @@ def modulator_dc(path, vdd, start):
     supplies = [(column(table, f"v({name})"), column(table, f"i(v{name})")) for name in ("vdd", "refp", "refn", "vcm")]
     supplies.append((column(table, "v(ibias)"), -np.full_like(time, 1e-6)))
     power = average_power(time, supplies, edges[SETTLE], edges[SETTLE + AVERAGE - 1])
-    return {"density": density, "power_uw": power * 1e6}
+    delay, margin = output_timing(time, column(table, "v(clk)"), column(table, "v(dout)"), vdd, edges[SETTLE])
+    return {"density": density, "power_uw": power * 1e6, "dout_delay_ns": delay * 1e9, "dout_margin_ns": margin * 1e9}
 
 
 def startup(path, vdd, start, nodes, tolerance):

@@ -146,3 +146,44 @@ def test_startup_counts_clocks_from_the_ramp_and_reads_both_phases(tmp_path):
     # counting starts at the first rising edge after the ramp, here the one that opens clock 6
     figures = measure.startup(tmp_path / "start.txt", VDD, 5.25 * period, ["v(node)"], 0.005)
     assert figures["clocks"] == 14
+
+
+def clock_and_changes(bits, delay, period=500e-9, points=500):
+    """A clock high in the first half of each period and an output that takes each bit delay seconds after the falling edge."""
+    time = np.arange(len(bits) * points) * period / points
+    clock = np.where((time % period) < period / 2, VDD, 0.0)
+    clock[0] = 0.0
+    index = np.clip(((time - period / 2 - delay) // period).astype(int), -1, len(bits) - 1)
+    output = np.where(index >= 0, np.asarray(bits)[np.maximum(index, 0)], 0) * VDD
+    return time, clock, output
+
+
+def test_output_timing_reads_a_known_delay():
+    time, clock, output = clock_and_changes([1, 0, 1, 1, 0, 1, 0, 0, 1, 0] * 3, 12e-9)
+    delay, margin = measure.output_timing(time, clock, output, VDD, 0.0)
+    assert delay == pytest.approx(12e-9, abs=1.5e-9)
+    assert margin == pytest.approx(238e-9, abs=1.5e-9)
+
+
+def test_output_timing_sees_a_change_ahead_of_the_falling_edge():
+    # a change 3 ns before the falling edge reads as a negative delay, never as 497 ns
+    time, clock, output = clock_and_changes([1, 0, 1, 1, 0, 1, 0, 0, 1, 0] * 3, -3e-9)
+    delay, _ = measure.output_timing(time, clock, output, VDD, 0.0)
+    assert delay == pytest.approx(-3e-9, abs=1.5e-9)
+
+
+def test_output_timing_takes_the_worst_change():
+    # the slowest change sets the delay whichever order the changes come in
+    for slow_first in (True, False):
+        time, clock, output = clock_and_changes([1, 0] * 10, 10e-9)
+        late = (time > 3e-6) if slow_first else (time < 3e-6)
+        shifted = np.interp(time - 30e-9, time, output)
+        output = np.where(late, shifted, output)
+        delay, _ = measure.output_timing(time, clock, output, VDD, 0.0)
+        assert delay == pytest.approx(40e-9, abs=2e-9)
+
+
+def test_output_timing_needs_a_change():
+    time, clock, output = clock_and_changes([1] * 20, 10e-9)
+    with pytest.raises(measure.MeasureError, match="never changes"):
+        measure.output_timing(time, clock, output, VDD, 1e-6)
