@@ -6,7 +6,7 @@ CONFIG := signoff/barim.toml
 CONFIGS := $(wildcard signoff/*.toml)
 STAMP := build/.setup
 
-.PHONY: all setup modulator test pytest signoff tables headroom loop bench crossings pending layout layout-plot drc flow clean
+.PHONY: all setup modulator test pytest signoff tables headroom loop bench crossings pending layout layout-plot drc flow model plots clean
 
 all: modulator
 
@@ -22,7 +22,24 @@ setup: $(STAMP)
 
 # run the whole modulator at typical and print its density and power
 modulator: $(STAMP)
-	$(SIGNOFF) sim $(CONFIG) modulator_dc --corner typical
+	@echo "modulator_dc at typical runs for about 25 minutes on one core and prints nothing until it ends;"
+	@echo "ngspice's log grows in build/signoff/barim/spec/modulator_dc/typical/run.log"
+	$(SIGNOFF) sim $(CONFIG) modulator_dc --corner typical --samples 0
+
+# fit the model at typical from the block benches and print its SNDR
+model: $(STAMP)
+	@echo "the model bench runs four block benches first, about 8 minutes on one core; its log grows in"
+	@echo "build/signoff/barim/spec/model/typical/command.log"
+	$(SIGNOFF) sim $(CONFIG) model --corner typical --samples 0
+
+# redraw the datasheet's model plots from a fresh model run at typical
+PLOT_RUN := build/plots/signoff
+TRANSISTOR_POINTS ?= 0.25:0.75
+plots: $(STAMP)
+	$(SIGNOFF) sim $(CONFIG) model --corner typical --samples 0 --out $(PLOT_RUN)
+	$(PYTHON) model/plots.py $(PLOT_RUN)/spec/model/typical/parameters.json \
+	  --label "typical, fitted at commit $$(git rev-parse --short HEAD)" \
+	  $(foreach point,$(TRANSISTOR_POINTS),--transistor $(point))
 
 # run the project's own tests, then sign-off on every configuration
 test: pytest pending signoff

@@ -827,3 +827,28 @@ In the clean-clone sign-off run of commit 75df5ec the ``noise`` bench stopped at
 by next to the 1 GH holds. With ``pivrel=0.1`` the bench gives 18.98, 18.06 and 19.90 uVrms at
 typical, slow and fast (``signoff sim signoff/barim.toml noise --corner CORNER --samples 0``,
 run folders ``build/pv_noise_*``, schematic), the figures of the runs before the change.
+
+Planted model fault that removed Cc1 units
+------------------------------------------
+
+The first planted fault for the model's ``sndr`` row kept two of the ten ``cap_cmim`` units of
+Cc1 on each side. In a patched copy the ``model`` bench stopped at slow with "no such device
+or model name c.xint1.xcc_p3.c1", because ``benches/noise.sp`` reads every capacitor of int1 by
+its instance name, and a missing unit is a failed deck, which signoff counts as no catch. Its
+block figures before the stop were 56.5 dB and 276 ns at slow. The fault now draws Cc1 from
+4.5 um units instead (``tests/faults/int1_autozero_unit_size.patch``), which keeps every name.
+
+Model settling law at slow
+--------------------------
+
+The first fit of the model's settling law took the linear time constant from the step's tail
+between 1% and 0.03% and the slewing law between 70% and 1%. At slow the transistor step
+falls with about 10 ns to 0.8%, stays near 0.3% between 60 and 100 ns, and then falls with
+about 25 ns, so the tail gave 35 ns and the law settled in 208 ns against the step's 185 ns
+(``signoff sim signoff/barim.toml model --corner slow --samples 0``, commit bd89748). A slow
+exponential added to the law (a doublet) was fitted to the tail next, and gave 215 ns,
+because the plateau is no exponential. The law is now searched over time constant, knee and
+power at once against 36 levels from 70% to 0.02%, which gives 202 ns at slow and agrees within
+1.5 ns at typical and fast. The law is pessimistic at slow. With the slow corner's other
+parameters and the same noise seed, the model gave 83.1, 82.6 and 82.8 dB for this law, a
+linear law of 9 ns and the first fit, so the choice moves the SNDR there by about 0.5 dB.

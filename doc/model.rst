@@ -51,10 +51,9 @@ models and cells that signoff hands it, fits the parameters and runs the model:
      - The worst half at the worst step end, ``min_db``
    * - Dead time, tau, knee, p
      - ``int1_settle``
-     - tau from the times at which the step's error passes 12 levels between 1% and 0.03%.
-       Knee and p from a grid search that matches the times at which the error passes 24
-       levels between 70% and 1%, counted from the first. The dead time is the rest of the
-       time to the first level.
+     - A grid search of tau, knee and p that matches the times at which the step's error
+       passes 36 levels between 70% and 0.02%, counted from the first level. The dead time
+       is the rest of the time to the first level.
    * - Noise
      - ``noise`` with ``benches/noise.py``
      - ``in_uvrms`` at the corner's own temperature
@@ -65,7 +64,12 @@ models and cells that signoff hands it, fits the parameters and runs the model:
 int2's step is not simulated. Its settling law is taken to be int1's, which is pessimistic
 because int2 settles a smaller load. Its errors are shaped by int1's gain in any case. The
 comparator's offset and hysteresis are zero. The bench prints the settling time that the
-fitted law gives beside the one of the transistor step, so a poor fit shows.
+fitted law gives (``settle_fit_ns``) beside the one of the transistor step, so a poor fit
+shows. At typical and fast the two agree within 1.5 ns. At slow the transistor step falls
+quickly to about 0.8%, stays near 0.3% for about 40 ns and then falls again, which one law
+cannot follow, so the fitted law settles in 202 ns against the step's 185 ns. The model is
+pessimistic there, and its error at the end of the 240 ns phase is still below 1e-4 of the
+step.
 
 The bench then runs 2^15 clocks with a -6 dBFS sine at bin 17 (1.04 kHz) and prints
 ``sndr_db`` from a Hann-windowed FFT over the 4 kHz band, with the three tone bins as signal and

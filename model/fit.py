@@ -6,8 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-TAIL = (1e-2, 3e-4)        # share of the step over which the linear time constant is fitted
-SLEWING = (0.7, 0.01)      # share of the step over which knee and power are fitted
+MAIN = (0.7, 2e-4)         # share of the step over which the settling law is fitted
 BAND = 1e-4                # settling band of the int1_settle row
 LINEAR = 0.05              # a power this close to 1 is linear settling throughout
 
@@ -59,22 +58,6 @@ def error_left(size, span, tau, knee, power):
     return knee * math.exp(-(span - slewing) / tau)
 
 
-def settling_time(size, tau, knee, power, band=BAND):
-    """Time for the model's error to fall to band times the step."""
-    low, high = 0.0, 1e-9
-    while error_left(size, high, tau, knee, power) > band * size:
-        high *= 2
-        if high > 1e-3:
-            raise FitError("the model does not settle within 1 ms")
-    for _ in range(60):
-        middle = (low + high) / 2
-        if error_left(size, middle, tau, knee, power) > band * size:
-            low = middle
-        else:
-            high = middle
-    return high
-
-
 def crossing_times(moment, error, levels):
     """For each level, the time after which the error stays below it for good."""
     found = []
@@ -102,17 +85,32 @@ def time_to(levels, size, tau, knee, power):
     return np.where(size > knee, slewing, 0.0) + tau * np.log(np.minimum(size, knee) / top)
 
 
+def settling_time(size, tau, knee, power, band=BAND):
+    """Time for the model's error to fall to band times the step."""
+    low, high = 0.0, 1e-9
+    while error_left(size, high, tau, knee, power) > band * size:
+        high *= 2
+        if high > 1e-3:
+            raise FitError("the model does not settle within 1 ms")
+    for _ in range(60):
+        middle = (low + high) / 2
+        if error_left(size, middle, tau, knee, power) > band * size:
+            low = middle
+        else:
+            high = middle
+    return high
+
+
 def fit_step(time, output, start, initial_at=None, final_span=200e-9):
-    """Dead time, time constant, knee and power of the settling law from a step response.
+    """Dead time and settling law of a step response.
 
     The step begins at start. Its initial value is read at initial_at (default start), and its
     final value is the mean of the last final_span of the record.
-    The tail between TAIL shares of the step gives the linear time constant. Knee and power are
-    then searched on a grid so that the model's error passes each level between SLEWING shares
-    after the same time as the record's, counted from the first level, which leaves out the
-    switching kick at the start of the phase. The dead time is what the record takes to reach
-    the first level beyond what the law takes, and stands for the phase edge, the switches and
-    the kick.
+    Time constant, knee and power are searched on a grid so that the law's error passes each
+    level between MAIN shares of the step after the same time as the record's, counted from
+    the first level, which leaves out the switching kick at the start of the phase. The dead
+    time is what the record takes to reach the first level beyond what the law takes, and
+    stands for the phase edge, the switches and the kick.
     """
     time, output = np.asarray(time, dtype=float), np.asarray(output, dtype=float)
     if not time[0] < start < time[-1] - final_span:
@@ -122,41 +120,43 @@ def fit_step(time, output, start, initial_at=None, final_span=200e-9):
     size = abs(final - initial)
     if size < 1e-3:
         raise FitError(f"the step of {size * 1e3:.3g} mV is too small to fit")
+    last = output[time >= time[-1] - final_span]
+    if last.max() - last.min() > BAND * size:
+        raise FitError("the output still moves at the end of the record")
     after = time >= start
     moment = time[after] - start
     error = (final - output[after]) * math.copysign(1.0, final - initial)
 
-    # fit the linear tail
-    levels = size * np.geomspace(TAIL[0], TAIL[1], 12)
-    times = crossing_times(moment, error, levels)
-    slope, _ = np.polyfit(times, np.log(levels), 1)
-    if slope >= 0:
-        raise FitError("the tail does not fall")
-    tau = -1.0 / float(slope)
-
-    # fit knee and power to the times at which the error passes each level of the slewing part
-    levels = size * np.geomspace(SLEWING[0], SLEWING[1], 24)
+    # estimate the time constant from the lower part of the main range
+    levels = size * np.geomspace(MAIN[0], MAIN[1], 36)
     measured = crossing_times(moment, error, levels)
     first = measured[0]
     measured -= first
+    slope, _ = np.polyfit(measured[18:], np.log(levels[18:]), 1)
+    if slope >= 0:
+        raise FitError("the error does not fall")
+    estimate = -1.0 / float(slope)
+
+    # search time constant, knee and power
     knees, powers = np.meshgrid(size * np.geomspace(1e-3, 1.0, 121), np.linspace(0.0, 4.0, 81))
     knees, powers = knees.ravel(), powers.ravel()
-    model = time_to(levels, size, tau, knees, powers)
-    model -= model[0]
-    best = int(np.argmin(((model - measured[:, None]) ** 2).sum(axis=0)))
-    knee, power = float(knees[best]), float(powers[best])
+    best = (math.inf, estimate, size, 1.0)
+    for tau in estimate * np.geomspace(0.5, 2.0, 41):
+        model = time_to(levels, size, tau, knees, powers)
+        cost = ((model - model[0] - measured[:, None]) ** 2).sum(axis=0)
+        index = int(np.argmin(cost))
+        if cost[index] < best[0]:
+            best = (float(cost[index]), float(tau), float(knees[index]), float(powers[index]))
+    _, tau, knee, power = best
     # a knee above the first level cannot be seen, so such a fit is linear settling
-    if abs(power - 1.0) < LINEAR or knee >= SLEWING[0] * size:
+    if abs(power - 1.0) < LINEAR or knee >= MAIN[0] * size:
         knee, power = size, 1.0
     delay = max(0.0, first - float(time_to([levels[0]], size, tau, knee, power)[0, 0]))
 
     # measure the bench's own settling time for comparison
-    last = output[time >= time[-1] - final_span]
-    if last.max() - last.min() > BAND * size:
-        raise FitError("the output still moves at the end of the record")
     outside = np.nonzero(error > BAND * size)[0]
     if outside.size == 0 or outside[-1] + 1 >= moment.size:
         raise FitError("the record ends before the output settles")
-    measured = float(moment[outside[-1] + 1])
     return {"size": size, "delay": delay, "tau": tau, "knee": knee, "power": power,
-            "settle_bench": measured, "settle_model": delay + settling_time(size, tau, knee, power)}
+            "settle_bench": float(moment[outside[-1] + 1]),
+            "settle_model": delay + settling_time(size, tau, knee, power)}
