@@ -34,9 +34,11 @@ model: $(STAMP)
 
 # redraw the datasheet's model plots from a fresh model run at typical
 PLOT_RUN := build/plots/signoff
+# differential input (V) and ones density of the transistor modulator_dc run at typical
 TRANSISTOR_POINTS ?= 0.25:0.75
 plots: $(STAMP)
-	$(SIGNOFF) sim $(CONFIG) model --corner typical --samples 0 --out $(PLOT_RUN)
+	@# signoff sim exits 1 when a row is missed, which still leaves the fitted parameters
+	-$(SIGNOFF) sim $(CONFIG) model --corner typical --samples 0 --out $(PLOT_RUN)
 	$(PYTHON) model/plots.py $(PLOT_RUN)/spec/model/typical/parameters.json \
 	  --label "typical, fitted at commit $$(git rev-parse --short HEAD)" \
 	  $(foreach point,$(TRANSISTOR_POINTS),--transistor $(point))
@@ -47,12 +49,22 @@ test: pytest pending signoff
 pytest: $(STAMP)
 	$(PYTHON) -m pytest -q tests
 
+# Run the configurations side by side, because the extracted int1 benches would otherwise wait
+# for the whole-modulator runs, and print each log once its run has ended.
 signoff: $(STAMP) layout
-	@for config in $(CONFIGS); do \
+	@mkdir -p build/logs; pids=""; \
+	for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue;; esac; \
-	  echo "== signoff run $$config"; \
-	  $(SIGNOFF) run $$config || exit 1; \
-	done
+	  name=$$(basename $$config .toml); \
+	  echo "== signoff run $$config, log in build/logs/signoff-$$name.log"; \
+	  $(SIGNOFF) run $$config > build/logs/signoff-$$name.log 2>&1 & pids="$$pids $$!:$$name"; \
+	done; \
+	status=0; \
+	for entry in $$pids; do \
+	  wait $${entry%%:*} || status=1; \
+	  echo "== signoff run signoff/$${entry#*:}.toml"; cat build/logs/signoff-$${entry#*:}.log; \
+	done; \
+	exit $$status
 
 # draw int1 with the kit's PCells
 layout: $(STAMP)

@@ -85,7 +85,7 @@ def main(argv=None):
         voltage, density = map(float, point.split(":"))
         axes.plot([voltage], [density], "rs", ms=6)
     if args.transistor:
-        axes.plot([], [], "rs", label="transistors, modulator_dc")
+        axes.plot([], [], "rs", label="transistors, modulator_dc at typical")
     axes.set(xlabel="differential DC input (V)", ylabel="ones density, 128 clocks after 16", title="ones density against DC input")
     axes.legend(fontsize=8)
     axes.grid(alpha=0.3)

@@ -138,6 +138,7 @@ def block_parameters(folder):
 
 def run_model(folder, parameters, clocks, level=0.0, amplitude=0.0, seed=1):
     """Compile and run the SystemVerilog model, and return its bits as levels of -1 and +1."""
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     binary = folder / "model.vvp"
     sources = [str(ROOT / "model" / "barim_model.sv"), str(ROOT / "model" / "model_bench.sv")]
