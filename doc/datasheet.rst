@@ -148,6 +148,10 @@ int1's rows on the extracted layout are not met at slow yet, and the noise estim
 limit at every corner. ``signoff/pending`` lists every figure that is not met, with its best
 value.
 
+The plots below are drawn by ``model/plots.py`` (``make plots``) from the model with the
+parameters that the ``model`` bench fitted at typical, as each plot's title says. The SNDR
+against input level rises by 1 dB per dB up to -3 dBFS, since the in-band noise is thermal.
+
 .. image:: plots/model_spectrum.png
 
 .. image:: plots/model_sndr_level.png

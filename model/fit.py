@@ -2,9 +2,13 @@
 """Model parameters from the block benches"""
 
 import math
+import sys
 from pathlib import Path
 
 import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import measure  # noqa: E402
 
 MAIN = (0.7, 2e-4)         # share of the step over which the settling law is fitted
 BAND = 1e-4                # settling band of the int1_settle row
@@ -24,27 +28,16 @@ def gain_from_db(value):
 
 def read_wave(path):
     """time, differential output and p2 from the settling bench's wrdata file."""
-    path = Path(path)
-    if not path.is_file():
-        raise FitError(f"{path} is missing")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) < 3:
-        raise FitError(f"{path} holds no data")
-    names = [name.lower() for name in lines[0]]
-    needed = ["time", "v(x1p)", "v(x1n)", "v(p2)"]
-    if missing := [name for name in needed if name not in names]:
-        raise FitError(f"{path} has no column {missing[0]}")
     try:
-        data = np.array([[float(word) for word in row] for row in lines[1:]])
-    except ValueError as error:
-        raise FitError(f"{path}: unreadable number ({error})") from None
-    if data.ndim != 2 or data.shape[1] != len(names) or not np.all(np.isfinite(data)):
-        raise FitError(f"{path}: rows do not match the {len(names)} column names")
-    column = {name: data[:, index] for index, name in enumerate(names)}
-    time = column["time"]
+        table = measure.read_table(path)
+        time = measure.column(table, "time")
+        output = measure.column(table, "v(x1p)") - measure.column(table, "v(x1n)")
+        phase = measure.column(table, "v(p2)")
+    except measure.MeasureError as error:
+        raise FitError(str(error)) from None
     if np.any(np.diff(time) <= 0):
         raise FitError(f"{path}: time does not rise")
-    return time, column["v(x1p)"] - column["v(x1n)"], column["v(p2)"]
+    return time, output, phase
 
 
 def error_left(size, span, tau, knee, power):
