@@ -97,52 +97,52 @@ column and in ``README.md``.
      - -6 dBFS sine at 1.04 kHz, 2^15 clocks
      - 79.8 dB typical, 82.7 dB slow, 78.6 dB fast (limit 80 dB)
      - model
-     - ``signoff sim signoff/barim.toml model`` at each corner, commit bd89748
+     - clean-clone sign-off run of e33a1b3
    * - In-band input-referred noise
      - 85 C, estimate from .noise and kT/C
      - 19.0 uVrms typical, 18.1 slow, 19.9 fast (limit 12)
      - schematic
-     - clean-clone sign-off run of 75df5ec
+     - clean-clone sign-off run of e33a1b3
    * - In-band noise at the corner's own temperature
      - typical 27 C, slow -40 C, fast 85 C
      - 17.6, 12.3, 19.9 uVrms
      - schematic
-     - the model runs above
+     - the ``model`` bench of the clean-clone sign-off run of e33a1b3
    * - Ones density at half-scale DC
      - 0.25 V differential, 128 clocks after 16
      - 0.75 at every corner (limit 0.73 to 0.77)
      - schematic
-     - clean-clone sign-off run of 75df5ec
+     - clean-clone sign-off run of e33a1b3
    * - Model against transistors, density
      - the same DC input and window
-     - see ``README.md``
+     - 0 at every corner (limit 0.02)
      - model and schematic
-     - ``signoff sim signoff/barim.toml agreement``
+     - clean-clone sign-off run of e33a1b3
    * - Supply power
      - typical, running at half-scale DC
      - 125.4 uW (limit 200 uW)
      - schematic
-     - clean-clone sign-off run of 75df5ec
+     - clean-clone sign-off run of e33a1b3
    * - Start-up
      - from a supply ramp, clock running
      - 15 clocks at slow, 10 at typical and fast (limit 16)
      - schematic
-     - clean-clone sign-off run of 75df5ec
+     - clean-clone sign-off run of e33a1b3
    * - int1 inverter DC gain
      - 0.3 Vpp per side, worst half
      - 66.6 dB typical, 61.3 dB slow, 61.7 dB fast (limit 60 dB)
      - schematic
-     - the model runs above
+     - clean-clone sign-off run of e33a1b3
    * - int1 settling to 0.01%
      - full-scale step
-     - 99.3 ns typical, 185.1 ns slow, 55.7 ns fast (limit 220 ns)
+     - 99.3 ns typical, 185.1 ns slow, 55.8 ns fast (limit 220 ns)
      - schematic
-     - the model runs above
+     - clean-clone sign-off run of e33a1b3
    * - int2 inverter DC gain
      - 0.3 Vpp per side, worst half
      - 67.6 dB typical, 69.2 dB slow, 62.0 dB fast (limit 60 dB)
      - schematic
-     - the model runs above
+     - clean-clone sign-off run of e33a1b3
 
 int1's rows on the extracted layout are not met at slow yet, and the noise estimate misses its
 limit at every corner. ``signoff/pending`` lists every figure that is not met, with its best
@@ -163,7 +163,9 @@ Timing
 and ``dout`` changes shortly after the falling edge of ``clk``. It is stable at the rising
 edge, where the decimator takes it. The ``modulator_dc`` bench prints the worst delay of
 ``dout`` from the falling edge (``dout_delay_ns``) and the least time from a change of ``dout``
-to the next rising edge (``dout_margin_ns``).
+to the next rising edge (``dout_margin_ns``). At typical they are 5.3 ns and 244.7 ns (schematic,
+the ``modulator_dc`` record of ``signoff sim signoff/barim.toml agreement --corner typical``
+at commit bd89748, read again by ``benches/measure.py``).
 
 Driving the input and the references
 ------------------------------------
@@ -221,22 +223,22 @@ derate at the slow and fast Liberty.
      - Run
    * - Bench failures, 40 words
      - 0
-     - ``python3 rtl/run_bench.py``
+     - clean-clone sign-off run of e33a1b3
    * - Unknown output bits after reset
      - 0
-     - ``python3 rtl/run_bench.py``
+     - clean-clone sign-off run of e33a1b3
    * - Routing violations
      - 0
-     - ``python3 flow/run.py``
+     - clean-clone sign-off run of e33a1b3
    * - Worst slack, slow, 5% derate
      - 0.41 ns (hold)
-     - ``python3 flow/run.py``
+     - clean-clone sign-off run of e33a1b3
    * - Worst slack, fast, 5% derate
      - 0.16 ns (hold)
-     - ``python3 flow/run.py``
+     - clean-clone sign-off run of e33a1b3
    * - Standard cells, area
      - 1536 cells, 20,940 um2
-     - ``python3 flow/run.py``
+     - clean-clone sign-off run of e33a1b3
 
 Both corners are timed on the flow's one extracted SPEF, since the platform gives one set of
 wire parasitics.
