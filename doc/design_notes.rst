@@ -852,3 +852,15 @@ power at once against 36 levels from 70% to 0.02%, which gives 202 ns at slow an
 1.5 ns at typical and fast. The law is pessimistic at slow. With the slow corner's other
 parameters and the same noise seed, the model gave 83.1, 82.6 and 82.8 dB for this law, a
 linear law of 9 ns and the first fit, so the choice moves the SNDR there by about 0.5 dB.
+
+Model fault and the sndr row
+----------------------------
+
+In the clean-clone sign-off run of commit e33a1b3 the ``faults`` check failed on
+``int1_autozero_unit_size`` with "spec:sndr fails without the fault too, so it can catch
+nothing". signoff judges a fault on the whole row, and ``sndr`` misses at typical (79.8 dB) and
+fast (78.6 dB) without the fault, although the fault does move it at slow (82.7 to 78.4 dB in a
+patched copy). The fault is therefore kept out of ``signoff/barim.toml`` and listed in
+``signoff/pending`` until the noise row, and with it ``sndr``, is met. The same run took 105
+minutes of wall time, 17 of them in the ``faults`` check, most of that in the three model runs
+of this fault.
