@@ -12,7 +12,8 @@
 .include ../cells/int2.spice
 
 .param vdd=1.2
-.options method=gear reltol=1e-6 vntol=1e-9
+.options method=gear reltol=1e-4
+.tran 1n 18.5u uic
 
 * supply and bias
 * Ramp the supply from a discharged start, with no operating point, so no held node starts where a fallback left it.
@@ -64,7 +65,19 @@ cload_n x2n 0 20f
 
 .control
 save v(x1p) v(x1n) v(xint1.gp) v(xint1.gn) v(xint1.vddi) v(xint1.dn_p) v(xint1.dp_p) v(xint1.dn_n) v(xint1.dp_n) @n.xint1.xinv_p.xn_in.nsg13_lv_nmos[vdss] @n.xint1.xinv_p.xn_cas.nsg13_lv_nmos[vdss] @n.xint1.xinv_p.xp_cas.nsg13_lv_pmos[vdss] @n.xint1.xinv_p.xp_in.nsg13_lv_pmos[vdss] @n.xint1.xinv_n.xn_in.nsg13_lv_nmos[vdss] @n.xint1.xinv_n.xn_cas.nsg13_lv_nmos[vdss] @n.xint1.xinv_n.xp_cas.nsg13_lv_pmos[vdss] @n.xint1.xinv_n.xp_in.nsg13_lv_pmos[vdss]
-tran 1n 18.5u uic
+
+* hold at loose tolerance, then tighten for the measured clocks
+* The hold runs at reltol 1e-4 up to 10 us and 1e-5 up to 14 us, and from clock 28 on at reltol 1e-6 and vntol 1 nV. Each tighter stage lasts at least eight clocks, so the held charges recover from the looser stage before the quiet clock.
+* Change the tolerance only at a stop inside the run that the .tran line starts, because ngspice applies an option given before resume to such a run alone, and a run started by the tran command keeps the tolerance it started with.
+stop when time > 10u
+run
+option reltol=1e-5
+delete all
+stop when time > 14u
+resume
+option reltol=1e-6 vntol=1e-9
+delete all
+resume
 
 * sample at the end of p1 and of p2 in each clock used
 * The end sample is taken 2 ns before p2a falls, when int2 samples x1, because that edge kicks x1 through int2's switches.

@@ -13,7 +13,8 @@
 
 .param vdd=1.2
 .param step=16256n
-.options method=gear reltol=1e-6 vntol=1e-9
+.options method=gear reltol=1e-4
+.tran 1n 19.5u uic
 
 * supply and bias
 * Ramp the supply from a discharged start, with no operating point, so no held node starts where a fallback left it.
@@ -63,7 +64,15 @@ cload_n x2n 0 20f
 
 .control
 save v(x1p) v(x1n) v(xint1.gp) v(xint1.gn) v(xint1.vddi) v(p2) v(vdd)
-tran 1n 19.5u uic
+
+* hold at loose tolerance, then tighten for the step clock
+* The hold runs at reltol 1e-4, and from clock 32 on, which holds the step, at reltol 1e-6 and vntol 1 nV.
+* Change the tolerance only at a stop inside the run that the .tran line starts, because ngspice applies an option given before resume to such a run alone, and a run started by the tran command keeps the tolerance it started with.
+stop when time > 16u
+run
+option reltol=1e-6 vntol=1e-9
+delete all
+resume
 
 * find the step and the final value
 let failed = 0

@@ -12,7 +12,8 @@
 .include ../cells/int2.spice
 
 .param vdd=1.2
-.options method=gear reltol=1e-6 vntol=1e-9
+.options method=gear reltol=1e-4
+.tran 1n 18.25u uic
 
 * feed supply and bias
 * Ramp the supply from a discharged start, with no operating point, so no held node starts where a fallback left it.
@@ -63,7 +64,19 @@ xcomp x2p x2n p1a d_cmp db_cmp vdd 0 comparator
 
 .control
 save v(x2p) v(x2n) v(xint2.gp) v(xint2.gn) v(xint2.vddi) v(xint2.dn_p) v(xint2.dp_p) v(xint2.dn_n) v(xint2.dp_n) @n.xint2.xinv_p.xn_in.nsg13_lv_nmos[vdss] @n.xint2.xinv_p.xn_cas.nsg13_lv_nmos[vdss] @n.xint2.xinv_p.xp_cas.nsg13_lv_pmos[vdss] @n.xint2.xinv_p.xp_in.nsg13_lv_pmos[vdss] @n.xint2.xinv_n.xn_in.nsg13_lv_nmos[vdss] @n.xint2.xinv_n.xn_cas.nsg13_lv_nmos[vdss] @n.xint2.xinv_n.xp_cas.nsg13_lv_pmos[vdss] @n.xint2.xinv_n.xp_in.nsg13_lv_pmos[vdss]
-tran 1n 18.25u uic
+
+* hold at loose tolerance, then tighten for the measured clocks
+* The hold runs at reltol 1e-4 up to 10 us and 1e-5 up to 14 us, and from clock 28 on at reltol 1e-6 and vntol 1 nV. Each tighter stage lasts at least eight clocks, so the held charges recover from the looser stage before the quiet clock.
+* Change the tolerance only at a stop inside the run that the .tran line starts, because ngspice applies an option given before resume to such a run alone, and a run started by the tran command keeps the tolerance it started with.
+stop when time > 10u
+run
+option reltol=1e-5
+delete all
+stop when time > 14u
+resume
+option reltol=1e-6 vntol=1e-9
+delete all
+resume
 
 * sample at the end of autozero and of integration
 * The end sample is taken 2 ns before p1a falls, because the comparator's kickback disturbs both outputs from then on.

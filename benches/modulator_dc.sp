@@ -52,7 +52,9 @@ cload dout 0 20f
 .options reltol=1e-4 method=gear
 .control
 save v(clk) v(dout) v(vdd) i(vvdd) v(refp) i(vrefp) v(refn) i(vrefn) v(vcm) i(vvcm) v(ibias)
-tran 1n 75u
+* let the step grow to 5 ns between the clock edges
+* A longer maximum step saves little, because the steps that the edges reject stay as many.
+tran 1n 75u 0 5n
 set wr_singlescale
 set wr_vecnames
 wrdata modulator_dc.txt v(clk) v(dout) v(vdd) i(vvdd) v(refp) i(vrefp) v(refn) i(vrefn) v(vcm) i(vvcm) v(ibias)

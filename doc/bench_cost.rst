@@ -1,0 +1,224 @@
+Bench run time
+==============
+
+The integrator benches (``int1_gain``, ``int1_settle`` and ``int2_gain``) ramp the supply from
+a discharged start and hold the state for 32 clocks before they measure, and the whole-modulator
+decks run about 150 clocks of the modulator on transistors. Almost all of their time is spent
+loading the PSP devices, so a run costs in proportion to its Newton iterations. This document
+describes how the decks keep that count down and records every setting that was tried.
+
+Tolerance stages in the integrator benches
+------------------------------------------
+
+The hold only has to bring the booster level shifts, Ci and ``vddi`` to their settled levels,
+so it does not need the reltol of 1e-6 that the measured clocks need (finding R8). Each bench
+therefore runs one transient in stages of tolerance:
+
+===============  ================================  ================================
+Bench            Hold                              Measured clocks
+===============  ================================  ================================
+``int1_gain``    reltol 1e-4 to 10 us,             reltol 1e-6, vntol 1 nV
+                 1e-5 to 14 us                     from 14 us (clock 28)
+``int2_gain``    the same                          the same
+``int1_settle``  reltol 1e-4 to 16 us              reltol 1e-6, vntol 1 nV
+                                                   from 16 us (clock 32)
+===============  ================================  ================================
+
+The step is still limited to 1 ns throughout, and the stimulus, the circuit and the
+measurements are unchanged.
+
+The transient is started by ``run`` from the deck's ``.tran`` line. ``stop when time > T``
+pauses it, ``option`` sets the new tolerance, ``delete all`` removes the stop, and ``resume``
+goes on. ngspice-45 applies an option given during such a pause only to a run that was started
+from the ``.tran`` line. A run started by the ``tran`` command keeps the tolerance that it
+started with, and ngspice says nothing. This was checked on a small deck (a sine source
+driving 1 kOhm, 1 nF and a diode, 20 us, at most 10 us a step, paused at 10 us), by counting
+the time points after the pause:
+
+=============================  ===========================  ===============================
+Run started by                 reltol 1e-2 kept at pause    reltol 1e-6 given at pause
+=============================  ===========================  ===============================
+``tran`` command               15 points                    15 points
+``.tran`` line and ``run``     15 points                    1310 points
+=============================  ===========================  ===============================
+
+A run at reltol 1e-6 from the start takes 1324 points over the same 10 us. ``delete all`` also
+clears the list of saved vectors, but the run that is already going keeps writing them.
+
+Each tighter stage lasts at least eight clocks. A single change from 1e-4 straight to 1e-6
+two clocks before the quiet clock left the gain figures within 0.07 dB at slow, but moved
+single step ends by up to 0.19 dB at typical and 0.17 dB at fast. The two halves moved in
+opposite directions, as an error in the quiet clock's gate offset would move them. The looser
+stage leaves small errors in the held charges, which are still drifting at clock 30 (in a run
+at reltol 1e-4 at slow, Ci1's charge still moved by 0.26 mV a clock there and int2's level
+shift by 73 uV a clock), and eight clocks at the tighter tolerance let those errors decay
+(table under "Attempts").
+
+Results
+-------
+
+You can repeat each run with ``signoff sim signoff/barim.toml BENCH --corner CORNER --samples 0
+-j 1 --out build/cost/after/BENCH_CORNER`` (the runs before the change are under
+``build/cost/base``). The times are user CPU time of the whole command, and the iteration counts
+come from ``rusage all`` in copies of the decks that signoff wrote.
+
+=================  =======  ==========  ==========  ================  ================
+Bench              Corner   CPU before  CPU after   Figure before     Figure after
+=================  =======  ==========  ==========  ================  ================
+``int1_gain``      slow     168.4 s     130.8 s     61.306 dB         61.309 dB
+``int1_gain``      typical  169.9 s     132.5 s     66.641 dB         66.655 dB
+``int1_gain``      fast     179.5 s     120.3 s     61.717 dB         61.712 dB
+``int1_settle``    slow     153.5 s     85.7 s      185.05 ns         185.09 ns
+``int1_settle``    typical  156.3 s     87.4 s      99.28 ns          99.34 ns
+``int1_settle``    fast     160.3 s     82.5 s      55.81 ns          55.83 ns
+``int2_gain``      slow     112.4 s     71.3 s      69.213 dB         69.223 dB
+``int2_gain``      typical  109.2 s     73.9 s      67.624 dB         67.641 dB
+``int2_gain``      fast     113.7 s     78.5 s      62.031 dB         62.027 dB
+=================  =======  ==========  ==========  ================  ================
+
+At slow the Newton iterations fell from 164601 to 105220 for ``int1_gain``, from 150795 to
+73871 for ``int1_settle`` and from 170382 to 105974 for ``int2_gain``. That is the fairer
+measure of the saving, because the machine was shared and its load was higher during the
+runs after the change. The ``int1_gain`` deck before the change took 168 s at slow in the first
+run and 181 s in a later one.
+
+Every printed figure moved by less than the acceptance bounds (0.2 dB for gains, 1 ns for
+times). The largest change of any step end was 0.029 dB for ``int1_gain`` and 0.043 dB for
+``int2_gain``, both on a high step end at slow, and the largest change of a time was 0.13 ns,
+for the ``vddi`` recovery at slow. The saturation voltages, drain voltages, common modes and
+``vddi`` readings agree within 0.1 mV.
+
+With the measured stage at reltol 1e-7 and vntol 0.1 nV, the benches at slow read 61.300 dB
+(``int1_gain``), 185.20 ns (``int1_settle``) and 69.204 dB (``int2_gain``), so R8 holds for the
+staged decks.
+
+Attempts on the integrator benches
+----------------------------------
+
+Each row is one deck copy run in ngspice on the deck that signoff wrote for the corner. "Moved"
+is the largest change of a step end or of ``t_ns`` from the run before the change.
+
+=========================================  ========  ==========  ===========  ==========
+Setting                                    Run       Iterations  Moved        Taken
+=========================================  ========  ==========  ===========  ==========
+Deck before the change                     gain,     164601      \            \
+                                           slow
+1e-4 to 14 us, then 1e-6                   gain,     97993       0.06 dB      no
+                                           slow
+The same                                   gain,     101062      0.10 dB      no
+                                           typical
+1e-4 to 15 us, then 1e-6                   gain,     95537       0.19 dB      no
+                                           typical
+1e-4 to 14 us, 5 ns maximum step           gain,     70330       1.14 dB      no
+                                           slow
+1e-4 to 14 us, 2 ns maximum step           gain,     80073       0.16 dB      no
+                                           slow
+1e-3 to 14 us, then 1e-6                   gain,     86166       0.02 dB      no
+                                           slow
+1e-3 to 15 us, 2 ns maximum step           int2,     66927       0.47 dB      no
+                                           fast
+1e-4 to 14.5 us, 2 ns maximum step         int2,     81629       0.19 dB      no
+                                           fast
+1e-6 to 2 us, 1e-4 to 14.5 us, then 1e-6   int2,     111222      0.18 dB      no
+                                           fast
+1e-5 to 14.5 us, then 1e-6                 int2,     126956      0.014 dB     no
+                                           fast
+1e-4 to 10 us, then 1e-6                   gain,     122751      0.016 dB     no
+                                           typical
+1e-4, 1e-5 from 10 us, 1e-6 from 14 us     gain,     108619      0.024 dB     yes
+                                           typical
+The same with a 2 ns maximum step          gain,     87854       0.13 dB      no
+                                           slow
+Deck before the change                     settle,   150795      \            \
+                                           slow
+1e-4 to 14 us, then 1e-6                   settle,   84203       0.05 ns      no
+                                           slow
+1e-4 to 16 us, then 1e-6                   settle,   73871       0.04 ns      yes
+                                           slow
+1e-4 to 14 us, 5 ns maximum step           settle,   53450       0.87 ns      no
+                                           slow
+1e-4 to 16 us, 2 ns maximum step           settle,   56530       0.66 ns      no
+                                           fast
+1e-3 to 16 us, then 1e-6                   settle,   58648       0.05 ns      no
+                                           typical
+1e-3 to 16 us, 2 ns maximum step           settle,   39136       0.60 ns      no
+                                           slow
+=========================================  ========  ==========  ===========  ==========
+
+A maximum step above 1 ns moved the settling time by up to 0.66 ns with 2 ns and 0.87 ns with
+5 ns, and the most sensitive step end of ``int1_gain`` (79 dB at slow) by up to 1.1 dB, so the
+step limit stays at 1 ns. A hold at reltol 1e-3 was cheaper still and gave the right settling
+time, but it moved ``int2_gain`` at fast by 0.47 dB. The tool notes also record reltol 1e-4 as
+the setting that keeps SG13G2 runs clear of "timestep too small", so no stage is looser than
+1e-4.
+
+A start nearer the settled state was not tried. With ``.ic`` values the hold could be shorter,
+but Ci1, the eight level shifts of both integrators and ``vddi`` would each need a value per
+corner, and the figures depend on the drift that is left at clock 30, so every corner would
+have to be shown the same from two starts.
+
+Under mismatch
+--------------
+
+``signoff sim signoff/barim.toml BENCH --corner slow --samples 2`` runs the nominal case and
+the first two mismatch samples. Before and after the change they read:
+
+=================  ============================  ============================
+Bench              Before                        After
+=================  ============================  ============================
+``int1_gain``      61.306, 60.990, 62.667 dB     MM_GAIN_AFTER
+``int1_settle``    185.05, 336.85, 166.85 ns     MM_SETTLE_AFTER
+=================  ============================  ============================
+
+The run times were MM_TIMES.
+
+Whole-modulator decks
+---------------------
+
+``modulator_dc`` now lets the step grow to 5 ns between the clock edges (``tran 1n 75u 0 5n``).
+Its tolerances, its start and its window are unchanged. The settings below were run at typical
+on the deck that signoff wrote, one core each, after the options tried before (recorded
+in ``doc/design_notes.rst``, "Whole-modulator run time").
+
+================================  ========  ========  ==========  ========  =============
+Setting                           Accepted  Rejected  Iterations  CPU       Power
+================================  ========  ========  ==========  ========  =============
+Deck before the change            136775    \         \           889 s     125.441 uW
+5 ns maximum step                 85221     34464     439873      711 s     125.436 uW
+2 ns maximum step                 103797    34370     476261      806 s     125.449 uW
+10 ns maximum step                79582     34434     431898      766 s     125.447 uW
+5 ns, itl4 25                     85221     34464     439873      1030 s    125.436 uW
+5 ns, KLU                         85154     34465     442105      793 s     125.480 uW
+5 ns, trtol 1                     \         \         \           over      not finished
+                                                                  1160 s
+5 ns, trtol 20                    \         \         \           \         timestep too
+                                                                            small at 7.8 us
+                                                                            on ``clk``
+5 ns, abstol 1e-10, chgtol 1e-13  \         \         \           \         timestep too
+                                                                            small at 29.3 us
+                                                                            on ``refp_pin``
+================================  ========  ========  ==========  ========  =============
+
+The density was 0.75 in every run that finished. About 34000 steps are rejected for their
+truncation error at the clock edges whatever the maximum step, and they cost about a quarter
+of the iterations. A larger ``itl4`` changed no count, so the rejections are not Newton
+failures. KLU cut the factor and solve time from 55 s to 43 s, which the load of the shared
+machine hid (the 10 ns, itl4 and KLU runs ran beside other jobs). Raising ``trtol`` or loosening
+``abstol`` and ``chgtol`` from the deck's own fallback start ended in "timestep too small" at
+typical, as the looser settings recorded in the design notes did from a discharged start.
+
+With the 5 ns step, ``signoff sim`` gave:
+
+=======  ==========  ==========  ========  ========  ================  ================
+Corner   CPU before  CPU after   Density   Density   Power before      Power after
+                                 before    after
+=======  ==========  ==========  ========  ========  ================  ================
+MOD_ROWS
+=======  ==========  ==========  ========  ========  ================  ================
+
+``dout_delay_ns`` and ``dout_margin_ns`` moved by at most MOD_TIMING. The deck still takes more
+than 10 CPU-minutes at slow and fast, and no setting tried brings it under.
+
+``startup`` is unchanged. Its runs took 266 s at typical, 335 s at slow and 360 s at fast
+(10, 15 and 10 clocks), under the 10 minutes. A 5 ns maximum step gave the same counts in
+262 s at typical and 323 s at slow, a saving too small to take a new risk on the count for.
