@@ -207,17 +207,23 @@ machine hid (the 10 ns, itl4 and KLU runs ran beside other jobs). Raising ``trto
 ``abstol`` and ``chgtol`` from the deck's own fallback start ended in "timestep too small" at
 typical, as the looser settings recorded in the design notes did from a discharged start.
 
-With the 5 ns step, ``signoff sim`` gave:
+With the 5 ns step, ``signoff sim signoff/barim.toml modulator_dc --corner CORNER --samples 0
+-j 1`` gave the figures below (commit 04327f9, schematic, two runs at a time beside other jobs,
+load average about 3). The density before the change is that of the clean-clone sign-off run of
+commit e33a1b3; the power before the change was rerun at typical only (table above).
 
-=======  ==========  ==========  ========  ========  ================  ================
-Corner   CPU before  CPU after   Density   Density   Power before      Power after
-                                 before    after
-=======  ==========  ==========  ========  ========  ================  ================
-MOD_ROWS
-=======  ==========  ==========  ========  ========  ================  ================
+=======  ==========  ========  ========  ==============  ===============  ================
+Corner   CPU after   Density   Density   Power after     ``dout_delay``   ``dout_margin``
+                     before    after                     after            after
+=======  ==========  ========  ========  ==============  ===============  ================
+typical  876 s       0.75      0.75      125.436 uW      5.35 ns          244.65 ns
+slow     876 s       0.75      0.75      39.879 uW       8.95 ns          241.05 ns
+fast     907 s       0.75      0.75      321.176 uW      4.00 ns          246.00 ns
+=======  ==========  ========  ========  ==============  ===============  ================
 
-``dout_delay_ns`` and ``dout_margin_ns`` moved by at most MOD_TIMING. The deck still takes more
-than 10 CPU-minutes at slow and fast, and no setting tried brings it under.
+At typical ``dout_delay_ns`` and ``dout_margin_ns`` read 5.3 ns and 244.7 ns before the change,
+as after it. The deck still takes more than 10 CPU-minutes at every corner on a loaded machine,
+and no setting tried brings it under.
 
 ``startup`` is unchanged. Its runs took 266 s at typical, 335 s at slow and 360 s at fast
 (10, 15 and 10 clocks), under the 10 minutes. A 5 ns maximum step gave the same counts in
