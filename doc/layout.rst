@@ -118,6 +118,46 @@ inverter input, 240 to 290 fF on each output, 47 to 64 fF on each cascode source
 21 fF on each cascode gate and 22 to 34 fF on each booster gate. The schematic's estimated
 loads on the last three were 2 to 5 fF, so the boosters are slower on the layout.
 
+Where the extraction loss goes
+------------------------------
+
+The drawn int1 read 56.0 dB at slow against 61.3 dB on the schematic with the gain bench of
+commit 04327f9. To find the cause, the deck that ``signoff sim signoff/int1.toml int1_gain
+--corner slow --samples 0`` wrote for the extracted netlist was copied, wiring capacitors
+(Magic's ``Cw`` elements) were removed from the copy group by group, and each copy was run in
+ngspice with the kit's OSDI models (one thread each, folders under ``build/me/r27`` of the
+working tree, not kept). The device geometry is the extracted one in every copy.
+
+=================================================  ==========  ========  ==============
+Copy of the extracted deck                         Removed     Worst     Quiet-clock
+                                                                         gate offset
+=================================================  ==========  ========  ==============
+as extracted                                       0 fF        56.0 dB   0.40, 0.51 mV
+every wiring capacitor removed                     6326 fF     61.4 dB   0.08, 0.08 mV
+wiring on the inverter inputs (gp, gn)             295 fF      58.5 dB   0.39, 0.53 mV
+wiring on cascode, booster and booster inner nets  459 fF      56.6 dB   0.43, 0.54 mV
+wiring on x1, Ci1 plates and summing nodes         1352 fF     61.4 dB   0.38, 0.52 mV
+couplings between the two halves' signal nets      215 fF      59.1 dB   0.39, 0.51 mV
+couplings within one half's signal nets            519 fF      56.2 dB   0.39, 0.51 mV
+=================================================  ==========  ========  ==============
+
+The schematic reads 61.3 dB, so the drawn devices' own junctions (every finger drawn with
+its own diffusion) cost nothing, and the whole loss comes from the wiring on the
+integrator's signal nets: the outputs, the Ci1 plates, the summing nodes and the inverter
+inputs. About 3 dB of it comes from 215 fF of coupling between the two halves' nets (x1p to
+x1n 52 fF, fp to x1n 23 fF, xp to x1n 19 fF, gp to xn 9 fF among them). The cascode sources
+and booster gates, which carry several times the schematic's estimate, cost about 0.6 dB. The
+gate offset of the quiet clock, which that bench subtracts from a deviation of about 0.15 mV,
+grows five times with the wiring.
+
+With the gain bench that reads each step end against a centre clock in a stretched
+integration phase (the deck of commit 9fe830a on its development branch), the same
+extracted int1 at slow reads 73.1 dB against 74.5 dB for the schematic
+(``signoff sim signoff/int1.toml int1_gain --corner slow --samples 0``). Most of the 5 dB
+was therefore the reading, and about 1.4 dB is left for the wiring. Separating the halves'
+signal routes in the channel, or a grounded shield between them, is the layout change that
+this points to. It has not been drawn yet.
+
 The layout fault ``tests/faults/int1_top_plate_via.patch`` draws the via under each array
 column's top-plate strap on the wrong layer. ``signoff/int1.toml`` lists it as a
 ``[[fault]]``, and LVS catches it.
