@@ -25,7 +25,7 @@ class NoiseError(Exception):
 def required_names():
     names = ["temperature", "osr", "period", "autozero_interval"]
     for half in HALVES:
-        names += [f"cs1_{half}", f"ci1_{half}", f"cm1_{half}", f"cc1_{half}"]
+        names += [f"cs1_{half}", f"ci1_{half}", f"cm1_{half}", f"cc1_{half}", f"cg1_{half}", f"cp1_{half}"]
         names += [f"cs2_{half}", f"ci2_{half}", f"cm2_{half}", f"cc2_{half}", f"cd2_{half}"]
         for booster in BOOSTERS:
             names += [f"shift1_{half}{booster}", f"fly1_{half}{booster}", f"sensitivity1_{half}{booster}"]
@@ -136,6 +136,16 @@ def group_power(table, devices, chosen, what):
     return np.sum(table[:, columns] ** 2, axis=1)
 
 
+def flicker_power(table, names, devices, chosen):
+    """Summed flicker power density of the devices for which chosen(name) is true."""
+    columns = [index for index, name in enumerate(names)
+               if name.endswith("_flicker") and name[len("onoise_"):-len("_flicker")] in devices
+               and chosen(name[len("onoise_"):-len("_flicker")])]
+    if not columns:
+        raise NoiseError("the spectra list no flicker generator of int1's inverters")
+    return np.sum(table[:, columns] ** 2, axis=1)
+
+
 def under(prefixes):
     """A test for devices whose instance path starts with one of the prefixes."""
     return lambda device: re.sub(r"^[a-z]\.", "", device).startswith(prefixes)
@@ -171,34 +181,56 @@ def shaped_fraction(osr):
     return 2 / osr - 2 / math.pi * math.sin(math.pi / osr)
 
 
+def noise_gain(values, half):
+    """(Cs1 + Ccm + Cp)/Cs1, the gain from an error on the summing node in the integration phase to the input."""
+    cs1 = values[f"cs1_{half}"]
+    return (cs1 + values[f"cm1_{half}"] + values[f"cp1_{half}"]) / cs1
+
+
+def reset_powers(kt, cs1, ccm, cc1, cg, cp):
+    """Input-referred powers of the charge frozen on the summing node and the inverter input when p1a falls.
+
+    The two nodes are released together, so their charges have the covariance kT times their capacitance matrix:
+    kT (S + Cc1) on the summing node, kT (Cc1 + Cg) on the inverter input and -kT Cc1 between them, with
+    S = Cs1 + Ccm + Cp. In the integration phase the loop returns the inverter input to its trip point, so the
+    state takes the summing node's charge plus (1 + S/Cc1) times the inverter input's. The power of that sum over
+    Cs1^2 is kT (S + S^2/Cc1 + Cg (1 + S/Cc1)^2) / Cs1^2, of which S holds the sampling and CMFB terms.
+    """
+    summing = cs1 + ccm + cp
+    return {
+        "sampling": kt * cs1 / cs1 ** 2,
+        "cmfb": kt * (ccm + cp) / cs1 ** 2,
+        "autozero": kt * (summing ** 2 / cc1 + cg * (1 + summing / cc1) ** 2) / cs1 ** 2,
+    }
+
+
 def kt_terms(values):
     """Input-referred in-band powers of the capacitor terms, in V^2."""
     kt = BOLTZMANN * (values["temperature"] + 273.15)
     osr = values["osr"]
     k1 = np.mean([values[f"cs1_{half}"] / values[f"ci1_{half}"] for half in HALVES])
-    terms = {"sampling": 0.0, "autozero": 0.0, "refresh": 0.0, "int2": 0.0}
+    terms = {"sampling": 0.0, "cmfb": 0.0, "autozero": 0.0, "refresh": 0.0, "int2": 0.0}
     for half in HALVES:
         cs1 = values[f"cs1_{half}"]
-        terms["sampling"] += 2 * kt / cs1 / osr
-
-        # An error frozen on the inverter's input shifts the summing node in the integration phase, and Ci1 then
-        # has to charge Cs1 and both CMFB capacitors by it. Such an error is therefore input-referred with the gain
-        # 1 + Ccm/Cs1, which is 2 in the first cut.
-        gain = 1 + values[f"cm1_{half}"] / cs1
-        terms["autozero"] += gain ** 2 * kt / values[f"cc1_{half}"] / osr
+        reset = reset_powers(kt, cs1, values[f"cm1_{half}"], values[f"cc1_{half}"], values[f"cg1_{half}"],
+                             values[f"cp1_{half}"])
+        for name, power in reset.items():
+            terms[name] += power / osr
 
         # Take the refresh switches' kT/C that is frozen on each level shift after the autozero switch opens,
         # kT Cfly / (Cshift (Cshift + Cfly)), and move the trip point by it through the measured sensitivity.
+        gain = noise_gain(values, half)
         for booster in BOOSTERS:
             shift = values[f"shift1_{half}{booster}"]
             fly = values[f"fly1_{half}{booster}"]
             sensitivity = values[f"sensitivity1_{half}{booster}"]
             terms["refresh"] += (gain * sensitivity) ** 2 * kt * fly / (shift * (shift + fly)) / osr
 
-        # refer int2's sampling, autozero and DAC kT/C to x1, then through int1's shaping to the input
+        # refer int2's kT/C of both phases, its CMFB reset, autozero and DAC to x1, then through int1's shaping
         cs2 = values[f"cs2_{half}"]
         gain2 = 1 + values[f"cm2_{half}"] / cs2
-        at_int2 = 2 * kt / cs2 + gain2 ** 2 * kt / values[f"cc2_{half}"] + kt * values[f"cd2_{half}"] / cs2 ** 2
+        at_int2 = (2 * kt / cs2 + kt * values[f"cm2_{half}"] / cs2 ** 2 + gain2 ** 2 * kt / values[f"cc2_{half}"]
+                   + kt * values[f"cd2_{half}"] / cs2 ** 2)
         terms["int2"] += at_int2 * shaped_fraction(osr) / k1 ** 2
     return terms, k1
 
@@ -214,6 +246,10 @@ def network_terms(values, names, table, k1):
     if np.any(np.abs(summed - total) > 0.01 * total):
         raise NoiseError("the device contributions do not add up to the total spectrum")
     inverters = group_power(table, devices, under(INVERTERS), "int1's inverters")
+    flicker = flicker_power(table, names, devices, under(INVERTERS))
+    if np.any(flicker > 1.01 * inverters):
+        raise NoiseError("the inverters' flicker generators exceed their devices' totals")
+    thermal = np.clip(inverters - flicker, 0, None)
     references = group_power(table, devices, under(REFERENCE_SWITCHES), "int1's reference switches")
 
     # Leave out the series resistor inside each cap_cmim, because its noise shows across the terminals without
@@ -227,13 +263,13 @@ def network_terms(values, names, table, k1):
     check_closed(frequency, rest)
     scale = 1 / (k1 ** 2 * values["osr"])
 
-    # Weight the inverters by 4 sin^2(pi f T), T from the autozero sample to the end of the integration phase:
-    # autozeroing doubles their white noise and removes flicker and the leakage into the held nodes.
-    # Integrate the rest from 1/(2 pi T) instead, since its white noise is sampled once and below that
-    # frequency it is leakage into nodes that every clock resets.
+    # Integrate every white part from 1/(2 pi T), T from the autozero sample to the end of the integration
+    # phase, because it is sampled once at the end of the phase and below that frequency it is leakage into nodes
+    # that every clock resets. The inverters' white noise of the autozero phase is part of the autozero kT/C, so
+    # only their flicker is weighted by 4 sin^2(pi f T), which is what autozeroing leaves of it.
     reset = 1 / (2 * math.pi * interval)
     terms = {
-        "inverter": band_power(frequency, inverters, interval) * scale,
+        "inverter": (band_power(frequency, thermal, lowest=reset) + band_power(frequency, flicker, interval)) * scale,
         "network": band_power(frequency, rest, lowest=reset) * scale,
         "reference_switch": band_power(frequency, references, lowest=reset) * scale,
     }
@@ -268,28 +304,30 @@ def main(argv=None):
         print(f"noise: the integration-phase network moves the state by {k1_network:.4f} per volt of reference, "
               f"not k1 = {k1:.4f}, so the operating point is wrong; no figure is printed", file=sys.stderr)
         return 1
+    # name each term after the phase in which its noise is frozen
     terms = {
-        "sampling": capacitor["sampling"],
-        "inverter": network["inverter"],
-        "autozero": capacitor["autozero"],
-        "refresh": capacitor["refresh"],
-        "network": network["network"],
-        "int2": capacitor["int2"],
+        "cs1_sampling": capacitor["sampling"],
+        "cmfb_reset_sampling": capacitor["cmfb"],
+        "autozero_sampling": capacitor["autozero"],
+        "refresh_sampling": capacitor["refresh"],
+        "inverter_integration": network["inverter"],
+        "reference_switch_integration": network["reference_switch"],
+        "network_integration": network["network"],
+        "int2_both_phases": capacitor["int2"],
     }
-    gains = [1 + values[f"cm1_{half}"] / values[f"cs1_{half}"] for half in HALVES]
     print(f"temperature_c = {values['temperature']:.1f}")
     print(f"k1 = {k1:.4f}")
     print(f"k1_network = {k1_network:.4f}")
-    print(f"summing_gain = {np.mean(gains):.3f}")
+    print(f"noise_gain = {np.mean([noise_gain(values, half) for half in HALVES]):.3f}")
+    for name in ("cs1", "cm1", "cc1", "cg1", "cp1"):
+        print(f"{name}_pf = {1e12 * np.mean([values[f'{name}_{half}'] for half in HALVES]):.4f}")
     for name, power in terms.items():
         print(f"{name}_uvrms = {microvolts(power):.3f}")
-    print(f"reference_switch_uvrms = {microvolts(network['reference_switch']):.3f}")
-    print("noise: reference_switch_uvrms is the network's own reading of the reference switches, "
-          "which sampling_uvrms already covers, so it is not added")
-    print("noise: the CMFB capacitors have no term of their own, because their charge error cancels "
-          "between the halves; they enter through summing_gain")
+    print("noise: the autozero term holds the autozero switch and the autozero-phase inverter together, as the "
+          "kT/C of the summing node and the inverter input released at once; the inverter term holds the "
+          "integration phase's white noise once and the flicker that autozeroing leaves")
     print("noise: left out are int2's inverter noise, since int2 integrates in the phase that is not analysed, "
-          "and the sampling phase's noise beyond the kT/C terms, which the autozero doubling only approximates")
+          "and any sampling-phase noise of the inverters beyond kT/C")
     print(f"in_uvrms = {microvolts(sum(terms.values())):.3f}")
     return 0
 

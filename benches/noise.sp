@@ -222,6 +222,18 @@ if failed = 0
       let capacitance = capacitance + @c.xint1.xcc_{$half}{$unit}.c1[capacitance]
     end
     echo "cc1_$half $&capacitance" >> noise_values.txt
+
+    * read the inverter input node's own capacitance at the operating point
+    * PSP's cgg leaves out the overlaps, so cgsol and cgdol are added to it.
+    let capacitance = @cnode_g{$half}[capacitance] + @n.xint1.xaz_{$half}.nsg13_lv_nmos[cjd] + @n.xint1.xaz_{$half}.nsg13_lv_nmos[cgdol]
+    foreach device xn_in.nsg13_lv_nmos xp_in.nsg13_lv_pmos
+      let capacitance = capacitance + @n.xint1.xinv_{$half}.{$device}[cgg] + @n.xint1.xinv_{$half}.{$device}[cgsol] + @n.xint1.xinv_{$half}.{$device}[cgdol]
+    end
+    echo "cg1_$half $&capacitance" >> noise_values.txt
+
+    * read the summing node's parasitic capacitance
+    let capacitance = @cnode_x{$half}[capacitance] + @n.xint1.xvcm_{$half}.nsg13_lv_nmos[cjd] + @n.xint1.xvcm_{$half}.nsg13_lv_nmos[cgdol]
+    echo "cp1_$half $&capacitance" >> noise_values.txt
     foreach booster n p
       let capacitance = @c.xint1.xinv_{$half}.xboost_{$booster}.xshift.c1[capacitance]
       echo "shift1_{$half}{$booster} $&capacitance" >> noise_values.txt

@@ -22,6 +22,7 @@ def values(**changes):
     table = {"temperature": 85, "osr": 250, "period": 500e-9, "autozero_interval": INTERVAL}
     for half in noise.HALVES:
         table.update({f"cs1_{half}": 1.5e-12, f"ci1_{half}": 7.5e-12, f"cm1_{half}": 1.5e-12, f"cc1_{half}": 0.6e-12,
+                      f"cg1_{half}": 0.1e-12, f"cp1_{half}": 0.01e-12,
                       f"cs2_{half}": 0.5e-12, f"ci2_{half}": 1e-12, f"cm2_{half}": 0.5e-12, f"cc2_{half}": 0.2e-12,
                       f"cd2_{half}": 0.1e-12})
         for booster in noise.BOOSTERS:
@@ -54,15 +55,18 @@ def lorentzian(density):
     return np.sqrt(density / (1 + (FREQUENCY / CORNER) ** 2))
 
 
-def spectra(inverter=None, rest=None, reference=None, k1=0.2, extra=0.0):
+def spectra(inverter=None, rest=None, reference=None, flicker=None, device=None, k1=0.2, extra=0.0):
     """Spectra of an inverter device, an fb switch, a reference switch and a capacitor's series resistor."""
     inverter = lorentzian(1e-16) if inverter is None else inverter
+    flicker = lorentzian(1e-16) if flicker is None else flicker
     rest = lorentzian(1e-16) if rest is None else rest
     reference = lorentzian(1e-16) if reference is None else reference
     series = np.full_like(FREQUENCY, 1e-11)
     zero = np.zeros_like(FREQUENCY)
+    device = np.sqrt(inverter ** 2 + flicker ** 2) if device is None else device
     devices = [
-        ("onoise_n.xint1.xinv_p.xn_in.nsg13_lv_nmos", inverter, [("flicker", zero), ("flicker", inverter)]),
+        ("onoise_n.xint1.xinv_p.xn_in.nsg13_lv_nmos", device,
+         [("flicker", zero), ("flicker", flicker), ("idid", inverter)]),
         ("onoise_n.xint1.xfb_p1.xn.nsg13_lv_nmos", rest, [("flicker", zero), ("flicker", rest)]),
         ("onoise_n.xint1.xrefp_p1.xp.nsg13_lv_pmos", reference, [("idid", reference)]),
         ("onoise_r.xint1.xci_p1.r1", series, [("thermal", series)]),
@@ -76,11 +80,13 @@ def spectra(inverter=None, rest=None, reference=None, k1=0.2, extra=0.0):
     return columns
 
 
-def expected_powers(inverter=1e-16, rest=1e-16, k1=0.2, osr=250):
+def expected_powers(thermal=1e-16, flicker=1e-16, rest=1e-16, k1=0.2, osr=250):
     """Closed forms of the inverter and network terms for the Lorentzian spectra."""
     reset = 1 / (2 * math.pi * INTERVAL)
-    inverter_power = 2 * inverter * math.pi * CORNER / 2 * (1 - math.exp(-2 * math.pi * CORNER * INTERVAL))
-    rest_power = rest * CORNER * (math.pi / 2 - math.atan(reset / CORNER))
+    above_reset = CORNER * (math.pi / 2 - math.atan(reset / CORNER))
+    weighted = 2 * math.pi * CORNER / 2 * (1 - math.exp(-2 * math.pi * CORNER * INTERVAL))
+    inverter_power = thermal * above_reset + flicker * weighted
+    rest_power = rest * above_reset
     return inverter_power / (k1 ** 2 * osr), rest_power / (k1 ** 2 * osr)
 
 
@@ -100,20 +106,45 @@ def run(tmp_path, capsys, table=None, columns=None):
     return status, figures(capsys.readouterr().out)
 
 
-def test_sampling_term_is_the_kt_c_of_cs1():
-    print("checking 4kT/(Cs1 OSR) for 1.5 pF at 85 C")
+def test_sampling_term_is_the_kt_c_of_cs1_once():
+    print("checking kT/Cs1 of the sampling phase, both halves, for 1.5 pF at 85 C")
     terms, k1 = noise.kt_terms(values())
     assert k1 == pytest.approx(0.2)
-    assert noise.microvolts(terms["sampling"]) == pytest.approx(7.26, abs=0.01)
-    assert terms["sampling"] == pytest.approx(4 * KT_85 / (1.5e-12 * 250), rel=1e-9)
+    assert noise.microvolts(terms["sampling"]) == pytest.approx(5.14, abs=0.01)
+    assert terms["sampling"] == pytest.approx(2 * KT_85 / (1.5e-12 * 250), rel=1e-9)
 
 
-def test_autozero_term_carries_the_summing_node_gain():
-    print("checking the autozero kT/C with and without CMFB capacitors")
-    plain, _ = noise.kt_terms(values(cm1_p=1e-30, cm1_n=1e-30))
+def test_cmfb_reset_is_its_own_term():
+    print("checking kT (Ccm + Cp)/Cs1^2 with unequal Ccm and Cp in both orders")
+    one, _ = noise.kt_terms(values(cm1_p=1.5e-12, cp1_p=0.1e-12, cm1_n=1.5e-12, cp1_n=0.1e-12))
+    assert one["cmfb"] == pytest.approx(2 * KT_85 * 1.6e-12 / (1.5e-12 ** 2 * 250), rel=1e-9)
+    other, _ = noise.kt_terms(values(cm1_p=0.1e-12, cp1_p=1.5e-12, cm1_n=0.1e-12, cp1_n=1.5e-12))
+    assert other["cmfb"] == pytest.approx(one["cmfb"], rel=1e-9)
+    none, _ = noise.kt_terms(values(cm1_p=1e-30, cp1_p=1e-30, cm1_n=1e-30, cp1_n=1e-30))
+    assert none["cmfb"] < 1e-6 * one["cmfb"]
+
+
+def test_autozero_term_carries_the_noise_gain():
+    print("checking the autozero kT/C with and without CMFB capacitors and gate capacitance")
+    plain, _ = noise.kt_terms(values(cm1_p=1e-30, cm1_n=1e-30, cg1_p=0, cg1_n=0, cp1_p=0, cp1_n=0))
     assert plain["autozero"] == pytest.approx(2 * KT_85 / (0.6e-12 * 250), rel=1e-6)
-    loaded, _ = noise.kt_terms(values())
+    loaded, _ = noise.kt_terms(values(cg1_p=0, cg1_n=0, cp1_p=0, cp1_n=0))
     assert loaded["autozero"] == pytest.approx(4 * plain["autozero"], rel=1e-6)
+    gated, _ = noise.kt_terms(values(cg1_p=0, cg1_n=0.2e-12, cp1_p=0, cp1_n=0))
+    # (1 + S/Cc1)^2 = 36 for S = 3 pF and Cc1 = 0.6 pF
+    extra = KT_85 * 0.2e-12 * 36 / (1.5e-12 ** 2 * 250)
+    assert gated["autozero"] - loaded["autozero"] == pytest.approx(extra, rel=1e-6)
+
+
+def test_reset_powers_match_the_capacitance_matrix():
+    print("comparing the closed forms with kT times the capacitance matrix of the released nodes")
+    cs1, ccm, cc1, cg, cp = 1.5e-12, 0.8e-12, 2.9e-12, 0.13e-12, 0.02e-12
+    summing = cs1 + ccm + cp
+    matrix = KT_85 * np.array([[summing + cc1, -cc1], [-cc1, cc1 + cg]])
+    weights = np.array([1, 1 + summing / cc1]) / cs1
+    powers = noise.reset_powers(KT_85, cs1, ccm, cc1, cg, cp)
+    assert sum(powers.values()) == pytest.approx(weights @ matrix @ weights, rel=1e-9)
+    assert powers["sampling"] == pytest.approx(KT_85 / cs1, rel=1e-9)
 
 
 def test_refresh_term_follows_the_sensitivity():
@@ -122,14 +153,16 @@ def test_refresh_term_follows_the_sensitivity():
     assert quiet["refresh"] == 0
     one, _ = noise.kt_terms(values(sensitivity1_pn=0.5))
     share = KT_85 * 100e-15 / (200e-15 * 300e-15)
-    assert one["refresh"] == pytest.approx((2 * 0.5) ** 2 * share / 250, rel=1e-6)
+    gain = (1.5 + 1.5 + 0.01) / 1.5
+    assert one["refresh"] == pytest.approx((gain * 0.5) ** 2 * share / 250, rel=1e-6)
 
 
 def test_int2_is_shaped_by_int1():
     print("checking the first-order shaping of int2's input")
     assert noise.shaped_fraction(250) == pytest.approx(math.pi ** 2 / (3 * 250 ** 3), rel=1e-3)
     terms, _ = noise.kt_terms(values())
-    at_int2 = 2 * (2 * KT_85 / 0.5e-12 + 4 * KT_85 / 0.2e-12 + KT_85 * 0.1e-12 / 0.5e-12 ** 2)
+    at_int2 = 2 * (2 * KT_85 / 0.5e-12 + KT_85 * 0.5e-12 / 0.5e-12 ** 2 + 4 * KT_85 / 0.2e-12
+                   + KT_85 * 0.1e-12 / 0.5e-12 ** 2)
     assert terms["int2"] == pytest.approx(at_int2 * noise.shaped_fraction(250) / 0.04, rel=1e-6)
 
 
@@ -157,22 +190,45 @@ def test_estimate_of_known_spectra(tmp_path, capsys):
     assert status == 0
     inverter, rest = expected_powers()
     terms, _ = noise.kt_terms(values())
-    assert found["inverter_uvrms"] == pytest.approx(noise.microvolts(inverter), rel=0.01)
-    assert found["network_uvrms"] == pytest.approx(noise.microvolts(rest), rel=0.01)
+    assert found["inverter_integration_uvrms"] == pytest.approx(noise.microvolts(inverter), rel=0.01)
+    assert found["network_integration_uvrms"] == pytest.approx(noise.microvolts(rest), rel=0.01)
+    assert found["reference_switch_integration_uvrms"] == pytest.approx(noise.microvolts(rest), rel=0.01)
     assert found["k1_network"] == pytest.approx(0.2, rel=1e-3)
-    total = inverter + rest + sum(terms.values())
+    assert found["noise_gain"] == pytest.approx(3.01 / 1.5, abs=0.001)
+    total = inverter + 2 * rest + sum(terms.values())
     assert found["in_uvrms"] == pytest.approx(noise.microvolts(total), rel=0.01)
 
 
-def test_inverter_spectrum_is_weighted_and_the_rest_is_not(tmp_path, capsys):
-    print("swapping the same density between the inverter and the rest of the network")
+def test_inverter_flicker_is_weighted_and_its_white_noise_is_not(tmp_path, capsys):
+    print("moving the same density between the inverter's flicker, its white noise and the rest of the network")
     loud, quiet = lorentzian(1e-15), lorentzian(1e-20)
-    _, inverter_only = run(tmp_path, capsys, columns=spectra(inverter=loud, rest=quiet))
-    _, rest_only = run(tmp_path, capsys, columns=spectra(inverter=quiet, rest=loud))
-    inverter, rest = expected_powers(inverter=1e-15, rest=1e-15)
-    assert inverter / rest == pytest.approx(2.08, abs=0.01)
-    assert inverter_only["inverter_uvrms"] == pytest.approx(noise.microvolts(inverter), rel=0.01)
-    assert rest_only["network_uvrms"] == pytest.approx(noise.microvolts(rest), rel=0.01)
+    _, flicker_only = run(tmp_path, capsys, columns=spectra(inverter=quiet, flicker=loud, rest=quiet))
+    _, thermal_only = run(tmp_path, capsys, columns=spectra(inverter=loud, flicker=quiet, rest=quiet))
+    _, rest_only = run(tmp_path, capsys, columns=spectra(inverter=quiet, flicker=quiet, rest=loud))
+    flicker, _ = expected_powers(thermal=1e-20, flicker=1e-15)
+    thermal, rest = expected_powers(thermal=1e-15, flicker=1e-20, rest=1e-15)
+    assert flicker / rest == pytest.approx(2.08, abs=0.01)
+    assert flicker_only["inverter_integration_uvrms"] == pytest.approx(noise.microvolts(flicker), rel=0.01)
+    assert thermal_only["inverter_integration_uvrms"] == pytest.approx(noise.microvolts(thermal), rel=0.01)
+    assert thermal_only["inverter_integration_uvrms"] == pytest.approx(
+        rest_only["network_integration_uvrms"], rel=0.01)
+
+
+def test_spectra_without_flicker_generators_fail(tmp_path, capsys):
+    print("running on spectra whose inverter lists no flicker generator")
+    columns = [(name.replace("nmos_flicker", "nmos_other"), column) for name, column in spectra()]
+    status, found = run(tmp_path, capsys, columns=columns)
+    assert status == 1
+    assert "in_uvrms" not in found
+
+
+def test_flicker_above_its_device_total_fails(tmp_path, capsys):
+    print("running on an inverter whose flicker generator exceeds its device total")
+    loud = lorentzian(1e-16)
+    columns = spectra(inverter=np.zeros_like(FREQUENCY), flicker=loud, device=0.5 * loud)
+    status, found = run(tmp_path, capsys, columns=columns)
+    assert status == 1
+    assert "in_uvrms" not in found
 
 
 def test_missing_values_fail(tmp_path, capsys):
@@ -198,10 +254,11 @@ def test_values_without_completion_mark_fail(tmp_path, capsys):
     assert "in_uvrms" not in capsys.readouterr().out
 
 
-def test_missing_capacitor_fails(tmp_path, capsys):
-    print("running on values that lack Cc1")
+@pytest.mark.parametrize("name", ["cc1_n", "cg1_p", "cp1_n"])
+def test_missing_capacitor_fails(tmp_path, capsys, name):
+    print(f"running on values that lack {name}")
     table = values()
-    del table["cc1_n"]
+    del table[name]
     status, found = run(tmp_path, capsys, table=table)
     assert status == 1
     assert "in_uvrms" not in found
