@@ -6,7 +6,7 @@ CONFIG := signoff/barim.toml
 CONFIGS := $(wildcard signoff/*.toml)
 STAMP := build/.setup
 
-.PHONY: all setup modulator test pytest signoff tables headroom loop bench crossings pending layout layout-plot drc flow model plots clean
+.PHONY: all setup modulator test pytest signoff tables headroom loop bench crossings input-cm pending layout layout-plot drc flow model plots clean
 
 all: modulator
 
@@ -97,6 +97,11 @@ CROSSINGS := fast_low_supply,slow_fast_passives,fast_slow_passives
 crossings: $(STAMP)
 	$(SIGNOFF) sim $(CONFIG) int1_settle int2_gain decision --corner slow --samples 0 --out build/crossings/slow
 	$(SIGNOFF) sim benches/crossings.toml int1_settle int2_gain decision --corner $(CROSSINGS) --samples 0 --out build/crossings/ranges
+
+# run modulator_dc's half-scale input at typical with input common modes of 0.40 and 0.50 V, once, outside CI
+input-cm: $(STAMP)
+	@echo "two modulator runs of about 12 minutes each on one core; their logs grow in build/input_cm/spec/modulator_cm/"
+	$(SIGNOFF) sim benches/input_cm.toml modulator_cm --corner typical_cm040,typical_cm050 --samples 0 -j 2 --out build/input_cm
 
 # regenerate design tables and plots
 tables: $(STAMP)

@@ -123,3 +123,4 @@ grow in `build/logs/`. Other targets:
 | `make plots` | the model bench at typical, then the datasheet's model plots |
 | `make flow` | the decimator through the stock OpenROAD flow, about 2 minutes |
 | `make crossings` | each block's shortest bench at the crossings of the ranges |
+| `make input-cm` | `modulator_dc`'s half-scale input at typical with input common modes of 0.40 and 0.50 V, printing the density and both integrators' output common modes, about 12 CPU-minutes a run |
