@@ -125,3 +125,24 @@ differential output leaves its band last at 1248 ns after the step, so the tail 
 of the unregulated ``vddi`` (R22), now with twice the charge drawn. The sizes of the budget need
 the regulated pair supply and more pair current before their settling can be judged. The power
 of the copy was not run.
+
+Input common mode
+-----------------
+
+``make input-cm`` runs ``benches/modulator_cm.sp``, which is ``modulator_dc`` with the
+half-scale input (0.25 V differential) placed about the input common mode ``incm``, at typical
+with ``incm`` at 0.40 and 0.50 V (``benches/input_cm.toml``). ``benches/input_cm.py`` reads the
+density as ``modulator_dc`` does and each integrator's output common mode at the end of its own
+integration phase (int1 on p2, int2 on p1), averaged over the same 128 clocks. Today's circuit
+gave the following (schematic, commit 0508f7e, run folder ``build/input_cm``, about 13 minutes of
+one core a run):
+
+================  ========  ========  ========
+Input CM          density   cm1 (V)   cm2 (V)
+================  ========  ========  ========
+0.40 V            0.75      0.4263    0.4837
+0.50 V            0.75      0.5255    0.4835
+================  ========  ========  ========
+
+int1's output common mode moves by 0.99 times the input common mode, and int2's by less than
+1 mV. The density holds at both ends.
