@@ -259,7 +259,8 @@ def network_terms(values, names, table, k1):
         lambda device: not (under(INVERTERS + REFERENCE_SWITCHES)(device) or CAPACITOR_SERIES.match(device)),
         "the rest of the network")
     interval = values["autozero_interval"]
-    check_closed(frequency, inverters, interval)
+    check_closed(frequency, thermal)
+    check_closed(frequency, flicker, interval)
     check_closed(frequency, rest)
     scale = 1 / (k1 ** 2 * values["osr"])
 

@@ -123,8 +123,21 @@ Settling of the budget circuit
 the step is 8.08 mV against 4.17 mV, and ``vddi`` takes 1796 ns to recover against 1217 ns. The
 differential output leaves its band last at 1248 ns after the step, so the tail is the recovery
 of the unregulated ``vddi`` (R22), now with twice the charge drawn. The sizes of the budget need
-the regulated pair supply and more pair current before their settling can be judged. The power
-of the copy was not run.
+the regulated pair supply and more pair current before their settling can be judged.
+
+At typical and fast the floor holds ``vddi`` and the row is met:
+
+==========  ==================  ==================  =====================  =====================
+Corner      today (ns)          budget copy (ns)    droop today (mV)       droop copy (mV)
+==========  ==================  ==================  =====================  =====================
+typical     99.3                115.9               2.40                   4.96
+slow        185.1               1247.6              4.17                   8.08
+fast        55.8                67.3                1.69                   3.58
+==========  ==================  ==================  =====================  =====================
+
+The typical and fast figures of today's circuit come from commit d5311dc (``build/h2_base_settle_tf``),
+those of the copy from ``/work/h2scratch/budget/build/budget_settle_tf``, both with
+``signoff sim signoff/barim.toml int1_settle --corner typical,fast --samples 0 -j 1``.
 
 Input common mode
 -----------------

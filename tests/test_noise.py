@@ -316,3 +316,10 @@ def test_wrong_network_gain_fails(tmp_path, capsys):
     status, found = run(tmp_path, capsys, columns=spectra(k1=0.1))
     assert status == 1
     assert "in_uvrms" not in found
+
+
+def test_inverter_grid_that_stops_too_low_fails(tmp_path, capsys):
+    print("running on spectra whose inverter is still white at the top of the grid")
+    status, found = run(tmp_path, capsys, columns=spectra(inverter=np.full_like(FREQUENCY, 1e-9)))
+    assert status == 1
+    assert "in_uvrms" not in found
