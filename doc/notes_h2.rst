@@ -142,8 +142,8 @@ those of the copy from ``/work/h2scratch/budget/build/budget_settle_tf``, both w
 ``modulator_dc`` at typical on the copy read a density of 0.75 and 126.1 uW
 (``signoff sim signoff/barim.toml modulator_dc --corner typical --samples 0 -j 1``, run folder
 ``/work/h2scratch/budget/build/budget_modulator_dc_typical``), against 125.4 uW for today's
-circuit in the clean-clone sign-off run of e33a1b3. The copy keeps today's inverters, so the
-floor sets the same pair current and the larger capacitors add little. The power that the
+circuit in the clean-clone sign-off run of e33a1b3. The copy keeps today's inverters and
+floor, and the pair current was not read. The power that the
 regulated supply and the larger pair current of the settling budget will cost is not known
 from this run.
 
