@@ -23,7 +23,7 @@ The capacitors follow from these ratios:
 ============  ========  ========================================
 Capacitor     Value     Basis
 ============  ========  ========================================
-Cs1           1.52 pF   kT/C at 85 C (7.3 uVrms in band), ten units
+Cs1           1.52 pF   kT/C at 85 C (5.1 uVrms in band), ten units
 Ci1           7.6 pF    Cs1 / k1, fifty units
 Ccm (int1)    1.52 pF   common mode settles in 16 clocks, ten units
 Cs2           0.5 pF    a third of Cs1
