@@ -53,7 +53,11 @@ def compose(deck, header, netlist, vdd, control=()):
     given = defined_cells(Path(netlist).read_text())
     lines = deck.read_text().splitlines()
     body = [lines[0], f'.include "{header}"', f'.include "{netlist}"']
-    for line in lines[1:]:
+    # the transient ends at the deck's last tran or resume command, so the control lines go there
+    ends = [index for index, line in enumerate(lines) if re.match(r"\s*(tran|resume)\b", line, re.I)]
+    if control and not ends:
+        raise BenchError(f"{deck} has no tran or resume command to place its output after")
+    for index, line in enumerate(lines[1:], start=1):
         match = re.match(r"""\s*\.(lib|include|inc)\s+['"]?([^'"\s]+)""", line, re.I)
         if match and match[1].lower() == "lib":
             continue
@@ -68,7 +72,7 @@ def compose(deck, header, netlist, vdd, control=()):
             continue
         else:
             body.append(line)
-            if control and re.match(r"\s*tran\s", line, re.I):
+            if control and index == ends[-1]:
                 body += list(control)
     body += [f".param vdd={vdd}", ".end"]
     return "\n".join(body) + "\n"

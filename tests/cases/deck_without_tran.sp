@@ -1,0 +1,6 @@
+* no transient command
+r1 a 0 1k
+.control
+op
+.endc
+.end
