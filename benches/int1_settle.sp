@@ -63,7 +63,7 @@ cload_p x2p 0 20f
 cload_n x2n 0 20f
 
 .control
-save v(x1p) v(x1n) v(xint1.gp) v(xint1.gn) v(xint1.vddi) v(p2) v(vdd)
+save v(x1p) v(x1n) v(xint1.gp) v(xint1.gn) v(xint1.vddi) v(p2) v(vdd) @n.xint1.xfeed.nsg13_lv_pmos[ids] @n.xint1.xpass.nsg13_lv_pmos[ids]
 
 * hold at loose tolerance, then tighten for the step clock
 * The hold runs at reltol 1e-4, and from clock 32 on, which holds the step, at reltol 1e-6 and vntol 1 nV.
@@ -113,6 +113,19 @@ meas tran supply_final avg v(xint1.vddi) from=19.3u to=19.5u
 let supply_error = abs(v(xint1.vddi) - supply_final)
 let supply_settled = -1e30
 meas tran supply_settled when supply_error=1m cross=last
+let supply_200 = -1e30
+let t_200 = step_start + 200n
+meas tran supply_200 find v(xint1.vddi) at=$&t_200
+if supply_200 < -1e29
+  let failed = 1
+end
+
+* current into vddi from the feed and the pass device before the step
+* An extracted netlist has no device names, so this read fails there and the current is left out.
+let feed_current = -1e30
+let pass_current = -1e30
+meas tran feed_current find @n.xint1.xfeed.nsg13_lv_pmos[ids] at=$&step_start
+meas tran pass_current find @n.xint1.xpass.nsg13_lv_pmos[ids] at=$&step_start
 
 * autozero error at the end of the last sampling phase
 let autozero_p = -1e30
@@ -145,6 +158,19 @@ if failed = 0
   echo "vddi_before = $&supply_before"
   echo "vddi_final = $&supply_final"
   echo "vddi_droop_mv = $&droop_mv"
+  let error_200_mv = (supply_200 - supply_final) * 1e3
+  echo "vddi_200ns = $&supply_200"
+  echo "vddi_error_200ns_mv = $&error_200_mv"
+  if feed_current > -1e29
+    if pass_current > -1e29
+      let feed_ua = abs(feed_current) * 1e6
+      let pass_ua = abs(pass_current) * 1e6
+      let pair_ua = feed_ua + pass_ua
+      echo "feed_current_ua = $&feed_ua"
+      echo "pass_current_ua = $&pass_ua"
+      echo "pair_current_ua = $&pair_ua"
+    end
+  end
   let autozero_error_p_uv = (gate_p - autozero_p) * 1e6
   let autozero_error_n_uv = (gate_n - autozero_n) * 1e6
   echo "autozero_error_p_uv = $&autozero_error_p_uv"
