@@ -166,11 +166,50 @@ the first two mismatch samples. Before and after the change they read:
 =================  ============================  ============================
 Bench              Before                        After
 =================  ============================  ============================
-``int1_gain``      61.306, 60.990, 62.667 dB     MM_GAIN_AFTER
-``int1_settle``    185.05, 336.85, 166.85 ns     MM_SETTLE_AFTER
+``int1_gain``      61.306, 60.990, 62.667 dB     61.309, 60.984, 62.673 dB
+``int1_settle``    185.05, 336.85, 166.85 ns     185.09, 334.47, 167.00 ns
 =================  ============================  ============================
 
-The run times were MM_TIMES.
+The first sample's settling time moved by 2.4 ns, more than the 1 ns bound, on a sample
+that misses the 220 ns row by more than 100 ns either way. The staged hold is therefore not
+shown within the bound for every mismatch sample, and the cause was not looked into.
+
+Both runs were made at commit 04327f9 (``build/mm2_gain`` and ``build/mm2_settle``), side by
+side on the shared machine. The time stamps of the run folders give 139 to 263 s of wall time
+for each ``int1_gain`` run and 87 to 202 s for each ``int1_settle`` run. Each ngspice run held
+one core, but the spread follows the load of the other jobs, so these times are no measure
+of the saving. The iteration counts above are.
+
+Gain reading against a centre clock
+-----------------------------------
+
+The gain benches now read each step end against a centre clock in integration phases that
+are 4 us longer (``doc/design_notes.rst``, "Integrator gain reading"). That adds 16 us of
+simulated time at the tight tolerance, and the benches cost more:
+
+=================  =======  ==========  ==========  ==========  ==========  ==========
+Bench              Corner   CPU staged  CPU short   CPU         Figure      Figure
+                                        phases      stretched   staged      stretched
+=================  =======  ==========  ==========  ==========  ==========  ==========
+``int1_gain``      slow     130.8 s     135.1 s     194.1 s     61.309 dB   74.505 dB
+``int1_gain``      typical  132.5 s     143.6 s     173.0 s     66.655 dB   66.218 dB
+``int1_gain``      fast     120.3 s     150.3 s     191.0 s     61.712 dB   60.872 dB
+``int2_gain``      slow     71.3 s      73.6 s      109.9 s     69.223 dB   74.051 dB
+``int2_gain``      typical  73.9 s      76.6 s      96.7 s      67.641 dB   68.090 dB
+``int2_gain``      fast     78.5 s      87.6 s      105.3 s     62.027 dB   62.068 dB
+=================  =======  ==========  ==========  ==========  ==========  ==========
+
+"Short phases" is the centre-clock reading in the ordinary 240 ns phases (commit 5e1eca9's
+stimulus without the stretch, run folders ``build/g2_CORNER`` and ``build/i2_CORNER``), and
+"stretched" is commit 5e1eca9 (``build/g3_CORNER`` and ``build/i3_CORNER``). The times are
+user time of ``signoff sim`` at one corner with no samples. The figures are a new
+measurement, so they are not held to the 0.2 dB bound. ``int1_settle`` at commit 9fe830a
+took 92.2, 81.0 and 81.0 s and read 185.09, 99.34 and 55.83 ns, the same as the staged deck.
+
+The stretch was not shortened. At slow, 4 us leaves a ``vddi`` change of 75 uV between the
+centre and the low end, and with the 0.8 us recovery a 3 us stretch would leave about three
+times that. No further cut of the hold was tried, so ``int1_gain`` at slow costs about
+190 s a mismatch run, against the 90 s aimed at.
 
 Whole-modulator decks
 ---------------------
