@@ -56,14 +56,17 @@ rinn inn_source inn 1k
 vd d 0 pwl(0 {vdd} 16099n {vdd} 16100n 0)
 vdb db 0 pwl(0 0 16099n 0 16100n {vdd})
 
+* int1's own supply pin, for its current
+vsupply_int1 vdd vdd_int1 0
+
 * integrator under test, loaded by int2, power-on preset off
-xint1 inp inn x1p x1n refp refn vcm d db p1 p1b p1a p1ab p2 p2b p2a p2ab 0 vbp vbn vdd 0 int1
+xint1 inp inn x1p x1n refp refn vcm d db p1 p1b p1a p1ab p2 p2b p2a p2ab 0 vbp vbn vdd_int1 0 int1
 xint2 x1p x1n x2p x2n refp refn vcm d db p1 p1b p1a p1ab p2 p2b p2a p2ab vbp vbn vdd 0 int2
 cload_p x2p 0 20f
 cload_n x2n 0 20f
 
 .control
-save v(x1p) v(x1n) v(xint1.gp) v(xint1.gn) v(xint1.vddi) v(p2) v(vdd) @n.xint1.xfeed.nsg13_lv_pmos[ids] @n.xint1.xpass.nsg13_lv_pmos[ids]
+save v(x1p) v(x1n) v(xint1.gp) v(xint1.gn) v(xint1.vddi) v(p2) v(vdd) i(vsupply_int1)
 
 * hold at loose tolerance, then tighten for the step clock
 * The hold runs at reltol 1e-4, and from clock 32 on, which holds the step, at reltol 1e-6 and vntol 1 nV.
@@ -120,12 +123,14 @@ if supply_200 < -1e29
   let failed = 1
 end
 
-* current into vddi from the feed and the pass device before the step
-* An extracted netlist has no device names, so this read fails there and the current is left out.
-let feed_current = -1e30
-let pass_current = -1e30
-meas tran feed_current find @n.xint1.xfeed.nsg13_lv_pmos[ids] at=$&step_start
-meas tran pass_current find @n.xint1.xpass.nsg13_lv_pmos[ids] at=$&step_start
+* int1's supply current over the clock before the step
+* The current is read at int1's own supply pin rather than at its feed and pass devices, because an extracted netlist has no device names.
+let supply_current = -1e30
+let t_clock = step_start - 500n
+meas tran supply_current avg i(vsupply_int1) from=$&t_clock to=$&step_start
+if supply_current < -1e29
+  let failed = 1
+end
 
 * autozero error at the end of the last sampling phase
 let autozero_p = -1e30
@@ -161,16 +166,8 @@ if failed = 0
   let error_200_mv = (supply_200 - supply_final) * 1e3
   echo "vddi_200ns = $&supply_200"
   echo "vddi_error_200ns_mv = $&error_200_mv"
-  if feed_current > -1e29
-    if pass_current > -1e29
-      let feed_ua = abs(feed_current) * 1e6
-      let pass_ua = abs(pass_current) * 1e6
-      let pair_ua = feed_ua + pass_ua
-      echo "feed_current_ua = $&feed_ua"
-      echo "pass_current_ua = $&pass_ua"
-      echo "pair_current_ua = $&pair_ua"
-    end
-  end
+  let supply_ua = abs(supply_current) * 1e6
+  echo "int1_supply_ua = $&supply_ua"
   let autozero_error_p_uv = (gate_p - autozero_p) * 1e6
   let autozero_error_n_uv = (gate_n - autozero_n) * 1e6
   echo "autozero_error_p_uv = $&autozero_error_p_uv"

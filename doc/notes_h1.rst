@@ -49,3 +49,14 @@ changes near 70 uV, which is up to 1 dB on the 65.5 dB figure. At fast the pulse
 against gate changes of 95 to 140 uV. A pulse large enough to move
 a regulated ``vddi`` would move the unregulated one at slow by tens of mV, so the
 calibration still needs a form that holds at both ends. This is not fixed.
+
+Settling bench on the extracted int1
+------------------------------------
+
+``int1_settle`` first printed the current into ``vddi`` from the feed and pass devices'
+drain currents. The extracted netlist has no device names, so those reads failed there, and
+signoff voided all three extracted runs because the print rested on them (``signoff run
+signoff/int1.toml``, commit 9fe830a). The bench now feeds int1 through its own 0 V source and
+prints int1's whole supply current, averaged over the clock before the step, which every
+netlist has. That current holds the pair together with int1's bias branches and floor
+amplifier.
