@@ -205,6 +205,13 @@ stimulus without the stretch, run folders ``build/g2_CORNER`` and ``build/i2_COR
 user time of ``signoff sim`` at one corner with no samples. The figures are a new
 measurement, so they are not held to the 0.2 dB bound. ``int1_settle`` at commit 9fe830a
 took 92.2, 81.0 and 81.0 s and read 185.09, 99.34 and 55.83 ns, the same as the staged deck.
+With int1 fed through its own 0 V source (commit ee3be6f, ``build/s4_CORNER``) it
+read 185.16, 99.32 and 55.80 ns in 99.5, 113.1 and 106.2 s.
+
+At slow with four mismatch samples (``signoff sim ... --samples 4``), the five
+``int1_gain`` runs of commit 5e1eca9 took 828 s of user time in all (``build/mm4_gain``), about
+166 s each, and the five ``int1_settle`` runs of commit 9fe830a took 521 s
+(``build/mm4_settle``), about 104 s each.
 
 The stretch was not shortened. At slow, 4 us leaves a ``vddi`` change of 75 uV between the
 centre and the low end, and with the 0.8 us recovery a 3 us stretch would leave about three

@@ -20,6 +20,22 @@ sensitivity alone. The integration phase of each read clock is now 4 us longer. 
 two readings of the same circuit is either an error of the correction in the short phase or
 booster loops that are still settling at 240 ns, and these runs do not tell them apart.
 
+The same benches on the schematic and on the extracted int1 read:
+
+====================  =======  =========  =========  ==================================
+Figure                Corner   Schematic  Extracted  Runs
+====================  =======  =========  =========  ==================================
+``int1_gain.min_db``  typical  66.22 dB   65.49 dB   commit 5e1eca9, ``build/g3_CORNER``
+``int1_gain.min_db``  slow     74.50 dB   73.13 dB   and ``build/signoff/int1``
+``int1_gain.min_db``  fast     60.87 dB   60.74 dB
+``int1_settle.t_ns``  typical  99.32 ns   120.40 ns  commit ee3be6f, ``build/s4_CORNER``
+``int1_settle.t_ns``  slow     185.16 ns  252.31 ns  and ``build/x4_CORNER``
+``int1_settle.t_ns``  fast     55.80 ns   68.65 ns
+====================  =======  =========  =========  ==================================
+
+With the old reading the extracted int1 read 61.5, 56.0 and 56.4 dB. The settling times did
+not change, and the extracted run at slow still misses its 220 ns row.
+
 The first cut also stopped at typical, because it required the pulse to move ``vddi`` by
 1 mV and the floor regulator holds it to 0.12 mV there. The pulse now has to move ``vddi``
 by at least the change that it corrects, which it does at every corner.
