@@ -56,14 +56,17 @@ rinn inn_source inn 1k
 vd d 0 pwl(0 {vdd} 16099n {vdd} 16100n 0)
 vdb db 0 pwl(0 0 16099n 0 16100n {vdd})
 
+* int1's own supply pin, for its current
+vsupply_int1 vdd vdd_int1 0
+
 * integrator under test, loaded by int2, power-on preset off
-xint1 inp inn x1p x1n refp refn vcm d db p1 p1b p1a p1ab p2 p2b p2a p2ab 0 vbp vbn vdd 0 int1
+xint1 inp inn x1p x1n refp refn vcm d db p1 p1b p1a p1ab p2 p2b p2a p2ab 0 vbp vbn vdd_int1 0 int1
 xint2 x1p x1n x2p x2n refp refn vcm d db p1 p1b p1a p1ab p2 p2b p2a p2ab vbp vbn vdd 0 int2
 cload_p x2p 0 20f
 cload_n x2n 0 20f
 
 .control
-save v(x1p) v(x1n) v(xint1.gp) v(xint1.gn) v(xint1.vddi) v(p2) v(vdd)
+save v(x1p) v(x1n) v(xint1.gp) v(xint1.gn) v(xint1.vddi) v(p2) v(vdd) i(vsupply_int1)
 
 * hold at loose tolerance, then tighten for the step clock
 * The hold runs at reltol 1e-4, and from clock 32 on, which holds the step, at reltol 1e-6 and vntol 1 nV.
@@ -113,6 +116,21 @@ meas tran supply_final avg v(xint1.vddi) from=19.3u to=19.5u
 let supply_error = abs(v(xint1.vddi) - supply_final)
 let supply_settled = -1e30
 meas tran supply_settled when supply_error=1m cross=last
+let supply_200 = -1e30
+let t_200 = step_start + 200n
+meas tran supply_200 find v(xint1.vddi) at=$&t_200
+if supply_200 < -1e29
+  let failed = 1
+end
+
+* int1's supply current over the clock before the step
+* The current is read at int1's own supply pin rather than at its feed and pass devices, because an extracted netlist has no device names.
+let supply_current = -1e30
+let t_clock = step_start - 500n
+meas tran supply_current avg i(vsupply_int1) from=$&t_clock to=$&step_start
+if supply_current < -1e29
+  let failed = 1
+end
 
 * autozero error at the end of the last sampling phase
 let autozero_p = -1e30
@@ -145,6 +163,11 @@ if failed = 0
   echo "vddi_before = $&supply_before"
   echo "vddi_final = $&supply_final"
   echo "vddi_droop_mv = $&droop_mv"
+  let error_200_mv = (supply_200 - supply_final) * 1e3
+  echo "vddi_200ns = $&supply_200"
+  echo "vddi_error_200ns_mv = $&error_200_mv"
+  let supply_ua = abs(supply_current) * 1e6
+  echo "int1_supply_ua = $&supply_ua"
   let autozero_error_p_uv = (gate_p - autozero_p) * 1e6
   let autozero_error_n_uv = (gate_n - autozero_n) * 1e6
   echo "autozero_error_p_uv = $&autozero_error_p_uv"
