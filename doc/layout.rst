@@ -151,7 +151,7 @@ gate offset of the quiet clock, which that bench subtracts from a deviation of a
 grows five times with the wiring.
 
 With the gain bench that reads each step end against a centre clock in a stretched
-integration phase (the deck of commit 9fe830a on its development branch), the same
+integration phase (the deck of commit 9fe830a), the same
 extracted int1 at slow reads 73.1 dB against 74.5 dB for the schematic
 (``signoff sim signoff/int1.toml int1_gain --corner slow --samples 0``). Most of the 5 dB
 was therefore the reading, and about 1.4 dB is left for the wiring. Separating the halves'
