@@ -154,7 +154,9 @@ With the gain bench that reads each step end against a centre clock in a stretch
 integration phase (the deck of commit 9fe830a), the same
 extracted int1 at slow reads 73.1 dB against 74.5 dB for the schematic
 (``signoff sim signoff/int1.toml int1_gain --corner slow --samples 0``). Most of the 5 dB
-was therefore the reading, and about 1.4 dB is left for the wiring. Separating the halves'
+was therefore the reading, and about 1.4 dB is left for the wiring. With that bench
+``signoff run signoff/int1.toml`` at commit 5e1eca9 read 65.5, 73.1 and 60.7 dB on the
+extracted int1 at typical, slow and fast, against 66.2, 74.5 and 60.9 dB on the schematic. Separating the halves'
 signal routes in the channel, or a grounded shield between them, is the layout change that
 this points to. It has not been drawn yet.
 
