@@ -1113,3 +1113,112 @@ Input CM          density   cm1 (V)   cm2 (V)
 
 int1's output common mode moves by 0.99 times the input common mode, and int2's by less than
 1 mV. The density holds at both ends.
+
+Regulated pair supply
+---------------------
+
+The regulated pair supply of both integrators is kept in
+``design/next/regulated_pair_supply.patch`` and is not in the cells yet, because
+``layout/int1.py`` does not draw its devices (so int1's LVS would fail) and ``modulator_dc``
+and ``startup`` were not run on it at slow and fast. The notes below describe that patch.
+
+Mirror ratios drawn by width
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first regulator took its feed, tail and sink currents from ``vbn`` through devices drawn
+wider than the 1 um bias diode (5.5 um, 12 um in two fingers). In a harness of int1, int2 and
+the comparator at typical these carried about 1.39 times their intended share, and the hot
+share (a 15 um device) was 2.5 times its estimate. The harness drew 177 uA from the supply
+against 101.5 uA for the second cut, and vddi sat at 0.96 V at typical and 0.985 V at fast.
+The cause is the narrow-width effect of the 1 um diode against the wider copies. Every copy of
+``vbn`` is now drawn in 1 um fingers, the fixed share was cut to four fingers, the hot device
+to 12 um, and the separate NMOS sum branch was replaced by fixed and hot sinks in parallel.
+The same harness then drew 140.9 uA, with vddi at 0.916 V (typical) and 0.915 V (fast).
+
+Load regulation
+~~~~~~~~~~~~~~~
+
+The single-stage error amplifier drives the pass diode with its whole gm, so its output
+conductance is 40 gm, about 3.7 mS at typical in the harness (a 60 uA step moved vddi by
+16 mV). The pass diode's current moves from about 1.2 uA at the typical load to 3.8 uA at the
+fast load, and the pair's offset moves by that change over gm, so vddi sits about 14 mV above
+its set point at typical and 9 mV below it at fast. The 10 mV hold from no load to the full fast
+load needs about 15 mS, or roughly 30 uA of tail current, which the 200 uW power row does not
+leave room for. It is not met.
+
+Common-mode loop at slow
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+With a fixed share of four ``vbn`` fingers (about 4.6 uA), int1's pair at slow ran at about
+12 uA per inverter instead of the 4 uA that the old feed gave, and stability_main read
+47.4 deg at slow (int1's common-mode kick in the integration phase, overshoot 0.208) against
+63.1 deg for the second cut. Copies of that stability deck read 49.9 deg with three fingers,
+55.7 deg with two, and 47.3 and 47.5 deg with the booster currents halved and doubled, so the
+margin follows the pair current at slow and not the boosters. With two fingers of 5 um
+(about 1.8 uA) the bench read 58.1 deg with vddi at 0.970 V, and int1_settle 152.8 ns. The
+fixed share is now two fingers of 7 um (about 1.3 uA), which puts the pair near the second
+cut's 4 uA at slow. The cause, a common-mode crossover that rises with the pair's gm faster
+than the cascode and booster poles at ss, -40 C, was not traced further. The hot share
+carries the typical and fast currents.
+
+int2 gain at slow
+~~~~~~~~~~~~~~~~~
+
+int2 first took the same smaller fixed share as int1, and int2_gain read 52.7 dB at slow
+(74.9 dB with four fingers). int2's inverter is the size of the replica, so at slow it ran
+near 1.3 uA, where its gain falls. int2 keeps four 4 um fingers, and its slow common-mode
+margin stays at 72 deg.
+
+Figures
+~~~~~~~
+
+Schematic, ``signoff sim`` with ``--samples 0`` on the cells of the patch, with the gain
+benches of commit 04327f9 (the reading against the quiet clock, before the centre-clock
+reading). The int1 figures at typical and fast and the int1_settle figure at slow were run
+on an earlier state of the patch whose int1 is the same and whose int2 took a smaller feed
+share, and int2_gain at typical and fast on a first state whose int2 has the same devices as
+the patch.
+
+============  ================  ============  ============  ============
+Row           Limit             Typical       Slow          Fast
+============  ================  ============  ============  ============
+int1_gain     at least 60 dB    65.7          64.1          61.3
+int1_settle   at most 220 ns    165.2         193.2         55.4
+int2_gain     at least 60 dB    67.4          74.9          61.8
+============  ================  ============  ============  ============
+
+===================  ================  ============  ============  ============
+Row                  Limit             Typical       Slow          Fast
+===================  ================  ============  ============  ============
+stability_main       at least 60 deg   72.2          62.4          67.5
+stability_booster    at least 45 deg   62.2          58.0          54.7
+stability_regulator  at least 60 deg   72.2          72.2          72.2
+===================  ================  ============  ============  ============
+
+The stability figures are on the cells of the patch. modulator_dc at typical on them gave a
+density of 0.75 and 140.4 uW, against 125.4 uW for the second cut, and startup found the loop started after 10 clocks at typical
+and 11 at slow. int1_settle with four mismatch samples at slow read 177.0, 181.1, 173.4 and
+172.2 ns (193.3 ns without mismatch). Both regulator kicks read
+an overshoot below the 0.005 floor of ``benches/ringing.py`` at every corner.
+
+vddi of int1 in the int1_gain runs is 0.858 V (typical), 0.957 V (slow) and 0.894 V (fast).
+A harness of int1, int2 and the comparator with the inputs at 0.45 V, run on the cells
+of the patch, gave the following at the end of a 3.9 us run.
+
+===========  ==========  ==========  ===========  ==================  ==========  ===========  ==================
+Corner       int1 vset   int1 vddi   int1 pass    int1 pair per half  int2 vddi   int2 pass    int2 pair per half
+===========  ==========  ==========  ===========  ==================  ==========  ===========  ==================
+typical      0.837 V     0.857 V     30.2 uA      11.4 and 10.2 uA    0.911 V     17.1 uA      4.7 uA
+slow         0.941 V     0.956 V     14.7 uA      5.4 and 4.3 uA      1.013 V     9.6 uA       2.3 uA
+fast         0.896 V     0.893 V     133.9 uA     49.3 and 47.8 uA    0.909 V     54.7 uA      14.9 uA
+===========  ==========  ==========  ===========  ==================  ==========  ===========  ==================
+
+int1's vddi sits 20 mV above its set point at typical and 15 mV at slow, because its pass sink
+(2 uA) was sized for the larger typical load of the four-finger share. Halving it would move
+both offsets toward zero and has not been run.
+
+The headroom table (``doc/headroom.rst``) is made from the device tables and under-reads the
+hot share against the circuit (0.9 uA against about 2 uA at typical in simulation), because
+the tables hold the device at a third of vdd and 4 um in two fingers. It is open at typical
+on the PMOS side and at both ff, 85 C rows on both sides; the 50 mV there needs wider inputs
+and cascodes or the n-well bias, which are not in this change.
