@@ -290,3 +290,108 @@ its plan was worked through the same way before it was kept.
      - ``int1_settle`` and ``int1_gain`` at typical and slow (``doc/design_notes.rst``;
        made). The block benches tie ``preset`` low, and ``modulator_dc`` and ``startup`` run
        the block itself (CI).
+
+Review of the second cut and of the regulated pair supply
+---------------------------------------------------------
+
+The second cut met every transistor row at three corners except noise, and missed both
+mismatch rows and int1's extracted rows at slow. The findings below come from that cut and
+from a review of the revised pair supply. The regulated supply is kept in
+``design/next/regulated_pair_supply.patch`` and is not in the cells yet, so the rows that
+name it were run on a copy of the cells with the patch applied. "CI" means the clean-clone
+sign-off run named in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run, and its state
+   * - R21
+     - At typical the fixed 0.90 V floor, not the feed, sets the pair current, which grows
+       with device width (int1 scaled by three drew 285 uW).
+     - blocker
+     - vddi regulated to a replica set point fed at 1/N of the pair current, with a current
+       share that rises at the hot, fast end. Built in the patch, not in the cells.
+     - The patch's headroom table prints which share holds and the pair current (made, open
+       at typical on the PMOS side and at both ff, 85 C rows). ``modulator_dc`` at typical on
+       the patch read 140.4 uW. The cells in CI still run on the fed supply and floor.
+   * - R22
+     - At slow vddi recovers from a full-scale step's 3.9 mV droop over about 0.6 us, so 15 of
+       30 mismatch runs settle late.
+     - major
+     - The regulated vddi. Not in the cells.
+     - ``int1_settle`` prints vddi 200 ns after the step (CI). Four mismatch samples at slow
+       read 167 to 476 ns with vddi 3.3 mV low at 200 ns on the cells, and 172 to 181 ns on the
+       patch. int1_settle_mismatch is in ``signoff/pending``.
+   * - R23
+     - The floor amplifier's low gain lets vddi sag to 0.888 V at fast.
+     - major
+     - Regulator gain that holds vddi within 10 mV from no load to the full fast load.
+     - Not met by the patch, whose vddi sits 20 mV above its set point at typical and 9 mV
+       below it at fast (about 3.6 mS). ``int1_gain`` prints vddi and each VDS against VDsat
+       (CI). The ff, 85 C, 1.08 V crossing was not run.
+   * - R24
+     - Drain targets and booster currents set by devices of 1 to 3 times the minimum area.
+     - major
+     - Every such device at least 16 times the minimum gate area. Built in the patch.
+     - ``int1_gain`` prints ``vtn``, ``vtp``, ``vbb_n``, ``vbb_p``, ``vgn`` and ``vgp`` in
+       every mismatch run (CI, on the cells without the patch: 30 runs at slow, 69.5 to 76.1
+       dB, row met).
+   * - R25
+     - The noise estimate counted the CMFB reset and the inverter's gate capacitance nowhere
+       and the autozero-phase inverter noise twice.
+     - blocker
+     - Each term counted once, and the budget sizes (Cs1 3 pF, g = 1.5).
+     - ``noise`` prints each term (CI). The corrected estimate of the second cut, 18.3, 17.4
+       and 19.2 uVrms, stands beside the old one in ``doc/design_notes.rst``. A copy with the
+       budget sizes read 9.3, 8.8 and 9.7 uVrms but settled in 1248 ns at slow without the
+       regulated supply. The noise row is in ``signoff/pending``.
+   * - R26
+     - The gain bench's trip estimate and quiet-clock offset biased every reading and gave
+       0 dB in six mismatch runs.
+     - major
+     - Each step end is read against a centre clock at the end of an integration phase
+       stretched so that vddi has settled, and a reading on the wrong side of its trip point
+       prints no figure.
+     - ``int1_gain`` and ``int2_gain`` at three corners and int1_gain_mismatch at slow, each
+       gain printed with its supply term (CI). The same reading in 240 ns phases gave 68.0 dB
+       at slow against 74.5 dB, and these runs do not tell whether the difference is the
+       supply correction or booster loops still settling (``doc/design_notes.rst``).
+   * - R27
+     - Extraction cost 5.0 to 5.4 dB at every corner.
+     - blocker
+     - The cause found node by node.
+     - ``doc/layout.rst``, "Where the extraction loss goes" (made): the loss is the wiring on
+       the signal nets, about 3 dB of it coupling between the halves, and most of the 5 dB was
+       the old reading. With the centre-clock reading the extracted int1 meets its gain row at
+       three corners (CI). The separated routes and the 50 mV headroom are not drawn or closed.
+   * - R28
+     - An NMOS-input amplifier loaded from vdd has no room for inputs at 0.89 to 1.02 V.
+     - major
+     - Both inputs shifted down by matched NMOS followers from ``ibias``. Built in the patch.
+     - The patch's headroom table lists the amplifier's devices, and its stability bench reads
+       the regulator kick at three corners (72.2 degrees, overshoot under the bench's floor).
+       The ff, 85 C, 1.08 V crossing was not run.
+   * - R29
+     - The settling budget started from the schematic, not the extracted figure.
+     - major
+     - Budget from the extracted figure, about 1.6 times the gm at slow.
+     - ``int1_settle`` on the extracted int1 at slow (CI, 252 ns, in ``signoff/pending``). The
+       pair current has not been raised.
+   * - R30
+     - The sampling term was labelled as both phases, and the extracted summing-node wiring
+       raises the noise gain.
+     - minor
+     - Labels corrected, margin stated.
+     - ``noise`` labels each term with its phase (CI). The noise bench runs on the schematic
+       only.
+   * - R31
+     - A full-scale step draws 1.7 to 1.8 pC from vddi; 3 mS leaves 0.43 mV at 200 ns.
+     - minor
+     - At least 4 mS at the weakest corner, or 300 pF of decoupling.
+     - Not met by the patch (about 3.6 mS at typical). ``int1_settle`` prints vddi at 200 ns
+       after the step (CI).
