@@ -22,7 +22,7 @@ setup: $(STAMP)
 
 # run the whole modulator at typical and print its density and power
 modulator: $(STAMP)
-	@echo "modulator_dc at typical runs for about 25 minutes on one core and prints nothing until it ends;"
+	@echo "modulator_dc at typical runs for about 15 minutes on one core and prints nothing until it ends;"
 	@echo "ngspice's log grows in build/signoff/barim/spec/modulator_dc/typical/run.log"
 	$(SIGNOFF) sim $(CONFIG) modulator_dc --corner typical --samples 0
 

@@ -95,57 +95,60 @@ column and in ``README.md``.
      - Run
    * - SNDR, 4 kHz band
      - -6 dBFS sine at 1.04 kHz, 2^15 clocks
-     - 79.8 dB typical, 82.7 dB slow, 78.6 dB fast (limit 80 dB)
+     - 80.1 dB typical, 83.5 dB slow, 78.9 dB fast (limit 80 dB)
      - model
-     - clean-clone sign-off run of e33a1b3
+     - clean-clone sign-off run of c1aa0de
    * - In-band input-referred noise
      - 85 C, estimate from .noise and kT/C
-     - 19.0 uVrms typical, 18.1 slow, 19.9 fast (limit 12)
+     - 18.3 uVrms typical, 17.4 slow, 19.2 fast (limit 12)
      - schematic
-     - clean-clone sign-off run of e33a1b3
+     - clean-clone sign-off run of c1aa0de
    * - In-band noise at the corner's own temperature
      - typical 27 C, slow -40 C, fast 85 C
-     - 17.6, 12.3, 19.9 uVrms
+     - 17.1, 11.8, 19.2 uVrms
      - schematic
-     - the ``model`` bench of the clean-clone sign-off run of e33a1b3
+     - the ``model`` bench of the clean-clone sign-off run of c1aa0de
    * - Ones density at half-scale DC
      - 0.25 V differential, 128 clocks after 16
      - 0.75 at every corner (limit 0.73 to 0.77)
      - schematic
-     - clean-clone sign-off run of e33a1b3
+     - clean-clone sign-off run of c1aa0de
    * - Model against transistors, density
      - the same DC input and window
      - 0 at every corner (limit 0.02)
      - model and schematic
-     - clean-clone sign-off run of e33a1b3
+     - clean-clone sign-off run of c1aa0de
    * - Supply power
      - typical, running at half-scale DC
      - 125.4 uW (limit 200 uW)
      - schematic
-     - clean-clone sign-off run of e33a1b3
+     - clean-clone sign-off run of c1aa0de
    * - Start-up
      - from a supply ramp, clock running
      - 15 clocks at slow, 10 at typical and fast (limit 16)
      - schematic
-     - clean-clone sign-off run of e33a1b3
+     - clean-clone sign-off run of c1aa0de
    * - int1 inverter DC gain
      - 0.3 Vpp per side, worst half
-     - 66.6 dB typical, 61.3 dB slow, 61.7 dB fast (limit 60 dB)
+     - 66.2 dB typical, 74.5 dB slow, 60.9 dB fast (limit 60 dB)
      - schematic
-     - clean-clone sign-off run of e33a1b3
+     - clean-clone sign-off run of c1aa0de
    * - int1 settling to 0.01%
      - full-scale step
-     - 99.3 ns typical, 185.1 ns slow, 55.8 ns fast (limit 220 ns)
+     - 99.3 ns typical, 185.2 ns slow, 55.8 ns fast (limit 220 ns)
      - schematic
-     - clean-clone sign-off run of e33a1b3
+     - clean-clone sign-off run of c1aa0de
    * - int2 inverter DC gain
      - 0.3 Vpp per side, worst half
-     - 67.6 dB typical, 69.2 dB slow, 62.0 dB fast (limit 60 dB)
+     - 68.1 dB typical, 74.1 dB slow, 62.1 dB fast (limit 60 dB)
      - schematic
-     - clean-clone sign-off run of e33a1b3
+     - clean-clone sign-off run of c1aa0de
 
-int1's rows on the extracted layout are not met at slow yet, and the noise estimate misses its
-limit at every corner. ``signoff/pending`` lists every figure that is not met, with its best
+int1's settling on the extracted layout is not met at slow yet (253.0 ns), the noise estimate
+misses its limit at every corner, and the SNDR misses at fast. The gains are read against a
+centre clock at the end of an integration phase stretched by 4 us, so that the pair supply has
+recovered from the steps. On the extracted int1 the gain reads 65.5 dB at typical, 73.1 dB at
+slow and 60.7 dB at fast (the same run). ``signoff/pending`` lists every figure that is not met, with its best
 value.
 
 The plots below are drawn by ``model/plots.py`` (``make plots``) from the model with the
@@ -223,22 +226,22 @@ derate at the slow and fast Liberty.
      - Run
    * - Bench failures, 40 words
      - 0
-     - clean-clone sign-off run of e33a1b3
+     - clean-clone sign-off run of c1aa0de
    * - Unknown output bits after reset
      - 0
-     - clean-clone sign-off run of e33a1b3
+     - clean-clone sign-off run of c1aa0de
    * - Routing violations
      - 0
-     - clean-clone sign-off run of e33a1b3
+     - clean-clone sign-off run of c1aa0de
    * - Worst slack, slow, 5% derate
      - 0.41 ns (hold)
-     - clean-clone sign-off run of e33a1b3
+     - clean-clone sign-off run of c1aa0de
    * - Worst slack, fast, 5% derate
      - 0.16 ns (hold)
-     - clean-clone sign-off run of e33a1b3
+     - clean-clone sign-off run of c1aa0de
    * - Standard cells, area
      - 1536 cells, 20,940 um2
-     - clean-clone sign-off run of e33a1b3
+     - clean-clone sign-off run of c1aa0de
 
 Both corners are timed on the flow's one extracted SPEF, since the platform gives one set of
 wire parasitics.

@@ -113,19 +113,19 @@ does: ``vtn`` is 0.168 V rather than 0.112 V, and each stacked device of int1 si
 Results
 ~~~~~~~
 
-These are schematic figures, each from ``signoff sim signoff/barim.toml BENCH --corner CORNER
---samples 0`` on the commits that the README's results table names. int1's schematic has no
-estimated wire loads since it was drawn. The block benches start from a discharged supply ramp
-and hold 32 clocks before they measure (``doc/design_notes.rst``).
+These are schematic figures from the clean-clone sign-off run of commit c1aa0de (README).
+int1's schematic has no estimated wire loads since it was drawn. The block benches start from a
+discharged supply ramp and hold 32 clocks before they measure, and the gain benches stretch the
+integration phase of each read clock by 4 us (``doc/design_notes.rst``).
 
 =====================================  =========  =========  =========  ===============
 Figure                                 typical    slow       fast       Limit
 =====================================  =========  =========  =========  ===============
-``int1_gain.min_db``                   66.5 dB    61.4 dB    61.8 dB    at least 60 dB
-``int1_settle.t_ns``                   99.1 ns    184.6 ns   55.7 ns    at most 220 ns
-``int2_gain.min_db``                   67.6 dB    69.2 dB    62.0 dB    at least 60 dB
-``stability.main_pm_deg``              72.2 deg   63.0 deg   67.8 deg   at least 60 deg
-``stability.booster_pm_deg``           58.3 deg   60.2 deg   50.3 deg   at least 45 deg
+``int1_gain.min_db``                   66.2 dB    74.5 dB    60.9 dB    at least 60 dB
+``int1_settle.t_ns``                   99.3 ns    185.2 ns   55.8 ns    at most 220 ns
+``int2_gain.min_db``                   68.1 dB    74.1 dB    62.1 dB    at least 60 dB
+``stability.main_pm_deg``              72.2 deg   63.1 deg   67.8 deg   at least 60 deg
+``stability.booster_pm_deg``           58.1 deg   60.1 deg   50.1 deg   at least 45 deg
 ``stability.regulator_pm_deg``         72.2 deg   72.2 deg   72.2 deg   at least 60 deg
 =====================================  =========  =========  =========  ===============
 

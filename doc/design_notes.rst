@@ -1222,3 +1222,13 @@ hot share against the circuit (0.9 uA against about 2 uA at typical in simulatio
 the tables hold the device at a third of vdd and 4 um in two fingers. It is open at typical
 on the PMOS side and at both ff, 85 C rows on both sides; the 50 mV there needs wider inputs
 and cascodes or the n-well bias, which are not in this change.
+
+CPU time of the CI run
+----------------------
+
+``.ci/run`` printed its CPU total as ``$(times | tail -n 1)``. A command substitution runs in a
+subshell, whose children are none of the runs, so the clean-clone sign-off run of commit
+c1aa0de printed 0m0.000s for both user and system time. ``.ci/run`` now writes ``times`` to
+``build/ci_times.txt`` from its own shell and prints the children's line from there. A shell that
+waited for a one-second ``yes`` printed 0.575 s of user and 0.432 s of system time with the new
+form and 0 with the old one.
