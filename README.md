@@ -102,7 +102,11 @@ thread beside the other runs: `modulator_dc` 16.4, 16.0 and 15.3 minutes at typi
 fast, `startup` 6.5, 6.2 and 6.4 minutes, and `agreement` (which simulates the block benches
 and the `modulator_dc` deck itself) 21.0, 20.4 and 20.5 minutes. `make modulator` therefore
 takes about 15 minutes. That run printed no CPU total, because `.ci/run` read `times` in a
-subshell, which has no children. CPU_TOTAL
+subshell, which has no children. A second clean-clone run of commit 3b95df1, which fixes that and changes
+nothing else that CI runs, gave the same schematic and model figures and extracted int1 figures within 0.4 ns and
+0.02 dB (253.0 against 252.7 ns at slow) in 55 minutes of wall time (3299 s), and
+printed 345.2 CPU-minutes of user and 1.3 of system time, the sum over every run that signoff
+made, against the 240 CPU-minutes that would keep CI within its 120-minute limit on two cores.
 The 31 `int1_gain` runs of the mismatch row at slow took 95.8 CPU-minutes in a `signoff sim`
 run of their own, so the gain bench's stretched phases make it the largest single cost.
 
