@@ -8,13 +8,15 @@
 .include ../cells/booster_p.spice
 .include ../cells/bias.spice
 .include ../cells/cinv.spice
+.include ../cells/phases.spice
+.include ../cells/por.spice
 .include ../cells/int1.spice
 .include ../cells/int2.spice
 
 .param vdd=1.2
 .options method=gear reltol=1e-4
-* The run ends with clock 37, at c37 + 500n + stretch.
-.tran 1n 35u uic
+* The run ends after the autozero of clock 37, which starts at c37 = 18.5 us + 4 stretch. The step may grow to 5 ns between edges.
+.tran 1n {c37+300n} 0 5n uic
 
 * supply and bias
 * Ramp the supply from a discharged start, with no operating point, so no held node starts where a fallback left it.
@@ -33,250 +35,144 @@ vvcm vcm_source 0 0.3
 rvcm vcm_source vcm 50
 cvcm vcm 0 10p
 
-* phases, 2 MHz, p1 while the clock is high
-* Clocks 31, 33, 35 and 37 each have p2 longer by stretch, so vddi has recovered from the steps by their readings and the supply term stays small. At slow it recovers with a time constant near 0.8 us.
-.param stretch=4u
-.param c31=15.5u c32={c31+500n+stretch} c33={c32+500n} c34={c33+500n+stretch} c35={c34+500n} c36={c35+500n+stretch} c37={c36+500n}
-.csparam stretch={stretch}
-.csparam c31={c31}
+* clock through 100 Ohm, 2 MHz, p1 while it is high
+* Clocks 1 to 24 hold, clocks 26, 28, 30 and 32 are read, and clocks 33 to 37 calibrate the supply term. Each read clock's low time is longer by stretch, so the gate and the output have settled at its end of p2.
+.param stretch=500n
+.param c25=12.5u c26={c25+500n} c27={c26+500n+stretch} c28={c27+500n} c29={c28+500n+stretch}
+.param c30={c29+500n} c31={c30+500n+stretch} c32={c31+500n} c33={c32+500n+stretch} c34={c33+500n} c35={c34+500n} c36={c35+500n} c37={c36+500n}
+.csparam vdd={vdd}
+.csparam c26={c26}
+.csparam c28={c28}
+.csparam c30={c30}
+.csparam c32={c32}
 .csparam c33={c33}
+.csparam c34={c34}
 .csparam c35={c35}
+.csparam c36={c36}
 .csparam c37={c37}
-vp1 p1 p1_hold pwl(0 0 {c31+5n} 0 {c31+6n} {vdd} {c31+245n} {vdd} {c31+246n} 0 {c32+5n} 0 {c32+6n} {vdd} {c32+245n} {vdd} {c32+246n} 0 {c33+5n} 0 {c33+6n} {vdd} {c33+245n} {vdd} {c33+246n} 0 {c34+5n} 0 {c34+6n} {vdd} {c34+245n} {vdd} {c34+246n} 0 {c35+5n} 0 {c35+6n} {vdd} {c35+245n} {vdd} {c35+246n} 0 {c36+5n} 0 {c36+6n} {vdd} {c36+245n} {vdd} {c36+246n} 0 {c37+5n} 0 {c37+6n} {vdd} {c37+245n} {vdd} {c37+246n} 0)
-vp1_hold p1_hold 0 pulse(0 {vdd} 5n 1n 1n 239n 500n 31)
-vp1b p1b p1b_hold pwl(0 0 {c31+5n} 0 {c31+6n} {-vdd} {c31+245n} {-vdd} {c31+246n} 0 {c32+5n} 0 {c32+6n} {-vdd} {c32+245n} {-vdd} {c32+246n} 0 {c33+5n} 0 {c33+6n} {-vdd} {c33+245n} {-vdd} {c33+246n} 0 {c34+5n} 0 {c34+6n} {-vdd} {c34+245n} {-vdd} {c34+246n} 0 {c35+5n} 0 {c35+6n} {-vdd} {c35+245n} {-vdd} {c35+246n} 0 {c36+5n} 0 {c36+6n} {-vdd} {c36+245n} {-vdd} {c36+246n} 0 {c37+5n} 0 {c37+6n} {-vdd} {c37+245n} {-vdd} {c37+246n} 0)
-vp1b_hold p1b_hold 0 pulse({vdd} 0 5n 1n 1n 239n 500n 31)
-vp1a p1a p1a_hold pwl(0 0 {c31+5n} 0 {c31+6n} {vdd} {c31+242n} {vdd} {c31+243n} 0 {c32+5n} 0 {c32+6n} {vdd} {c32+242n} {vdd} {c32+243n} 0 {c33+5n} 0 {c33+6n} {vdd} {c33+242n} {vdd} {c33+243n} 0 {c34+5n} 0 {c34+6n} {vdd} {c34+242n} {vdd} {c34+243n} 0 {c35+5n} 0 {c35+6n} {vdd} {c35+242n} {vdd} {c35+243n} 0 {c36+5n} 0 {c36+6n} {vdd} {c36+242n} {vdd} {c36+243n} 0 {c37+5n} 0 {c37+6n} {vdd} {c37+242n} {vdd} {c37+243n} 0)
-vp1a_hold p1a_hold 0 pulse(0 {vdd} 5n 1n 1n 236n 500n 31)
-vp1ab p1ab p1ab_hold pwl(0 0 {c31+5n} 0 {c31+6n} {-vdd} {c31+242n} {-vdd} {c31+243n} 0 {c32+5n} 0 {c32+6n} {-vdd} {c32+242n} {-vdd} {c32+243n} 0 {c33+5n} 0 {c33+6n} {-vdd} {c33+242n} {-vdd} {c33+243n} 0 {c34+5n} 0 {c34+6n} {-vdd} {c34+242n} {-vdd} {c34+243n} 0 {c35+5n} 0 {c35+6n} {-vdd} {c35+242n} {-vdd} {c35+243n} 0 {c36+5n} 0 {c36+6n} {-vdd} {c36+242n} {-vdd} {c36+243n} 0 {c37+5n} 0 {c37+6n} {-vdd} {c37+242n} {-vdd} {c37+243n} 0)
-vp1ab_hold p1ab_hold 0 pulse({vdd} 0 5n 1n 1n 236n 500n 31)
-vp2 p2 p2_hold pwl(0 0 {c31+255n} 0 {c31+256n} {vdd} {c31+495n+stretch} {vdd} {c31+496n+stretch} 0 {c32+255n} 0 {c32+256n} {vdd} {c32+495n} {vdd} {c32+496n} 0 {c33+255n} 0 {c33+256n} {vdd} {c33+495n+stretch} {vdd} {c33+496n+stretch} 0 {c34+255n} 0 {c34+256n} {vdd} {c34+495n} {vdd} {c34+496n} 0 {c35+255n} 0 {c35+256n} {vdd} {c35+495n+stretch} {vdd} {c35+496n+stretch} 0 {c36+255n} 0 {c36+256n} {vdd} {c36+495n} {vdd} {c36+496n} 0 {c37+255n} 0 {c37+256n} {vdd} {c37+495n+stretch} {vdd} {c37+496n+stretch} 0)
-vp2_hold p2_hold 0 pulse(0 {vdd} 255n 1n 1n 239n 500n 31)
-vp2b p2b p2b_hold pwl(0 0 {c31+255n} 0 {c31+256n} {-vdd} {c31+495n+stretch} {-vdd} {c31+496n+stretch} 0 {c32+255n} 0 {c32+256n} {-vdd} {c32+495n} {-vdd} {c32+496n} 0 {c33+255n} 0 {c33+256n} {-vdd} {c33+495n+stretch} {-vdd} {c33+496n+stretch} 0 {c34+255n} 0 {c34+256n} {-vdd} {c34+495n} {-vdd} {c34+496n} 0 {c35+255n} 0 {c35+256n} {-vdd} {c35+495n+stretch} {-vdd} {c35+496n+stretch} 0 {c36+255n} 0 {c36+256n} {-vdd} {c36+495n} {-vdd} {c36+496n} 0 {c37+255n} 0 {c37+256n} {-vdd} {c37+495n+stretch} {-vdd} {c37+496n+stretch} 0)
-vp2b_hold p2b_hold 0 pulse({vdd} 0 255n 1n 1n 239n 500n 31)
-vp2a p2a p2a_hold pwl(0 0 {c31+255n} 0 {c31+256n} {vdd} {c31+492n+stretch} {vdd} {c31+493n+stretch} 0 {c32+255n} 0 {c32+256n} {vdd} {c32+492n} {vdd} {c32+493n} 0 {c33+255n} 0 {c33+256n} {vdd} {c33+492n+stretch} {vdd} {c33+493n+stretch} 0 {c34+255n} 0 {c34+256n} {vdd} {c34+492n} {vdd} {c34+493n} 0 {c35+255n} 0 {c35+256n} {vdd} {c35+492n+stretch} {vdd} {c35+493n+stretch} 0 {c36+255n} 0 {c36+256n} {vdd} {c36+492n} {vdd} {c36+493n} 0 {c37+255n} 0 {c37+256n} {vdd} {c37+492n+stretch} {vdd} {c37+493n+stretch} 0)
-vp2a_hold p2a_hold 0 pulse(0 {vdd} 255n 1n 1n 236n 500n 31)
-vp2ab p2ab p2ab_hold pwl(0 0 {c31+255n} 0 {c31+256n} {-vdd} {c31+492n+stretch} {-vdd} {c31+493n+stretch} 0 {c32+255n} 0 {c32+256n} {-vdd} {c32+492n} {-vdd} {c32+493n} 0 {c33+255n} 0 {c33+256n} {-vdd} {c33+492n+stretch} {-vdd} {c33+493n+stretch} 0 {c34+255n} 0 {c34+256n} {-vdd} {c34+492n} {-vdd} {c34+493n} 0 {c35+255n} 0 {c35+256n} {-vdd} {c35+492n+stretch} {-vdd} {c35+493n+stretch} 0 {c36+255n} 0 {c36+256n} {-vdd} {c36+492n} {-vdd} {c36+493n} 0 {c37+255n} 0 {c37+256n} {-vdd} {c37+492n+stretch} {-vdd} {c37+493n+stretch} 0)
-vp2ab_hold p2ab_hold 0 pulse({vdd} 0 255n 1n 1n 236n 500n 31)
+vclock_hold clock_hold 0 pulse(0 {vdd} 505n 1n 1n 249n 500n 24)
+vclock clock_source clock_hold pwl(0 0 {c25+5n} 0 {c25+6n} {vdd} {c25+255n} {vdd} {c25+256n} 0 {c26+5n} 0 {c26+6n} {vdd} {c26+255n} {vdd} {c26+256n} 0 {c27+5n} 0 {c27+6n} {vdd} {c27+255n} {vdd} {c27+256n} 0 {c28+5n} 0 {c28+6n} {vdd} {c28+255n} {vdd} {c28+256n} 0 {c29+5n} 0 {c29+6n} {vdd} {c29+255n} {vdd} {c29+256n} 0 {c30+5n} 0 {c30+6n} {vdd} {c30+255n} {vdd} {c30+256n} 0 {c31+5n} 0 {c31+6n} {vdd} {c31+255n} {vdd} {c31+256n} 0 {c32+5n} 0 {c32+6n} {vdd} {c32+255n} {vdd} {c32+256n} 0 {c33+5n} 0 {c33+6n} {vdd} {c33+255n} {vdd} {c33+256n} 0 {c34+5n} 0 {c34+6n} {vdd} {c34+255n} {vdd} {c34+256n} 0 {c35+5n} 0 {c35+6n} {vdd} {c35+255n} {vdd} {c35+256n} 0 {c36+5n} 0 {c36+6n} {vdd} {c36+255n} {vdd} {c36+256n} 0 {c37+5n} 0 {c37+6n} {vdd} {c37+255n} {vdd} {c37+256n} 0)
+rclock clock_source clk 100
+xphases clk p1 p1b p1a p1ab p2 p2b p2a p2ab vdd 0 phases
 
-* charge steps, one clock each
-* Clocks 0 to 31 hold the state at the trip point while vddi and the boosters settle. Half P then moves by -0.1 and -0.05 V to its low end in clock 33, by +0.1 and +0.05 V back to the centre in clock 35, and by +0.1 and +0.05 V to its high end in clock 37.
+* power-on preset, which centres the state on the trip point
+xpor p1 p1b p2b preset vdd 0 por
+
+* charge steps, one a clock
+* The state is held at the centre until clock 24, with each input equal to the reference that its plate meets in p2. Half P then moves by -0.1 and -0.05 V to its low end in clock 26, by +0.1 and +0.05 V back to the centre in clock 28 and on to its high end in clock 30, and by -0.1 and -0.05 V back to the centre in clock 32.
+* Each step end is read against the mean of the two centre clocks, one reached from each end, so that their memories of the ends cancel.
 * The hold is long because each booster level shift closes only a third of its error per refresh, and the output common mode drifts until it has.
-vinp inp_source 0 pwl(0 0.7 {c32-2n} 0.7 {c32} 0.2 {c33-2n} 0.2 {c33} 0.45 {c34-2n} 0.45 {c34} 0.7 {c35-2n} 0.7 {c35} 0.45 {c36-2n} 0.45 {c36} 0.7 {c37-2n} 0.7 {c37} 0.45)
-vinn inn_source 0 pwl(0 0.2 {c32-2n} 0.2 {c32} 0.7 {c33-2n} 0.7 {c33} 0.45 {c34-2n} 0.45 {c34} 0.2 {c35-2n} 0.2 {c35} 0.45 {c36-2n} 0.45 {c36} 0.2 {c37-2n} 0.2 {c37} 0.45)
+vinp inp_source 0 pwl(0 0.7 {c25-2n} 0.7 {c25} 0.2 {c26-2n} 0.2 {c26} 0.45 {c27-2n} 0.45 {c27} 0.7 {c28-2n} 0.7 {c28} 0.45 {c29-2n} 0.45 {c29} 0.7 {c30-2n} 0.7 {c30} 0.45 {c31-2n} 0.45 {c31} 0.2 {c32-2n} 0.2 {c32} 0.45)
+vinn inn_source 0 pwl(0 0.2 {c25-2n} 0.2 {c25} 0.7 {c26-2n} 0.7 {c26} 0.45 {c27-2n} 0.45 {c27} 0.2 {c28-2n} 0.2 {c28} 0.45 {c29-2n} 0.45 {c29} 0.2 {c30-2n} 0.2 {c30} 0.45 {c31-2n} 0.45 {c31} 0.7 {c32-2n} 0.7 {c32} 0.45)
 rinp inp_source inp 1k
 rinn inn_source inn 1k
-vd d 0 pwl(0 {vdd} {c34+99n} {vdd} {c34+100n} 0)
-vdb db 0 pwl(0 0 {c34+99n} 0 {c34+100n} {vdd})
+vd d_source 0 pwl(0 {vdd} {c27+99n} {vdd} {c27+100n} 0 {c31+99n} 0 {c31+100n} {vdd})
+vdb db_source 0 pwl(0 0 {c27+99n} 0 {c27+100n} {vdd} {c31+99n} {vdd} {c31+100n} 0)
+rd d_source d 100
+rdb db_source db 100
 
-* known vddi change for the trip point's supply sensitivity
-* A 10 uA pulse into vddi during p2 of clock 29 raises it by a few mV before the autozero of clock 30, and the opposite pulse during p2 of clock 30 puts it back before the centre clock.
-ivddi 0 xint1.vddi pwl(0 0 14755n 0 14756n 10u 14994n 10u 14995n 0 15255n 0 15256n -10u 15494n -10u 15495n 0)
+* known vddi changes for the trip point's supply sensitivity
+* After the last reading vddi is pushed up and back by 2 uA pulses in p2 of clocks 33 and 34, then by 40 uA pulses in p2 of clocks 35 and 36, each read at the next autozero. Each pair moves vddi both ways, so the trip point's own drift cancels. The small pulses suit the unregulated vddi at slow, where they move it by millivolts, and the large ones the regulated vddi elsewhere. They come last because vddi at slow takes microseconds to recover.
+ivddi 0 xint1.vddi pwl(0 0 {c33+270n} 0 {c33+271n} 2u {c33+490n} 2u {c33+491n} 0 {c34+270n} 0 {c34+271n} -2u {c34+490n} -2u {c34+491n} 0 {c35+270n} 0 {c35+271n} 40u {c35+490n} 40u {c35+491n} 0 {c36+270n} 0 {c36+271n} -40u {c36+490n} -40u {c36+491n} 0)
 
-* integrator under test, loaded by int2, power-on preset off
-xint1 inp inn x1p x1n refp refn vcm d db p1 p1b p1a p1ab p2 p2b p2a p2ab 0 vbp vbn vdd 0 int1
+* integrator under test, loaded by int2
+xint1 inp inn x1p x1n refp refn vcm d db p1 p1b p1a p1ab p2 p2b p2a p2ab preset vbp vbn vdd 0 int1
 xint2 x1p x1n x2p x2n refp refn vcm d db p1 p1b p1a p1ab p2 p2b p2a p2ab vbp vbn vdd 0 int2
 cload_p x2p 0 20f
 cload_n x2n 0 20f
 
 .control
-save v(x1p) v(x1n) v(xint1.gp) v(xint1.gn) v(xint1.vddi) v(xint1.vtn) v(xint1.vtp) v(xint1.vbb_n) v(xint1.vbb_p) v(xint1.vgn) v(xint1.vgp) v(xint1.dn_p) v(xint1.dp_p) v(xint1.dn_n) v(xint1.dp_n) @n.xint1.xinv_p.xn_in.nsg13_lv_nmos[vdss] @n.xint1.xinv_p.xn_cas.nsg13_lv_nmos[vdss] @n.xint1.xinv_p.xp_cas.nsg13_lv_pmos[vdss] @n.xint1.xinv_p.xp_in.nsg13_lv_pmos[vdss] @n.xint1.xinv_n.xn_in.nsg13_lv_nmos[vdss] @n.xint1.xinv_n.xn_cas.nsg13_lv_nmos[vdss] @n.xint1.xinv_n.xp_cas.nsg13_lv_pmos[vdss] @n.xint1.xinv_n.xp_in.nsg13_lv_pmos[vdss]
+save v(p1a) v(p2a) v(x1p) v(x1n) v(xint1.gp) v(xint1.gn) v(xint1.vddi) v(xint1.vtn) v(xint1.vtp) v(xint1.vbb_n) v(xint1.vbb_p) v(xint1.vgn) v(xint1.vgp) v(xint1.dn_p) v(xint1.dp_p) v(xint1.dn_n) v(xint1.dp_n) @n.xint1.xinv_p.xn_in.nsg13_lv_nmos[vdss] @n.xint1.xinv_p.xn_cas.nsg13_lv_nmos[vdss] @n.xint1.xinv_p.xp_cas.nsg13_lv_pmos[vdss] @n.xint1.xinv_p.xp_in.nsg13_lv_pmos[vdss] @n.xint1.xinv_n.xn_in.nsg13_lv_nmos[vdss] @n.xint1.xinv_n.xn_cas.nsg13_lv_nmos[vdss] @n.xint1.xinv_n.xp_cas.nsg13_lv_pmos[vdss] @n.xint1.xinv_n.xp_in.nsg13_lv_pmos[vdss]
 
 * hold at loose tolerance, then tighten for the measured clocks
-* The hold runs at reltol 1e-4 up to 10 us and 1e-5 up to 14 us, and from clock 28 on at reltol 1e-6 and vntol 1 nV. Each tighter stage lasts at least eight clocks, so the held charges recover from the looser stage before the readings.
+* The hold runs at reltol 1e-4 up to 6 us and 1e-5 up to 9 us, and from clock 18 on at reltol 1e-6 and vntol 1 nV. The last stage runs eight clocks before the first reading, so the held charges recover from the looser stages.
 * Change the tolerance only at a stop inside the run that the .tran line starts, because ngspice applies an option given before resume to such a run alone, and a run started by the tran command keeps the tolerance it started with.
-stop when time > 10u
+stop when time > 6u
 run
 option reltol=1e-5
 delete all
-stop when time > 14u
+stop when time > 9u
 resume
 option reltol=1e-6 vntol=1e-9
 delete all
 resume
 
-* read the autozeroed trip point before and after the vddi pulse
-* The end of p1 is read 2 ns before p1a falls, so each gate still equals its output, which is its trip point at that vddi.
-let failed = 0
-let autozero_offset = 240n
-let end_offset = 490n
-foreach clock 29 30
-  let t_read = $clock * 500n + autozero_offset
-  foreach node xint1.gp xint1.gn xint1.vddi
-    let trip_{$clock}_$node = -1e30
-    meas tran trip_{$clock}_$node find v($node) at=$&t_read
-    let value = trip_{$clock}_$node
-    if value < -1e29
-      let failed = 1
-    end
-  end
-end
+* write every reading at full precision
+* echo prints six digits, so each value goes out by print, which follows numdgt.
+let half_vdd = vdd / 2
+set readings = int1_gain_readings.txt
+set numdgt=12
+echo "* int1_gain readings: clock, instant, node, then the value in volts or seconds" > $readings
 
-* read the centre and end clocks at the end of p2
-* The end of p2 is read 2 ns before p2a falls, when int2 samples x1, because that edge kicks x1 through int2's switches.
-foreach clock 31 33 35 37
-  let t_read = c$clock + end_offset + stretch
+* read the trip point around the vddi pulses
+* Each autozero is read 2 ns before its advanced phase falls, when the gate still equals its output, which is its trip point.
+foreach clock 33 34 35 36 37
+  let start = c$clock
+  let autozero_fall = -1e30
+  meas tran autozero_fall when v(p1a)=$&half_vdd fall=1 td=$&start
+  let t_autozero = autozero_fall - 2n
+  let level = t_autozero
+  echo -n "$clock autozero time " >> $readings
+  print level >> $readings
   foreach node x1p x1n xint1.gp xint1.gn xint1.vddi
-    let end_{$clock}_$node = -1e30
-    meas tran end_{$clock}_$node find v($node) at=$&t_read
-    let value = end_{$clock}_$node
-    if value < -1e29
-      let failed = 1
-    end
-  end
-end
-foreach clock 33 37
-  let t_read = c$clock + end_offset + stretch
-  foreach node xint1.dn_p xint1.dp_p xint1.dn_n xint1.dp_n
-    let end_{$clock}_$node = -1e30
-    meas tran end_{$clock}_$node find v($node) at=$&t_read
-    let value = end_{$clock}_$node
-    if value < -1e29
-      let failed = 1
-    end
+    let level = -1e30
+    meas tran level find v($node) at=$&t_autozero
+    echo -n "$clock autozero $node " >> $readings
+    print level >> $readings
   end
 end
 
-* pair each step end with the centre clock before it
-foreach node x1p x1n xint1.gp xint1.gn xint1.vddi
-  let centre_33_$node = end_31_$node
-  let centre_37_$node = end_35_$node
-end
+* read each step end and centre clock at its autozero and at its end of p2
+* The end of p2 is read 2 ns before p2a falls, the instant at which int2 samples x1.
+foreach clock 26 28 30 32
+  let start = c$clock
+  let autozero_fall = -1e30
+  meas tran autozero_fall when v(p1a)=$&half_vdd fall=1 td=$&start
+  let integration_fall = -1e30
+  meas tran integration_fall when v(p2a)=$&half_vdd fall=1 td=$&autozero_fall
+  let t_autozero = autozero_fall - 2n
+  let t_end = integration_fall - 2n
+  let level = t_autozero
+  echo -n "$clock autozero time " >> $readings
+  print level >> $readings
+  let level = t_end
+  echo -n "$clock end time " >> $readings
+  print level >> $readings
 
-* read the drain targets and booster bias at both step ends
-* An extracted netlist may lack these nets, and then they are left out.
-foreach clock 33 37
-  let t_read = c$clock + end_offset + stretch
-  foreach node vtn vtp vbb_n vbb_p vgn vgp
-    let bias_{$clock}_$node = -1e30
-    meas tran bias_{$clock}_$node find v(xint1.$node) at=$&t_read
+  * read the inverters at both instants of each read clock
+  foreach node x1p x1n xint1.gp xint1.gn xint1.vddi
+    let level = -1e30
+    meas tran level find v($node) at=$&t_autozero
+    echo -n "$clock autozero $node " >> $readings
+    print level >> $readings
+    let level = -1e30
+    meas tran level find v($node) at=$&t_end
+    echo -n "$clock end $node " >> $readings
+    print level >> $readings
   end
-end
 
-* read each stacked device's saturation voltage from its operating point
-* An extracted netlist has no device names, so these reads fail there and only the gain is printed.
-let vdsat_read = 1
-foreach clock 33 37
-  let t_read = c$clock + end_offset + stretch
+  * read drains and bias nets at the end
+  * An extracted netlist may lack the bias nets, and the device reads need the schematic's names, so these may be missing.
+  foreach node xint1.dn_p xint1.dp_p xint1.dn_n xint1.dp_n xint1.vtn xint1.vtp xint1.vbb_n xint1.vbb_p xint1.vgn xint1.vgp
+    let optional_level = -1e30
+    meas tran optional_level find v($node) at=$&t_end
+    echo -n "$clock end $node " >> $readings
+    print optional_level >> $readings
+  end
   foreach half p n
     foreach device xn_in xn_cas
-      let vdsat_{$clock}_{$half}_$device = -1e30
-      meas tran vdsat_{$clock}_{$half}_$device find @n.xint1.xinv_{$half}.{$device}.nsg13_lv_nmos[vdss] at=$&t_read
-      let value = vdsat_{$clock}_{$half}_$device
-      if value < -1e29
-        let vdsat_read = 0
-      end
+      let optional_level = -1e30
+      meas tran optional_level find @n.xint1.xinv_{$half}.{$device}.nsg13_lv_nmos[vdss] at=$&t_end
+      echo -n "$clock end vdsat.{$half}.$device " >> $readings
+      print optional_level >> $readings
     end
     foreach device xp_cas xp_in
-      let vdsat_{$clock}_{$half}_$device = -1e30
-      meas tran vdsat_{$clock}_{$half}_$device find @n.xint1.xinv_{$half}.{$device}.nsg13_lv_pmos[vdss] at=$&t_read
-      let value = vdsat_{$clock}_{$half}_$device
-      if value < -1e29
-        let vdsat_read = 0
-      end
+      let optional_level = -1e30
+      meas tran optional_level find @n.xint1.xinv_{$half}.{$device}.nsg13_lv_pmos[vdss] at=$&t_end
+      echo -n "$clock end vdsat.{$half}.$device " >> $readings
+      print optional_level >> $readings
     end
   end
-end
-
-* take each half's trip-point supply sensitivity from the pulse
-* The pulse must move vddi by at least the change between a centre and an end reading, so an error in a trip reading weighs less in the supply term than in the gate change.
-if failed = 0
-  let pulse_supply = trip_30_xint1.vddi - trip_29_xint1.vddi
-  foreach clock 33 37
-    let supply_change = abs(end_{$clock}_xint1.vddi - centre_{$clock}_xint1.vddi)
-    if abs(pulse_supply) < supply_change
-      echo "int1_gain: the vddi pulse moved vddi by $&pulse_supply V, less than the change that it corrects at clock $clock, so the supply sensitivity is not known well enough"
-      let failed = 1
-    end
-  end
-end
-if failed = 0
-  foreach half p n
-    let shift_{$half} = (trip_30_xint1.g{$half} - trip_29_xint1.g{$half}) / pulse_supply
-  end
-end
-
-* gain at each step end against its centre clock
-* The supply term is the trip point's move with vddi between the two readings. A gate change that leaves the input on the output's side of the trip point is no gain reading.
-if failed = 0
-  foreach clock 33 37
-    foreach half p n
-      let swing_{$clock}_{$half} = end_{$clock}_x1{$half} - centre_{$clock}_x1{$half}
-      let gate_{$clock}_{$half} = end_{$clock}_xint1.g{$half} - centre_{$clock}_xint1.g{$half}
-      let supply_{$clock}_{$half} = shift_{$half} * (end_{$clock}_xint1.vddi - centre_{$clock}_xint1.vddi)
-      let input_{$clock}_{$half} = gate_{$clock}_{$half} - supply_{$clock}_{$half}
-      let product = swing_{$clock}_{$half} * input_{$clock}_{$half}
-      if product >= 0
-        echo "int1_gain: half {$half} at clock $clock has its input on the wrong side of the trip point, so it gives no gain"
-        let failed = 1
-      end
-    end
-  end
-end
-
-* print gains and conditions
-if failed = 0
-  let lowest = 1e30
-  let pulse_mv = pulse_supply * 1e3
-  echo "vddi_pulse_mv = $&pulse_mv"
-  foreach half p n
-    let shift = shift_{$half}
-    echo "vddi_shift_{$half} = $&shift"
-  end
-  foreach clock 33 37
-    foreach half p n
-      let gain_db = 20 * log10(-swing_{$clock}_{$half} / input_{$clock}_{$half})
-      if gain_db < lowest
-        let lowest = gain_db
-      end
-      echo "gain_{$clock}_{$half}_db = $&gain_db"
-      let swing = swing_{$clock}_{$half}
-      echo "swing_{$clock}_{$half} = $&swing"
-      let gate_uv = gate_{$clock}_{$half} * 1e6
-      let supply_uv = supply_{$clock}_{$half} * 1e6
-      echo "gate_{$clock}_{$half}_uv = $&gate_uv"
-      echo "supply_term_{$clock}_{$half}_uv = $&supply_uv"
-      let vds_n_in = end_{$clock}_xint1.dn_{$half}
-      let vds_n_cas = end_{$clock}_x1{$half} - end_{$clock}_xint1.dn_{$half}
-      let vds_p_cas = end_{$clock}_xint1.dp_{$half} - end_{$clock}_x1{$half}
-      let vds_p_in = end_{$clock}_xint1.vddi - end_{$clock}_xint1.dp_{$half}
-      echo "vds_ncas_{$clock}_{$half} = $&vds_n_cas"
-      echo "vds_pcas_{$clock}_{$half} = $&vds_p_cas"
-      if vdsat_read = 1
-        let vdsat = abs(vdsat_{$clock}_{$half}_xn_in)
-        let spare = vds_n_in - vdsat
-        echo "vdsat_xn_in_{$clock}_{$half} = $&vdsat"
-        echo "spare_xn_in_{$clock}_{$half} = $&spare"
-        let vdsat = abs(vdsat_{$clock}_{$half}_xn_cas)
-        let spare = vds_n_cas - vdsat
-        echo "vdsat_xn_cas_{$clock}_{$half} = $&vdsat"
-        echo "spare_xn_cas_{$clock}_{$half} = $&spare"
-        let vdsat = abs(vdsat_{$clock}_{$half}_xp_cas)
-        let spare = vds_p_cas - vdsat
-        echo "vdsat_xp_cas_{$clock}_{$half} = $&vdsat"
-        echo "spare_xp_cas_{$clock}_{$half} = $&spare"
-        let vdsat = abs(vdsat_{$clock}_{$half}_xp_in)
-        let spare = vds_p_in - vdsat
-        echo "vdsat_xp_in_{$clock}_{$half} = $&vdsat"
-        echo "spare_xp_in_{$clock}_{$half} = $&spare"
-      end
-    end
-    let common_mode = (end_{$clock}_x1p + end_{$clock}_x1n) / 2
-    echo "common_mode_$clock = $&common_mode"
-    let supply = end_{$clock}_xint1.vddi
-    echo "vddi_{$clock} = $&supply"
-    let supply_change_uv = (end_{$clock}_xint1.vddi - centre_{$clock}_xint1.vddi) * 1e6
-    echo "vddi_change_{$clock}_uv = $&supply_change_uv"
-    foreach node vtn vtp vbb_n vbb_p vgn vgp
-      let level = bias_{$clock}_$node
-      if level > -1e29
-        echo "{$node}_$clock = $&level"
-      end
-    end
-  end
-  echo "min_db = $&lowest"
-else
-  echo "int1_gain: a reading failed, no figure printed"
 end
 .endc
 .end

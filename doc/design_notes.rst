@@ -1232,3 +1232,79 @@ c1aa0de printed 0m0.000s for both user and system time. ``.ci/run`` now writes `
 ``build/ci_times.txt`` from its own shell and prints the children's line from there. A shell that
 waited for a one-second ``yes`` printed 0.575 s of user and 0.432 s of system time with the new
 form and 0 with the old one.
+
+int1 gain bench with the phase generator
+----------------------------------------
+
+``int1_gain`` drove int1 from ideal PWL phase sources and read each step end against the gate
+of a centre clock, corrected only for the move of ``vddi``. A move of a half's trip point
+between the two clocks therefore counted as input. The integrator's charge error in a clock
+follows the gate's change from that clock's own autozero level, so the bench now reads that.
+int1 is clocked as barim clocks it: a 2 MHz clock through 100 Ohm with 1 ns edges drives
+``phases``, ``por`` presets the state to the trip point, and d and db come through 100 Ohm.
+Each read clock's low time is 500 ns longer. ``benches/inverter_gain.py`` reads the deck's
+readings file and prints the figures (``tests/test_inverter_gain.py``).
+
+The reading was built in these steps, each run with ``signoff sim signoff/barim.toml
+int1_gain --corner CORNER --samples 0`` on the schematic unless it says otherwise:
+
+- A step end read against its own autozero alone read about 51 dB at fast. Every gate ends its
+  integration phase 180 to 400 uV off its autozero level at fast, 216 uV in a clock with no
+  charge step, most likely from the switches' charge and the fall of ``vddi`` from p1 to p2
+  (170 to 380 uV). The step ends are now read against centre clocks, which carry the same
+  offset.
+- With the old schedule the centre clock before the low end was a hold clock and the one
+  before the high end a step clock. At fast half P read 58.4 dB at its low end against
+  62.7 dB for half N's low end, and both halves' gates moved together by 74 uV between the hold
+  clock and the step end. Every read clock now follows the same two steps, of 0.1 and 0.05 V.
+- Without a supply term the slow corner gave no figure. The unregulated ``vddi`` moves by 0.1
+  to 0.8 mV within a read clock there, while 0.15 V at 74 dB needs only about 30 uV of gate.
+  The trip point's sensitivity is taken from pulses into ``vddi`` as before.
+- A 10 uA pulse in the hold clocks 29 and 30 moved ``vddi`` at slow by 8.9 mV and left it
+  2 mV low at the first reading. The pulses now come after the last reading.
+- ``echo`` writes six digits, which is 1 uV on a gate near 0.5 V. The deck now writes each
+  value with ``print`` at 12 digits.
+- On the extracted int1 a 10 uA pulse moved the regulated ``vddi`` at fast by 37 uV, less
+  than the 55 to 60 uV that it had to correct, and the device reads of the schematic's names
+  voided the run. There are now two pulse pairs, 2 uA for the unregulated ``vddi`` at slow and
+  40 uA elsewhere, and the largest one that moves ``vddi`` by no more than 10 mV is taken. Each
+  pair moves ``vddi`` up and back, because the trip point itself drifts by 10 to 25 uV a clock
+  on the extracted int1, which gave sensitivities above 1. The device reads are listed in
+  ``may_fail`` of ``signoff/int1.toml``.
+- The centre clock reached from the high end read about 40 uV above the one reached from the
+  low end on the extracted int1 at fast, in both halves, from the boosters' memory of the
+  end. Each step end is now read against the mean of the two centre clocks.
+- The hold was cut from 30 to 24 clocks, in the same change as the pulse pairs. The schematic
+  moved by 0.05 dB at fast and under 0.01 dB at slow.
+
+On the extracted int1 of the layout before the booster gate shields, the bench with the
+30-clock hold and a single 40 uA pulse read 58.3 dB at fast, on half N's high end, as the
+coupling of half N's booster gates predicts, against 62.2 dB on the schematic.
+
+The same bench on the extracted int1 gives no figure at typical and slow, with and without
+the shields. The table gives each read clock's gate change from its own autozero at typical,
+before the supply term, in uV, from runs with the 30-clock hold. Half P is at its low end in
+the first clock and at its high end in the third, and half N the other way round.
+
+====================  ===========  ===========  ===========  ===========
+Run                   P low end    centre       P high end   centre
+====================  ===========  ===========  ===========  ===========
+schematic, half P     321          253          199          251
+schematic, half N     202          252          316          250
+extracted, half P     558          628          592          647
+extracted, half N     563          751          557          633
+====================  ===========  ===========  ===========  ===========
+
+On the schematic each gate moves against its output, by about 120 uV over the 0.3 V swing.
+On the extracted int1 (with the shields) both step ends of each half sit 45 to 135 uV below
+the mean of its centre clocks, so each half's low end falls on the output's side of its trip
+point. The same figures came within 1.5 uV with integration phases of 4.25 us instead of
+0.75 us, and within 0.2 uV with a 1 ns step limit instead of 5 ns and with reltol 1e-7, so
+neither settling nor the simulator's accuracy explains them. The supply term is under 15 uV
+there. The layout before the shields shows the same at typical. The cause was not found, and
+the row is in ``signoff/pending``.
+
+Each run of the new bench costs about 2.3 times the old one on the schematic, because the
+phase generator's edges hold the step near 0.4 ns and its devices add to every Newton
+iteration. With seven runs sharing the machine a schematic run took 14 to 19 minutes and an
+extracted run 30 to 36 minutes, against 6.1 minutes for the old deck beside them.

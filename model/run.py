@@ -15,6 +15,7 @@ sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import fit  # noqa: E402
+import inverter_gain  # noqa: E402
 import measure  # noqa: E402
 import spectrum  # noqa: E402
 
@@ -112,7 +113,8 @@ def need(values, name, bench):
 def block_parameters(folder):
     """Run the block benches at this corner and fit the model's parameters from them."""
     benches = ROOT / "benches"
-    gain1 = need(simulate("int1_gain", benches / "int1_gain.sp", folder / "int1_gain"), "min_db", "int1_gain")
+    simulate("int1_gain", benches / "int1_gain.sp", folder / "int1_gain")
+    gain1 = inverter_gain.gains(inverter_gain.read_readings(folder / "int1_gain" / "int1_gain_readings.txt"))["min_db"]
     control = ["set wr_singlescale", "set wr_vecnames", f"wrdata {WAVE} v(x1p) v(x1n) v(p2)"]
     settle = simulate("int1_settle", benches / "int1_settle.sp", folder / "int1_settle", control)
     need(settle, "t_ns", "int1_settle")
@@ -195,7 +197,7 @@ def main(argv=None):
         folder = Path(setting("SIGNOFF_DIR"))
         print(f"{args.bench} at {os.environ.get('SIGNOFF_CORNER', '?')}: block benches first, logs in {folder}", flush=True)
         result = (model_bench if args.bench == "model" else agreement_bench)(folder)
-    except (BenchError, fit.FitError, spectrum.SpectrumError, measure.MeasureError) as error:
+    except (BenchError, fit.FitError, inverter_gain.GainError, spectrum.SpectrumError, measure.MeasureError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     for name, value in result.items():
