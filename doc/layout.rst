@@ -25,9 +25,12 @@ The cell is built in four parts:
 - A channel above the row holds one horizontal Metal3 track for each net. Every pin of the row
   comes up to its track on its own Metal2 stub, and every capacitor pin comes down to its track
   on Metal4. No two stubs of one metal share a column, which the script asserts, so the wiring
-  cannot short. The inverters' inner nets take the tracks nearest the row, the clocks come
-  next, and the summing nodes, inverter inputs, outputs and ``fp``/``fn`` take the tracks
-  nearest the array with a free track on each side.
+  cannot short. The four booster gates take the tracks nearest the row, each in line with its
+  twin in the other half and between two ``vss`` shield tracks that span it and are tied by
+  Via2 to the ``vss`` stubs that cross them. Each booster amplifier has its drain on the column
+  away from its gate contact, so the gate's stub runs beside the supply's. The inverters' other
+  inner nets come next, then the clocks, and the summing nodes, inverter inputs, outputs and
+  ``fp``/``fn`` take the tracks nearest the array with a free track on each side.
 - The unit capacitor array sits above the channel, with the bias decoupling capacitors
   (``vtn``, ``vtp``, ``vgn``, ``vgp``) beside it.
 - The pair-supply decoupling (13 NMOS of 100 um by 10 um in parallel, 1300 um of gate in all)

@@ -72,6 +72,7 @@ ARRAY_PATTERN = "PNNPPNNPPNNPPNNP"
 CLOCKS = "p1 p1b p1a p1ab p2 p2b p2a p2ab d db preset seld seld_b seldb seldb_b seld_mid seldb_mid".split()
 QUIET = "xp xn gp gn x1p x1n fp fn".split()
 PORTS = "inp inn x1p x1n refp refn vcm d db p1 p1b p1a p1ab p2 p2b p2a p2ab preset vbp vbn vdd vss".split()
+BOOSTER_GATES = "gboost_n_p gboost_n_n gboost_p_p gboost_p_n".split()
 
 # layers
 ACTIV, GATPOLY, CONT, METAL1, METAL2, PSD, VIA1, VIA2, METAL3 = (1, 0), (5, 0), (6, 0), (8, 0), (10, 0), (14, 0), (19, 0), (29, 0), (30, 0)
@@ -79,6 +80,7 @@ NWELL, VIA3, METAL4, VIA4, METAL5, TOPVIA1, TOPMETAL1 = (31, 0), (49, 0), (50, 0
 METAL3_PIN, METAL3_TEXT = (30, 2), (30, 25)
 
 TRACK_PITCH = 0.6
+SHIELD_MARGIN = 1.0
 ROW_GAP = 0.6
 TAP_EVERY = 15
 
@@ -385,6 +387,9 @@ def draw_row(layout, devices, caps):
                 break
             name, size, drain, gate, source, _ = member
             kind, width, length, fingers = table[size]
+            # Put a booster amplifier's drain on the far column, so that the held gate's stub runs beside the supply and not beside the cascode gate.
+            if gate in BOOSTER_GATES and fingers == 1:
+                drain, source = source, drain
             right, top, pins = draw_mos(layout, pcell_name(kind, width, length, fingers), x + (0.31 if kind == "pmos" else 0), 0, (drain, gate, source))
             layout.pins_below += pins
             well_top = max(well_top, top)
@@ -588,6 +593,46 @@ def draw_array(layout, x0, y0):
     return x0 + (columns + 2) * column_pitch - gap, ring_rows[1] + plate
 
 
+def gate_rows(nets):
+    """Booster gates grouped into shared track slots, where their spans keep apart."""
+    span = {net: (min(nets[net]) - 0.2, max(nets[net]) + 0.2) for net in BOOSTER_GATES if nets.get(net)}
+    rows = []
+    for net in span:
+        free = [row for row in rows if all(span[net][0] > span[other][1] + 2 * SHIELD_MARGIN or span[net][1] < span[other][0] - 2 * SHIELD_MARGIN for other in row)]
+        if free:
+            free[0].append(net)
+        else:
+            rows.append([net])
+    return rows, span
+
+
+def channel_plan(nets):
+    """Track slot of every net, and the vss shields (slot, left, right) around the booster gates."""
+    slots, shields = {}, []
+
+    # The booster gates float while the boosters drive the cascode gates, so each one runs between two vss shields.
+    # Gates that keep apart in x share a slot, which puts each twin in line with the other half's and keeps their stubs equally long.
+    rows, span = gate_rows(nets)
+    for k, row in enumerate(rows):
+        for net in row:
+            slots[net] = 2 * k + 1
+            left, right = span[net][0] - SHIELD_MARGIN, span[net][1] + SHIELD_MARGIN
+            shields += [(2 * k, left, right), (2 * k + 2, left, right)]
+    slot = 2 * len(rows) + 1 if rows else 0
+
+    # inverter nets nearest the row for short stubs, then clocks, and quiet nets nearest the array with a free track on each side
+    def rank(net):
+        inner = net.startswith(("dn_", "dp_", "cn_", "cp_")) or net.endswith((".top", ".bottom"))
+        return (0 if inner else 1 if net in CLOCKS else 3 if net in QUIET else 2, min(nets[net], default=-1e9), net)
+
+    for net in sorted((net for net in nets if net not in slots), key=rank):
+        if net in QUIET:
+            slot += 1
+        slots[net] = slot
+        slot += 1
+    return slots, shields, slot
+
+
 def draw_channel(layout, y0):
     """One Metal3 track for each net; pins below come up on Metal2, pins above come down on Metal4."""
     nets = {}
@@ -595,17 +640,8 @@ def draw_channel(layout, y0):
         nets.setdefault(net, []).append(x)
     for port in PORTS:
         nets.setdefault(port, [])
-    # inverter nets nearest the row for short stubs, then clocks, and quiet nets nearest the array with a free track on each side
-    def rank(net):
-        inner = net.startswith(("dn_", "dp_", "cn_", "cp_", "gboost_")) or net.endswith((".top", ".bottom"))
-        return (0 if inner else 1 if net in CLOCKS else 3 if net in QUIET else 2, min(nets[net], default=-1e9), net)
-
-    track_y, slot = {}, 0
-    for net in sorted(nets, key=rank):
-        if net in QUIET:
-            slot += 1
-        track_y[net] = y0 + 0.5 + slot * TRACK_PITCH
-        slot += 1
+    slots, shields, count = channel_plan(nets)
+    track_y = {net: y0 + 0.5 + slot * TRACK_PITCH for net, slot in slots.items()}
 
     # no two pins of one metal may share a column
     for pins in (layout.pins_below, layout.pins_above + layout.rails):
@@ -630,7 +666,17 @@ def draw_channel(layout, y0):
         if net in PORTS:
             layout.box(METAL3_PIN, start, track_y[net] - 0.1, start + 1.0, track_y[net] + 0.1)
             layout.top.add(gdstk.Label(net, (start + 0.5, track_y[net]), layer=METAL3_TEXT[0], texttype=METAL3_TEXT[1]))
-    return y0 + slot * TRACK_PITCH + 1.0
+
+    # shields, tied by Via2 wherever a vss stub from the row crosses them
+    ground = [x for net, x, _ in layout.pins_below if net == "vss"]
+    for slot, start, end in shields:
+        y = y0 + 0.5 + slot * TRACK_PITCH
+        ties = [x for x in ground if start + 0.2 < x < end - 0.2]
+        assert ties, f"no vss stub under the shield at {start:.1f} to {end:.1f} um"
+        layout.box(METAL3, start, y - 0.1, end, y + 0.1)
+        for x in ties:
+            layout.square(VIA2, x, y, 0.095)
+    return y0 + count * TRACK_PITCH + 1.0
 
 
 def build(out, png=None):
@@ -646,7 +692,12 @@ def build(out, png=None):
     decap_bottom = draw_decap(layout, -1.0, -2.0)
     draw_divider(layout, -6.0, -2.0)
     channel_y = row_top + 2.0
-    channel_height = (len({net for net, *_ in layout.pins_below} | set(PORTS) | set(QUIET)) + len(QUIET) + 4) * TRACK_PITCH + 2.0
+    below = {}
+    for net, x, _ in layout.pins_below:
+        below.setdefault(net, []).append(x)
+    rows, span = gate_rows(below)
+    shield_slots = 2 * len(rows) + 1 - len(span) if rows else 0
+    channel_height = (len(set(below) | set(PORTS) | set(QUIET)) + len(QUIET) + shield_slots + 4) * TRACK_PITCH + 2.0
     array_right, array_top = draw_array(layout, 6.0, channel_y + channel_height)
     caps_right = draw_small_caps(layout, [cap for cap in caps if not cap[0].startswith("xinv_")], array_right + 4.0, channel_y + channel_height)
     channel_top = draw_channel(layout, channel_y)

@@ -51,6 +51,21 @@ def test_schematic_units_match_the_plan():
     assert {top for _, _, top, _, _, _ in units} == {"xp", "xn"}
 
 
+def test_booster_gates_run_between_shields():
+    nets = {"gboost_n_p": [123.9, 199.2], "gboost_p_p": [156.7, 249.8], "gboost_n_n": [331.8, 360.8], "gboost_p_n": [301.3, 393.7],
+            "cn_p": [191.3, 226.9], "cp_p": [208.8, 249.2], "cn_n": [309.6, 331.2], "cp_n": [298.6, 346.4],
+            "dn_p": [125.1, 261.5], "vss": [-7.8, 364.1], "x1p": [], "p2": [2.5, 434.5]}
+    slots, shields, count = int1.channel_plan(nets)
+    assert count == max(slots.values()) + 1
+    for net in int1.BOOSTER_GATES:
+        left, right = min(nets[net]) - 0.2, max(nets[net]) + 0.2
+        for side in (-1, 1):
+            assert any(slot == slots[net] + side and start < left and end > right for slot, start, end in shields), (net, side)
+        assert not [other for other, slot in slots.items() if abs(slot - slots[net]) == 1], net
+    for kind in "np":
+        assert slots[f"gboost_{kind}_p"] == slots[f"gboost_{kind}_n"]
+
+
 def test_unknown_size_fails():
     with pytest.raises(KeyError):
         int1.sizes()["no_such_device"]
