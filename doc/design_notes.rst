@@ -1232,3 +1232,59 @@ c1aa0de printed 0m0.000s for both user and system time. ``.ci/run`` now writes `
 ``build/ci_times.txt`` from its own shell and prints the children's line from there. A shell that
 waited for a one-second ``yes`` printed 0.575 s of user and 0.432 s of system time with the new
 form and 0 with the old one.
+
+Booster gate coupling in int1's channel
+---------------------------------------
+
+Each booster gate of int1 (``gboost_n_p`` and ``gboost_p_p`` in half P, ``gboost_n_n`` and
+``gboost_p_n`` in half N) floats on its 200 fF level-shift capacitor in the integration
+phase. Any capacitance from it to the cascode gate that its booster drives, or to a net that
+moves with the output, feeds the booster's output back onto its held input. The channel gave
+the inverters' inner nets their tracks in the order of their leftmost pins, which put
+``gboost_p_n`` between ``cp_n`` and ``cn_n`` over about 45 um in half N, while half P's gates
+had other neighbours. Both halves also carried about 1.4 fF from each booster amplifier's
+drain stub, which ran up from the row 0.4 um from the gate's stub.
+
+The booster gates now take the tracks nearest the row. Each lies between two ``vss`` shield
+tracks that overrun it by 1 um at each end and are tied by Via2 wherever a ``vss`` stub from
+the row crosses them. The gates of the two halves do not overlap in x, so each gate is in line
+with its twin and their stubs are equally long. Each booster amplifier's drain moved to the
+column away from its gate contact, so the gate's stub now runs beside the supply's stub. The
+channel grew from 79 to 80 tracks (51.8 um to 52.4 um), and the cell's bounding box from
+0.2405 to 0.2409 mm2.
+
+The couplings below are in fF, summed over the ``Cw`` elements between each pair of nets in
+the netlist that ``signoff extract signoff/int1.toml int1`` wrote at commit 09c88d7 (before)
+and at commit 6dd71f2 (after). "Own" is the gate's half. Every gate's coupling to the other
+half's ``cp`` and ``cn`` and to ``fp``, ``fn``, ``xp``, ``xn``, ``gp`` and ``gn`` is below
+0.01 fF in both netlists.
+
+==============  ========  ========  ======  ======  ========  ========  ======  ======
+Before          own cp    own cn    x1p     x1n     own dn    own dp    vss     total
+==============  ========  ========  ======  ======  ========  ========  ======  ======
+``gboost_n_p``  0.00      1.42      0.04    0.00    9.53      0.04      5.97    21.7
+``gboost_p_p``  1.95      0.05      0.08    0.00    0.11      11.51     5.16    34.3
+``gboost_n_n``  0.03      2.30      0.00    0.00    1.86      0.06      4.51    22.2
+``gboost_p_n``  6.92      2.36      0.00    0.03    0.07      3.67      5.42    31.8
+==============  ========  ========  ======  ======  ========  ========  ======  ======
+
+==============  ========  ========  ======  ======  ========  ========  ======  ======
+After           own cp    own cn    x1p     x1n     own dn    own dp    vss     total
+==============  ========  ========  ======  ======  ========  ========  ======  ======
+``gboost_n_p``  0.00      0.15      0.03    0.00    1.64      0.03      21.07   27.6
+``gboost_p_p``  0.13      0.05      0.05    0.00    0.06      1.69      24.19   35.8
+``gboost_n_n``  0.02      0.12      0.00    0.00    1.58      0.02      11.22   17.6
+``gboost_p_n``  0.10      0.05      0.00    0.03    0.08      1.66      23.84   35.4
+==============  ========  ========  ======  ======  ========  ========  ======  ======
+
+The shields move the gates' neighbours to ``vss``, so each gate's total grows where its track
+is long. ``gboost_n_p`` runs 76 um, because half P's n-booster shift capacitor stands at the
+far end of its capacitor group, and ``gboost_n_n`` runs 29 um. That difference now shows as
+10 fF more on half P's gate, where before 9.5 fF of it went to ``dn_p``, the shift capacitor's
+other plate. ``cn_n`` and ``cp_n`` are now neighbours and couple by 2.2 fF, as ``cn_p`` and
+``cp_p`` do by 2.0 fF.
+
+The kit's DRC deck (``make drc``) reports no marker, LVS matches, and the fault pass still
+catches ``tests/faults/int1_top_plate_via.patch``. ``signoff sim signoff/int1.toml
+int1_settle --corner typical --samples 0`` on the extracted int1 gave 119.5 ns at commit
+6dd71f2 and 120.4 ns at commit 09c88d7, on one ngspice thread each.
