@@ -1288,6 +1288,7 @@ The kit's DRC deck (``make drc``) reports no marker, LVS matches, and the fault 
 catches ``tests/faults/int1_top_plate_via.patch``. ``signoff sim signoff/int1.toml
 int1_settle --corner typical --samples 0`` on the extracted int1 gave 119.5 ns at commit
 6dd71f2 and 120.4 ns at commit 09c88d7, on one ngspice thread each.
+
 int1 gain bench with the phase generator
 ----------------------------------------
 
