@@ -9,10 +9,10 @@ from statistics import mean
 
 HALVES = "pn"
 # the low and the high step end, and the centre clocks reached from each end
-ENDS = (26, 30)
-CENTRES = (28, 32)
+ENDS = (18, 22)
+CENTRES = (20, 24)
 # autozero phases around the small and the large pulse pair, each up then down
-CALIBRATIONS = ((33, 34, 35), (35, 36, 37))
+CALIBRATIONS = ((25, 26, 27), (27, 28, 29))
 REQUIRED = ("x1p", "x1n", "xint1.gp", "xint1.gn", "xint1.vddi")
 BIAS = ("vtn", "vtp", "vbb_n", "vbb_p", "vgn", "vgp")
 DEVICES = ("xn_in", "xn_cas", "xp_cas", "xp_in")

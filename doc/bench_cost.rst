@@ -17,15 +17,19 @@ therefore runs one transient in stages of tolerance:
 ===============  ================================  ================================
 Bench            Hold                              Measured clocks
 ===============  ================================  ================================
-``int1_gain``    reltol 1e-4 to 10 us,             reltol 1e-6, vntol 1 nV
+``int1_gain``    reltol 1e-4 to 3 us,              reltol 1e-6, vntol 1 nV,
+                 1e-5 with trtol 70 to 5 us        trtol 700 from 5 us (clock 10)
+``int2_gain``    reltol 1e-4 to 10 us,             reltol 1e-6, vntol 1 nV
                  1e-5 to 14 us                     from 14 us (clock 28)
-``int2_gain``    the same                          the same
 ``int1_settle``  reltol 1e-4 to 16 us              reltol 1e-6, vntol 1 nV
                                                    from 16 us (clock 32)
 ===============  ================================  ================================
 
-The step is still limited to 1 ns throughout, and the stimulus, the circuit and the
-measurements are unchanged.
+The step is limited to 1 ns in ``int2_gain`` and ``int1_settle``. ``int1_gain``, which is
+clocked by the phase generator and holds 16 clocks, lets it grow to 5 ns between edges, and its
+later stages keep the truncation tolerance of the first through ``trtol`` (section "int1_gain
+with the phase generator" below). The results below are those of the earlier ``int1_gain``
+deck.
 
 The transient is started by ``run`` from the deck's ``.tran`` line. ``stop when time > T``
 pauses it, ``option`` sets the new tolerance, ``delete all`` removes the stop, and ``resume``
@@ -217,6 +221,69 @@ The stretch was not shortened. At slow, 4 us leaves a ``vddi`` change of 75 uV b
 centre and the low end, and with the 0.8 us recovery a 3 us stretch would leave about three
 times that. No further cut of the hold was tried, so ``int1_gain`` at slow costs about
 190 s a mismatch run, against the 90 s aimed at.
+
+int1_gain with the phase generator
+----------------------------------
+
+With int1 clocked by ``phases`` (``doc/design_notes.rst``, int1 gain bench with the phase
+generator), the deck with the old stages and a 24-clock hold took 253844 Newton iterations
+(75613 time points) at slow, about 17 minutes of CPU on the loaded machine, against about
+105000 for the deck with ideal phases. A first run to 3 us at slow, one core, with the time
+points written out, put about 200 points within 30 ns of each clock edge and about 40 in the
+rest of each half period, so the phase generator's edges set the cost. At reltol 1e-6 a clock
+took 2830 points, at 1e-4 about 710. In ngspice the truncation tolerance of a step is ``trtol``
+times the larger of reltol times the charge or current and ``chgtol``, while the Newton
+iterations converge to reltol and vntol alone. The later stages therefore keep reltol 1e-5 and
+1e-6 for the readings, with ``trtol`` 70 and 700 so that their steps are those of reltol 1e-4.
+
+Each row is one ``signoff sim signoff/barim.toml int1_gain --corner CORNER --samples 0 -j 1``
+on the schematic, up to eleven side by side on the machine's eight cores. The figure is
+``min_db`` at typical, slow and fast, and the iterations are ngspice's count at fast. "Before"
+is the committed deck of 381d51d, whose figures come from the ``int1_gain`` runs of an
+interrupted clean-clone CI run of that commit; its iterations are those of its first mismatch
+sample at slow.
+
+=========================================  ==========  ============================  =======
+Setting                                    Iterations  Typical, slow, fast (dB)      Taken
+=========================================  ==========  ============================  =======
+Before: 24-clock hold, 1e-4 to 6 us,       253844      66.99, 73.67, 62.18           \
+1e-5 to 9 us, then 1e-6
+The same, trtol 70 in the last stage       180181      66.95, 73.71, 62.19           no
+The same, trtol 200                        154291      67.05, 73.70, 62.18           no
+The same, trtol 700                        132146      66.82, 73.70, 62.17           no
+24-clock hold at chgtol 1e-13,             108039      67.04, 73.68, 62.19           no
+last stage trtol 700 and chgtol 1e-14
+16-clock hold at chgtol 1e-13,             68955       65.28, 73.89, 62.61           no
+last stage trtol 700 (chgtol 1e-13)
+One stage: reltol 1e-6, trtol 700,         82407       64.76, 73.66, 62.61           no
+chgtol 1e-13
+One stage: reltol 1e-6, trtol 700,         36557       67.34, timestep too small     no
+chgtol 1e-12                                           at 1.5 us, 62.66
+One stage: reltol 1e-6, trtol 300,         56171       67.89, timestep too small     no
+chgtol 1e-12                                           at 6.8 us, 61.09
+One stage: reltol 1e-6, trtol 700,         48626       67.68, 74.05, 61.94           no
+chgtol 5e-13
+One stage: reltol 1e-5, trtol 70,          33259       not run, timestep too small   no
+chgtol 1e-12                                           at 20.8 us, 62.63
+16-clock hold at chgtol 1e-12, then as     \           timestep too small at slow    no
+taken                                                  at 0.15 us; stopped
+16-clock hold, chgtol 1e-13 from 1 us,     83683       67.47, timestep too small     no
+then as taken                                          at 1.0 us, 62.23
+16-clock hold, 1e-4 to 3 us, 1e-5 with     95430       67.48, 74.01, 62.25           yes
+trtol 70 to 5 us, then 1e-6 with trtol 700
+=========================================  ==========  ============================  =======
+
+The "timestep too small" runs stopped on node ``ibias`` at slow, the bias cell's 1 uA input,
+each time ``chgtol`` was above its default there; so no stage changes ``chgtol``. A last stage
+whose charge tolerance was 7e-11 C (``trtol`` 700 with ``chgtol`` 1e-13) moved the typical
+figure by up to 2.2 dB, while 7e-12 C (the default ``chgtol``) kept it within 0.17 dB, so the
+readings need the default there. The setting taken differs from the one before it only in the
+hold, 16 clocks instead of 24 and no stage of its own at chgtol: with 24 clocks and ``trtol``
+700 the figures were within 0.17 dB of the deck before, and the shorter hold reads 0.66 dB
+higher at typical, 0.34 dB at slow and 0.08 dB at fast, where the row is closest. At slow its
+first mismatch sample read 72.71 dB (88222 iterations), against 72.87 dB in the interrupted
+CI run. The setting costs 38% of the iterations of the deck before it, about 5 minutes of CPU
+a run on the loaded machine.
 
 Whole-modulator decks
 ---------------------

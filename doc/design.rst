@@ -115,8 +115,10 @@ Results
 
 These are schematic figures from the clean-clone sign-off run of commit c1aa0de (README).
 int1's schematic has no estimated wire loads since it was drawn. The block benches start from a
-discharged supply ramp and hold 32 clocks before they measure, and the gain benches stretch the
-integration phase of each read clock by 4 us (``doc/design_notes.rst``).
+discharged supply ramp and hold 16 to 32 clocks before they measure. ``int1_gain`` clocks int1
+through the phase generator, stretches the integration phase of each read clock by 0.5 us and
+reads each gate against its own autozero, and ``int2_gain`` stretches each read clock by 4 us
+and reads against a centre clock (``doc/design_notes.rst``).
 
 =====================================  =========  =========  =========  ===============
 Figure                                 typical    slow       fast       Limit

@@ -1360,7 +1360,14 @@ neither settling nor the simulator's accuracy explains them. The supply term is 
 there. The layout before the shields shows the same at typical. The cause was not found, and
 the row is in ``signoff/pending``.
 
-Each run of the new bench costs about 2.3 times the old one on the schematic, because the
-phase generator's edges hold the step near 0.4 ns and its devices add to every Newton
-iteration. With seven runs sharing the machine a schematic run took 14 to 19 minutes and an
-extracted run 30 to 36 minutes, against 6.1 minutes for the old deck beside them.
+With a 24-clock hold the new bench cost about 2.4 times the old one on the schematic (253844
+Newton iterations at slow), because the phase generator's edges hold the step near 0.15 ns
+for 30 ns after each clock edge. With seven runs sharing the machine a schematic run took 14
+to 19 minutes and an extracted run 30 to 36 minutes, against 6.1 minutes for the old deck
+beside them. A clean-clone CI run with that deck did not end within CI's 120 minutes. The deck
+now holds 16 clocks, and its later stages take the time steps of reltol 1e-4 through
+``trtol`` while their Newton iterations converge to 1e-5 and 1e-6; that costs 38% of the
+iterations, and reads 0.08 dB higher at fast and 0.66 dB higher at typical than the 24-clock
+hold (``doc/bench_cost.rst``, int1_gain with the phase generator). The clocks after the hold
+are numbered 17 to 29: the step ends are clocks 18 and 22, the centre clocks 20 and 24, and
+the pulses come in clocks 25 to 28.

@@ -357,10 +357,10 @@ sign-off run named in the README.
      - Each step end is read against a centre clock at the end of an integration phase
        stretched so that vddi has settled, and a reading on the wrong side of its trip point
        prints no figure.
-     - ``int1_gain`` and ``int2_gain`` at three corners and int1_gain_mismatch at slow, each
-       gain printed with its supply term (CI). The same reading in 240 ns phases gave 68.0 dB
-       at slow against 74.5 dB, and these runs do not tell whether the difference is the
-       supply correction or booster loops still settling (``doc/design_notes.rst``).
+     - ``int2_gain`` at three corners, each gain printed with its supply term (CI). The same
+       reading in 240 ns phases gave 68.0 dB at slow against 74.5 dB, and these runs do not tell
+       whether the difference is the supply correction or booster loops still settling
+       (``doc/design_notes.rst``). ``int1_gain`` now reads as R32 says.
    * - R27
      - Extraction cost 5.0 to 5.4 dB at every corner.
      - blocker
@@ -395,3 +395,8 @@ sign-off run named in the README.
      - At least 4 mS at the weakest corner, or 300 pF of decoupling.
      - Not met by the patch (about 3.6 mS at typical). ``int1_settle`` prints vddi at 200 ns
        after the step (CI).
+   * - R32
+     - Ideal phases and a centre-clock gate hid half N's booster-gate coupling on the drawn int1.
+     - major
+     - Phases from ``phases``, own-autozero reading, booster gates shielded.
+     - ``int1_gain`` (CI); extracted typical and slow give no figure (``signoff/pending``).
