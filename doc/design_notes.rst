@@ -1289,6 +1289,86 @@ catches ``tests/faults/int1_top_plate_via.patch``. ``signoff sim signoff/int1.to
 int1_settle --corner typical --samples 0`` on the extracted int1 gave 119.5 ns at commit
 6dd71f2 and 120.4 ns at commit 09c88d7, on one ngspice thread each.
 
+Booster gates and the p2 clock
+------------------------------
+
+Each booster gate floats in p2, so a clock edge that couples to it moves the booster's trip
+point for the whole integration phase. In the row each booster's refresh switch came right
+after its hold switches. The Metal2 stub that took the booster gate up from the refresh switch
+ran 0.9 um from the stub of a hold switch's ``p2`` gate, or 1.2 um from a ``p2b`` gate in a
+p-booster's PMOS, which gave every booster gate about 1 fF to ``p2`` and each p-booster gate
+0.57 fF to ``p2b``.
+
+In a second layout attempt at the int1_gain row (the shields were the first), the booster
+devices took a fixed order in each well (``ROW_ORDER`` in the patch
+``design/next/int1_booster_gates_off_p2.patch``, which also adds a test of the order).
+The switches that refresh a gate stand on the side of the gate's other pins and the hold
+switches on the far side, so no ``p2`` or ``p2b`` stub runs beside a gate's stub, and none
+crosses under an n-booster gate's track. Half N takes a mirrored order because its capacitors
+are on its right. A tie is placed ahead of every refresh switch that carries a booster gate and
+ahead of each inverter's booster capacitors, so the gate's stub on the refresh switch and on
+the n-booster's shift capacitor has a supply stub on its left. The p-booster gates' tracks
+still pass over the stubs of the hold switches, and they keep 0.06 fF to ``p2`` and 0.03 fF
+to ``p2b``. The row grew from 599.0 to 600.2 um, and the cell's bounding box
+from 0.2409 to 0.2413 mm2.
+
+The couplings below are in fF, summed over the ``Cw`` elements between each pair of nets in
+the netlist that ``signoff run signoff/int1.toml --only drc,lvs,pex`` wrote from the layout at
+commit a5ac30b (before) and from that layout with the patch applied (after). "Own" is the gate's half. Every gate's
+coupling to ``p1a``, ``p1ab``, ``p2a`` and ``p2ab`` and to the other half's ``cp``, ``cn`` and
+``x1`` is below 0.01 fF in both netlists.
+
+==============  =====  =====  =====  =====  ======  ======  ======  =====  =====
+Before          p1     p1b    p2     p2b    own cp  own cn  own x1  vss    total
+==============  =====  =====  =====  =====  ======  ======  ======  =====  =====
+``gboost_n_p``  0.005  0.000  0.965  0.000  0.000   0.155   0.025   21.07  27.6
+``gboost_p_p``  0.075  0.058  0.964  0.569  0.133   0.049   0.051   24.20  35.8
+``gboost_n_n``  0.067  0.000  0.994  0.000  0.018   0.123   0.000   11.22  17.6
+``gboost_p_n``  0.075  0.058  0.964  0.569  0.101   0.049   0.025   23.85  35.4
+==============  =====  =====  =====  =====  ======  ======  ======  =====  =====
+
+==============  =====  =====  =====  =====  ======  ======  ======  =====  =====
+After           p1     p1b    p2     p2b    own cp  own cn  own x1  vss    total
+==============  =====  =====  =====  =====  ======  ======  ======  =====  =====
+``gboost_n_p``  0.006  0.000  0.000  0.000  0.000   0.155   0.025   22.10  26.7
+``gboost_p_p``  0.074  0.058  0.064  0.031  0.149   0.049   0.051   25.17  35.7
+``gboost_n_n``  0.021  0.000  0.000  0.000  0.004   0.144   0.029   9.04   13.5
+``gboost_p_n``  0.077  0.061  0.060  0.031  0.101   0.052   0.025   24.93  35.5
+==============  =====  =====  =====  =====  ======  ======  ======  =====  =====
+
+The n-booster gates also lost their 0.75 fF to ``vgn``, and the p-booster gates gained about
+0.5 fF to ``vdd`` from the new well ties. ``gboost_n_n`` now spans its own inverter's
+cascode, as ``gboost_n_p`` always did, so the two n-booster gates carry about the same
+coupling to their own ``cn`` and ``x1``.
+
+DRC and LVS passed on that layout. The benches below ran on its extracted netlist with
+``signoff sim signoff/int1.toml int1_gain --corner CORNER -j 1`` and ``signoff sim
+signoff/int1.toml int1_settle --corner CORNER -j 1``, one ngspice thread each. The gate
+changes are the bench's ``gate_*`` readings, each gate's change from its own autozero level to
+the end of the read clock. ``int1_gain`` prints them only with a figure, so for the runs
+without one they were read from the same readings file with the bench's own ``error``
+function. The fast run was repeated on the layout at commit a5ac30b for comparison.
+
+===================  ==================  ======  ======  ======  ======  ======  ======  ======  ======
+Layout and corner    ``int1_gain``       p 18    p 22    p 20    p 24    n 18    n 22    n 20    n 24
+===================  ==================  ======  ======  ======  ======  ======  ======  ======  ======
+a5ac30b, fast        63.36 dB            839.2   733.9   755.7   795.7   663.1   803.9   791.1   747.0
+patch, fast          none (half n, 22)   29.1    -76.2   -56.9   -13.2   -145.1  -18.2   -26.4   -67.2
+patch, typical       none (half p, 18)   -2.5    33.5    69.7    90.3    1.9     -7.2    188.9   73.3
+patch, slow          none (half p, 18)   24.8    341.1   467.5   438.4   114.0   234.4   612.2   429.3
+===================  ==================  ======  ======  ======  ======  ======  ======  ======  ======
+
+Gate changes are in uV, for clocks 18 and 22 (the step ends) and 20 and 24 (the centre clocks).
+"None" means that the bench printed no figure because the named half at the named clock had its
+gate on the output's side of the trip point. At fast the common offset of about 750 uV is gone,
+and every gate now ends within 150 uV of its autozero level. The figure is read from the
+difference between an end's change and the centre clocks' mean, which at the named clock now
+has the sign of the output's swing once the supply term is applied.
+
+``int1_settle`` on that layout gave 118.6 ns at typical and 68.2 ns at fast, against its
+limit of 220 ns. The layout is kept as the patch and is not drawn in int1, because with it the
+row prints no figure at fast, where the present layout reads 63.36 dB.
+
 int1 gain bench with the phase generator
 ----------------------------------------
 
@@ -1354,11 +1434,10 @@ extracted, half N     563          751          557          633
 On the schematic each gate moves against its output, by about 120 uV over the 0.3 V swing.
 On the extracted int1 (with the shields) both step ends of each half sit 45 to 135 uV below
 the mean of its centre clocks, so each half's low end falls on the output's side of its trip
-point. The same figures came within 1.5 uV with integration phases of 4.25 us instead of
-0.75 us, and within 0.2 uV with a 1 ns step limit instead of 5 ns and with reltol 1e-7, so
-neither settling nor the simulator's accuracy explains them. The supply term is under 15 uV
-there. The layout before the shields shows the same at typical. The cause was not found, and
-the row is in ``signoff/pending``.
+point, and half N's two centre clocks differ by 118 uV. The same figures came within 1.5 uV
+with integration phases of 4.25 us instead of 0.75 us, and within 0.2 uV with a 1 ns step
+limit instead of 5 ns and with reltol 1e-7, so neither settling nor the simulator's accuracy
+explains them.
 
 With a 24-clock hold the new bench cost about 2.4 times the old one on the schematic (253844
 Newton iterations at slow), because the phase generator's edges hold the step near 0.15 ns
@@ -1371,3 +1450,50 @@ iterations, and reads 0.08 dB higher at fast and 0.66 dB higher at typical than 
 hold (``doc/bench_cost.rst``, int1_gain with the phase generator). The clocks after the hold
 are numbered 17 to 29: the step ends are clocks 18 and 22, the centre clocks 20 and 24, and
 the pulses come in clocks 25 to 28.
+
+Coupling experiments on the extracted int1
+------------------------------------------
+
+To find which wiring does this, the deck and netlist that ``signoff run signoff/int1.toml``
+wrote for ``int1_gain`` at typical in an interrupted clean-clone CI run of commit 381d51d,
+whose int1 configuration had ended (shielded layout, 24-clock hold) were copied, and in each
+copy one group of Magic's coupling capacitors inside int1 was replaced by two capacitors of the
+same value from each net to ``vss``, so every net keeps its total. Each copy ran in ngspice on
+one thread, with the last tolerance stage at ``trtol`` 700 (``doc/bench_cost.rst``), and was
+read with the ``inverter_gain.py`` of commit 381d51d. The as-extracted copy reproduced the CI
+run's readings within 4 uV.
+
+In the table, each step end is given in uV against the mean of its half's two centre clocks
+(correct signs are + for half P's low end and - for its high end, and the other way round for
+half N), with the mean centre-clock change from autozero and the difference between the two
+centre clocks.
+
+================================  =====  ======  ============  ======  ============  ======  ==========
+Couplings moved to ``vss``        Count  fF      P ends        P       N ends        N       min_db
+                                                               centre                centre
+================================  =====  ======  ============  ======  ============  ======  ==========
+none                              0      0       -78, -46      635     -127, -133    689     no figure
+all between two signal nets       1195   2993    +67, -56      72      -55, +65      68      66.81
+on bias nets and ``trip``         445    666     -74, -55      640     -124, -143    694     no figure
+on the booster gates              73     35      -75, -50      65      -128, -133    132     no figure
+between the two halves            43     226     -66, -77      645     -133, -111    682     no figure
+on the plates and inputs          165    714     +54, -41      636     -61, +73      619     62.14
+plates to ``fp``, ``fn``          4      93      -77, -46      634     -124, -133    687     no figure
+plates to ``x1p``, ``x1n``        4      75      -76, -41      632     -124, -130    686     no figure
+plates to summing nodes, gates    8      30      -82, -47      636     -132, -134    689     no figure
+plates to all nets but those      69     471     +51, -33      634     -59, +75      620     no figure
+on ``inp`` and ``inn``            84     157     +58, -44      635     -61, +75      617     62.99
+================================  =====  ======  ============  ======  ============  ======  ==========
+
+Two groups of wiring account for what the schematic does not show. The 35 fF on the four
+booster gates move every gate by about 560 uV in the integration phase, in both halves and in
+every clock; on the layout each gate has about 1 fF to ``p2``, which kicks it while it floats.
+The 157 fF on the input ports put both step ends below the centre clocks and give half N its
+memory of the previous end, and the largest of them join each input port to its own switched
+plate (``ap`` to ``inp`` 55.3 fF, ``an`` to ``inn`` 56.0 fF); ``inn`` also has 16.1 fF to
+``refn`` and 9.5 fF to ``vcm``, which ``inp`` lacks. The copy with the input couplings moved
+reads 62.99 dB, against 66.81 dB with every coupling moved and 67.0 dB on the schematic, so
+other wiring still costs about 4 dB there. How a capacitance between two driven nets moves a
+reading taken after 750 ns of static phase was not worked out; a signal-dependent split of the
+input switches' charge at the end of p1 is the likeliest path, and it was not tested.
+
