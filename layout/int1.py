@@ -73,6 +73,7 @@ CLOCKS = "p1 p1b p1a p1ab p2 p2b p2a p2ab d db preset seld seld_b seldb seldb_b 
 QUIET = "xp xn gp gn x1p x1n fp fn".split()
 PORTS = "inp inn x1p x1n refp refn vcm d db p1 p1b p1a p1ab p2 p2b p2a p2ab preset vbp vbn vdd vss".split()
 BOOSTER_GATES = "gboost_n_p gboost_n_n gboost_p_p gboost_p_n".split()
+INPUTS = ("inp", "inn")
 
 # layers
 ACTIV, GATPOLY, CONT, METAL1, METAL2, PSD, VIA1, VIA2, METAL3 = (1, 0), (5, 0), (6, 0), (8, 0), (10, 0), (14, 0), (19, 0), (29, 0), (30, 0)
@@ -81,6 +82,7 @@ METAL3_PIN, METAL3_TEXT = (30, 2), (30, 25)
 
 TRACK_PITCH = 0.6
 SHIELD_MARGIN = 1.0
+STUB_SHIELD_OFFSET = 0.44
 ROW_GAP = 0.6
 TAP_EVERY = 15
 
@@ -607,7 +609,7 @@ def gate_rows(nets):
 
 
 def channel_plan(nets):
-    """Track slot of every net, and the vss shields (slot, left, right) around the booster gates."""
+    """Track slot of every net, and the vss shields (slot, left, right) around the booster gates and the input ports."""
     slots, shields = {}, []
 
     # The booster gates float while the boosters drive the cascode gates, so each one runs between two vss shields.
@@ -618,7 +620,18 @@ def channel_plan(nets):
             slots[net] = 2 * k + 1
             left, right = span[net][0] - SHIELD_MARGIN, span[net][1] + SHIELD_MARGIN
             shields += [(2 * k, left, right), (2 * k + 2, left, right)]
-    slot = 2 * len(rows) + 1 if rows else 0
+    slot = 2 * len(rows) if rows else 0
+
+    # Each input port runs between two vss shields, because any coupling from it to its plate or to a reference is sampled with the input.
+    # The ports take the tracks right above the booster gates, so the tgate stubs beside the plate stubs stay short.
+    left = min((x for xs in nets.values() for x in xs), default=0.0) - 3.0
+    right = max((x for net in INPUTS for x in nets.get(net, [])), default=left + 1.0) + 0.2 + SHIELD_MARGIN
+    shields.append((slot, left, right))
+    for net in INPUTS:
+        slots[net] = slot + 1
+        shields.append((slot + 2, left, right))
+        slot += 2
+    slot += 1
 
     # inverter nets nearest the row for short stubs, then clocks, and quiet nets nearest the array with a free track on each side
     def rank(net):
@@ -667,6 +680,19 @@ def draw_channel(layout, y0):
             layout.box(METAL3_PIN, start, track_y[net] - 0.1, start + 1.0, track_y[net] + 0.1)
             layout.top.add(gdstk.Label(net, (start + 0.5, track_y[net]), layer=METAL3_TEXT[0], texttype=METAL3_TEXT[1]))
 
+    # The device columns of an input tgate sit 0.9 um apart, so each input stub gets a Metal2 vss stub on either side.
+    # They run up to the port's upper shield and end there on a Via2.
+    for net, x, y in layout.pins_below:
+        if net not in INPUTS:
+            continue
+        near = [other for other, other_x, _ in layout.pins_below if other != net and abs(other_x - x) < STUB_SHIELD_OFFSET + 0.41]
+        assert not near, f"no room for the shields beside {net} at {x:.2f} um: {near}"
+        assert any(slot == slots[net] + 1 and start < x < end for slot, start, end in shields), f"no shield above {net} at {x:.2f} um"
+        top = track_y[net] + TRACK_PITCH
+        for side in (-1, 1):
+            layout.box(METAL2, x + side * STUB_SHIELD_OFFSET - 0.1, y - 0.145, x + side * STUB_SHIELD_OFFSET + 0.1, top + 0.145)
+            layout.square(VIA2, x + side * STUB_SHIELD_OFFSET, top, 0.095)
+
     # shields, tied by Via2 wherever a vss stub from the row crosses them
     ground = [x for net, x, _ in layout.pins_below if net == "vss"]
     for slot, start, end in shields:
@@ -696,7 +722,8 @@ def build(out, png=None):
     for net, x, _ in layout.pins_below:
         below.setdefault(net, []).append(x)
     rows, span = gate_rows(below)
-    shield_slots = 2 * len(rows) + 1 - len(span) if rows else 0
+    reserved = 2 * len(rows) + 2 * len(INPUTS) + 1
+    shield_slots = reserved - len(span) - len(INPUTS)
     channel_height = (len(set(below) | set(PORTS) | set(QUIET)) + len(QUIET) + shield_slots + 4) * TRACK_PITCH + 2.0
     array_right, array_top = draw_array(layout, 6.0, channel_y + channel_height)
     caps_right = draw_small_caps(layout, [cap for cap in caps if not cap[0].startswith("xinv_")], array_right + 4.0, channel_y + channel_height)
