@@ -1289,6 +1289,51 @@ catches ``tests/faults/int1_top_plate_via.patch``. ``signoff sim signoff/int1.to
 int1_settle --corner typical --samples 0`` on the extracted int1 gave 119.5 ns at commit
 6dd71f2 and 120.4 ns at commit 09c88d7, on one ngspice thread each.
 
+Input port coupling in int1's channel
+-------------------------------------
+
+Each half's sampling capacitor bottom plate (``ap`` in half P, ``an`` in half N) is switched to
+its input port (``inp``, ``inn``) in p1 and to a reference in p2. The channel gave both ports
+tracks in the general order, which put ``inp`` next to ``ap`` and ``inn`` between ``vcm`` and
+``an``, with ``refn`` two tracks away, over most of the row's length. Each of those runs
+couples the port to a net that the schematic does not connect to it.
+
+The two ports now take the tracks right above the booster gates. Each lies between two ``vss``
+shield tracks. The lower shield of ``inp`` is on the slot of the booster gates' upper shields,
+and the two ports share the shield between them. The shields run from the left end of the channel to 1 um past the
+port's last stub and are tied by Via2 wherever a ``vss`` stub from the row crosses them. The
+input tgates' device columns are only 0.9 um apart, so every input stub has a Metal2 ``vss``
+stub 0.44 um to either side of it, which runs from the pin up to the port's upper shield and
+ends there on a Via2. The script asserts that no other pin lies within 0.85 um of an input
+stub. The channel grew from 80 to 82 tracks, and the cell's bounding box from 0.2409 to
+0.2416 mm2.
+
+The couplings below are in fF, summed over the capacitors between each pair of nets in the
+netlist that ``signoff run signoff/int1.toml --only drc,lvs,pex`` wrote at commit a5ac30b
+(before) and at commit 4314808 (after). "Own" is the port's plate.
+
+=========  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======
+Before     own     refp    refn    vcm     preset  p1      p1b     vdd     vddi    vss
+=========  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======
+``inp``    55.34   1.73    0.10    0.07    0.03    0.20    1.60    2.14    2.09    49.05
+``inn``    55.99   0.08    16.07   9.48    2.04    2.06    1.60    0.94    0.15    8.04
+=========  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======
+
+=========  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======
+After      own     refp    refn    vcm     preset  p1      p1b     vdd     vddi    vss
+=========  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======
+``inp``    1.46    0.12    0.09    0.06    0.03    0.34    0.38    0.88    0.31    122.66
+``inn``    1.51    0.15    0.13    0.06    0.07    0.34    0.42    0.80    0.31    130.02
+=========  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======
+
+Before the change ``inp`` also carried 1.92 fF to ``seldb_b``. After it, no coupling of either
+port to a net other than ``vss``, its own plate or ``vdd`` exceeds 0.42 fF, and ``inp`` and
+``inn`` couple to each other by 0.03 fF. The total capacitance of ``inp`` went from 116.4 to
+129.8 fF and that of ``inn`` from 101.1 to 137.7 fF. The track of ``inn`` runs 26 um further
+than that of ``inp``, to reach its PMOS tgates.
+
+DRC and LVS pass, and ``tests/faults/int1_top_plate_via.patch`` still applies.
+
 int1 gain bench with the phase generator
 ----------------------------------------
 

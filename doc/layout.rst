@@ -28,9 +28,13 @@ The cell is built in four parts:
   cannot short. The four booster gates take the tracks nearest the row, each in line with its
   twin in the other half and between two ``vss`` shield tracks that span it and are tied by
   Via2 to the ``vss`` stubs that cross them. Each booster amplifier has its drain on the column
-  away from its gate contact, so the gate's stub runs beside the supply's. The inverters' other
-  inner nets come next, then the clocks, and the summing nodes, inverter inputs, outputs and
-  ``fp``/``fn`` take the tracks nearest the array with a free track on each side.
+  away from its gate contact, so the gate's stub runs beside the supply's. The input ports
+  ``inp`` and ``inn`` take the next tracks, each between two ``vss`` shield tracks that run from
+  the left end of the channel past the port's last stub. Every stub of an input tgate has a
+  Metal2 ``vss`` stub 0.44 um to either side of it, tied to the port's upper shield. The
+  inverters' other inner nets come next, then the clocks, and the summing nodes, inverter
+  inputs, outputs and ``fp``/``fn`` take the tracks nearest the array with a free track on each
+  side.
 - The unit capacitor array sits above the channel, with the bias decoupling capacitors
   (``vtn``, ``vtp``, ``vgn``, ``vgp``) beside it.
 - The pair-supply decoupling (13 NMOS of 100 um by 10 um in parallel, 1300 um of gate in all)

@@ -66,6 +66,21 @@ def test_booster_gates_run_between_shields():
         assert slots[f"gboost_{kind}_p"] == slots[f"gboost_{kind}_n"]
 
 
+def test_input_ports_run_between_shields():
+    nets = {"gboost_n_p": [123.9, 199.2], "gboost_p_p": [156.7, 249.8], "inp": [13.5, 17.1, 442.1, 444.8],
+            "inn": [44.1, 46.5, 467.8, 470.5], "ap": [14.3, 461.5], "an": [45.0, 487.2], "refn": [21.5, 484.2],
+            "vcm": [32.8, 63.2], "vss": [-7.8, 364.1], "p1": [14.9, 355.0]}
+    slots, shields, count = int1.channel_plan(nets)
+    left = min(x for xs in nets.values() for x in xs)
+    for net in int1.INPUTS:
+        right = max(nets[net])
+        print(f"checking the shields of {net} on slot {slots[net]}")
+        for side in (-1, 1):
+            assert any(slot == slots[net] + side and start < left and end > right for slot, start, end in shields), (net, side)
+        assert not [other for other, slot in slots.items() if abs(slot - slots[net]) == 1], net
+    assert slots["inn"] - slots["inp"] == 2
+
+
 def test_unknown_size_fails():
     with pytest.raises(KeyError):
         int1.sizes()["no_such_device"]
