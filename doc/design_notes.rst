@@ -1334,6 +1334,21 @@ than that of ``inp``, to reach its PMOS tgates.
 
 DRC and LVS pass, and ``tests/faults/int1_top_plate_via.patch`` still applies.
 
+The extracted benches were run on the layout of commit 4314808 with ``signoff sim
+signoff/int1.toml int1_gain --corner CORNER -j 1 --out OUT`` and the same command for
+``int1_settle``, one ngspice thread each. Gains are in dB and settling times in ns.
+
+=======  =========  =========  =========  =========  =========  ===========
+Corner   min_db     gain 18 p  gain 18 n  gain 22 p  gain 22 n  int1_settle
+=======  =========  =========  =========  =========  =========  ===========
+typical  64.22      71.42      65.74      78.21      64.22      119.57
+fast     62.08      62.08      63.39      62.18      63.98      69.02
+slow     no figure                                              not run
+=======  =========  =========  =========  =========  =========  ===========
+
+At slow the reading prints no figure, because half P at clock 22 has its gate on the output's
+side of the trip point.
+
 int1 gain bench with the phase generator
 ----------------------------------------
 
