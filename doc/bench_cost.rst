@@ -270,7 +270,7 @@ taken                                                  at 0.15 us; stopped
 16-clock hold, chgtol 1e-13 from 1 us,     83683       67.47, timestep too small     no
 then as taken                                          at 1.0 us, 62.23
 16-clock hold, 1e-4 to 3 us, 1e-5 with     95430       67.48, 74.01, 62.25           yes
-trtol 70 to 5 us, then 1e-6 with trtol 700
+trtol 70 to 5 us, 1e-6 with trtol 700
 =========================================  ==========  ============================  =======
 
 The "timestep too small" runs stopped on node ``ibias`` at slow, the bias cell's 1 uA input,

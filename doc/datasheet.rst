@@ -95,61 +95,67 @@ column and in ``README.md``.
      - Run
    * - SNDR, 4 kHz band
      - -6 dBFS sine at 1.04 kHz, 2^15 clocks
-     - 80.1 dB typical, 83.5 dB slow, 78.9 dB fast (limit 80 dB)
+     - 80.0 dB typical, 83.3 dB slow, 79.1 dB fast (limit 80 dB)
      - model
-     - clean-clone sign-off run of c1aa0de
+     - clean-clone sign-off run of 80404a5
    * - In-band input-referred noise
      - 85 C, estimate from .noise and kT/C
      - 18.3 uVrms typical, 17.4 slow, 19.2 fast (limit 12)
      - schematic
-     - clean-clone sign-off run of c1aa0de
+     - clean-clone sign-off run of 80404a5
    * - In-band noise at the corner's own temperature
      - typical 27 C, slow -40 C, fast 85 C
      - 17.1, 11.8, 19.2 uVrms
      - schematic
-     - the ``model`` bench of the clean-clone sign-off run of c1aa0de
+     - the ``model`` bench of the clean-clone sign-off run of 80404a5
    * - Ones density at half-scale DC
      - 0.25 V differential, 128 clocks after 16
      - 0.75 at every corner (limit 0.73 to 0.77)
      - schematic
-     - clean-clone sign-off run of c1aa0de
+     - clean-clone sign-off run of 80404a5
    * - Model against transistors, density
      - the same DC input and window
      - 0 at every corner (limit 0.02)
      - model and schematic
-     - clean-clone sign-off run of c1aa0de
+     - clean-clone sign-off run of 80404a5
    * - Supply power
      - typical, running at half-scale DC
      - 125.4 uW (limit 200 uW)
      - schematic
-     - clean-clone sign-off run of c1aa0de
+     - clean-clone sign-off run of 80404a5
    * - Start-up
      - from a supply ramp, clock running
      - 15 clocks at slow, 10 at typical and fast (limit 16)
      - schematic
-     - clean-clone sign-off run of c1aa0de
+     - clean-clone sign-off run of 80404a5
    * - int1 inverter DC gain
      - 0.3 Vpp per side, worst half
-     - 66.2 dB typical, 74.5 dB slow, 60.9 dB fast (limit 60 dB)
+     - 67.5 dB typical, 74.0 dB slow, 62.2 dB fast (limit 60 dB)
      - schematic
-     - clean-clone sign-off run of c1aa0de
+     - clean-clone sign-off run of 80404a5
+   * - int1 inverter DC gain, drawn int1
+     - 0.3 Vpp per side, worst half
+     - 64.2 dB typical, no figure at slow (missed), 62.1 dB fast (limit 60 dB)
+     - extracted layout
+     - clean-clone sign-off run of 80404a5
    * - int1 settling to 0.01%
      - full-scale step
      - 99.3 ns typical, 185.2 ns slow, 55.8 ns fast (limit 220 ns)
      - schematic
-     - clean-clone sign-off run of c1aa0de
+     - clean-clone sign-off run of 80404a5
    * - int2 inverter DC gain
      - 0.3 Vpp per side, worst half
      - 68.1 dB typical, 74.1 dB slow, 62.1 dB fast (limit 60 dB)
      - schematic
-     - clean-clone sign-off run of c1aa0de
+     - clean-clone sign-off run of 80404a5
 
-int1's settling on the extracted layout is not met at slow yet (253.0 ns), the noise estimate
-misses its limit at every corner, and the SNDR misses at fast. The gains are read against a
-centre clock at the end of an integration phase stretched by 4 us, so that the pair supply has
-recovered from the steps. On the extracted int1 the gain reads 65.5 dB at typical, 73.1 dB at
-slow and 60.7 dB at fast (the same run). ``signoff/pending`` lists every figure that is not met, with its best
-value.
+int1's settling on the extracted layout is not met at slow (404.8 ns), the noise estimate
+misses its limit at every corner, and the SNDR misses at fast. int1's extracted gain fails at
+slow, where the gain reading gives no figure because half P's gate at its high step end ends
+on the output's side of its trip point. ``int1_gain`` clocks int1 from the phase generator
+and reads each clock's inverter input against its own autozero level, and ``int2_gain`` reads
+each step end against a centre clock at the end of an integration phase stretched by 4 us.
+``signoff/pending`` lists every figure that is not met, with its best value.
 
 The plots below are drawn by ``model/plots.py`` (``make plots``) from the model with the
 parameters that the ``model`` bench fitted at typical, as each plot's title says. The SNDR
@@ -226,22 +232,22 @@ derate at the slow and fast Liberty.
      - Run
    * - Bench failures, 40 words
      - 0
-     - clean-clone sign-off run of c1aa0de
+     - clean-clone sign-off run of 80404a5
    * - Unknown output bits after reset
      - 0
-     - clean-clone sign-off run of c1aa0de
+     - clean-clone sign-off run of 80404a5
    * - Routing violations
      - 0
-     - clean-clone sign-off run of c1aa0de
+     - clean-clone sign-off run of 80404a5
    * - Worst slack, slow, 5% derate
      - 0.41 ns (hold)
-     - clean-clone sign-off run of c1aa0de
+     - clean-clone sign-off run of 80404a5
    * - Worst slack, fast, 5% derate
      - 0.16 ns (hold)
-     - clean-clone sign-off run of c1aa0de
+     - clean-clone sign-off run of 80404a5
    * - Standard cells, area
      - 1536 cells, 20,940 um2
-     - clean-clone sign-off run of c1aa0de
+     - clean-clone sign-off run of 80404a5
 
 Both corners are timed on the flow's one extracted SPEF, since the platform gives one set of
 wire parasitics.

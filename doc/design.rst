@@ -113,7 +113,7 @@ does: ``vtn`` is 0.168 V rather than 0.112 V, and each stacked device of int1 si
 Results
 ~~~~~~~
 
-These are schematic figures from the clean-clone sign-off run of commit c1aa0de (README).
+These are schematic figures from the clean-clone sign-off run of commit 80404a5 (README).
 int1's schematic has no estimated wire loads since it was drawn. The block benches start from a
 discharged supply ramp and hold 16 to 32 clocks before they measure. ``int1_gain`` clocks int1
 through the phase generator, stretches the integration phase of each read clock by 0.5 us and
@@ -123,7 +123,7 @@ and reads against a centre clock (``doc/design_notes.rst``).
 =====================================  =========  =========  =========  ===============
 Figure                                 typical    slow       fast       Limit
 =====================================  =========  =========  =========  ===============
-``int1_gain.min_db``                   66.2 dB    74.5 dB    60.9 dB    at least 60 dB
+``int1_gain.min_db``                   67.5 dB    74.0 dB    62.2 dB    at least 60 dB
 ``int1_settle.t_ns``                   99.3 ns    185.2 ns   55.8 ns    at most 220 ns
 ``int2_gain.min_db``                   68.1 dB    74.1 dB    62.1 dB    at least 60 dB
 ``stability.main_pm_deg``              72.2 deg   63.1 deg   67.8 deg   at least 60 deg

@@ -1559,3 +1559,12 @@ other wiring still costs about 4 dB there. How a capacitance between two driven 
 reading taken after 750 ns of static phase was not worked out; a signal-dependent split of the
 input switches' charge at the end of p1 is the likeliest path, and it was not tested.
 
+
+Three layout attempts were made at the row: the ``vss`` shields around the booster gate
+tracks, the booster gates kept clear of the ``p2`` stubs (kept as a patch, see "Booster gates
+and the p2 clock") and the ``vss`` shields around the input ports ("Input port coupling in
+int1's channel"). int1 is drawn with the first and the third. In the clean-clone sign-off run
+of commit 80404a5 the extracted int1 reads 64.2 dB at typical and 62.1 dB at fast, and gives
+no figure at slow, where half P's gate at its high step end ends on the output's side of its
+trip point. The schematic reads 67.5, 74.0 and 62.2 dB in the same run. int1's extracted gain
+therefore fails at slow, and the row stays in ``signoff/pending``.

@@ -365,10 +365,10 @@ sign-off run named in the README.
      - Extraction cost 5.0 to 5.4 dB at every corner.
      - blocker
      - The cause found node by node.
-     - ``doc/layout.rst``, "Where the extraction loss goes" (made): the loss is the wiring on
-       the signal nets, about 3 dB of it coupling between the halves, and most of the 5 dB was
-       the old reading. With the centre-clock reading the extracted int1 meets its gain row at
-       three corners (CI). The separated routes and the 50 mV headroom are not drawn or closed.
+     - ``doc/layout.rst``, "Where the extraction loss goes" (made): with the own-autozero
+       reading the loss is traced to the wiring on the input ports and the booster gates. The
+       extracted int1 misses its gain row at slow (CI, ``signoff/pending``). The 50 mV headroom
+       is not closed.
    * - R28
      - An NMOS-input amplifier loaded from vdd has no room for inputs at 0.89 to 1.02 V.
      - major
@@ -398,5 +398,5 @@ sign-off run named in the README.
    * - R32
      - Ideal phases and a centre-clock gate hid half N's booster-gate coupling on the drawn int1.
      - major
-     - Phases from ``phases``, own-autozero reading, booster gates shielded.
-     - ``int1_gain`` (CI); extracted typical and slow give no figure (``signoff/pending``).
+     - Phases from ``phases``, own-autozero reading, booster gates and input ports shielded.
+     - ``int1_gain`` (CI); the extracted int1 gives no figure at slow (``signoff/pending``).

@@ -84,88 +84,75 @@ one unit.
 Results
 -------
 
-The figures below are from the extracted netlist of the layout at commit 4d456a2 (Magic's
-capacitance extraction through ``signoff extract``). Each was run with ``signoff sim
-signoff/int1.toml BENCH --corner CORNER --samples 0``, in the folder that the table names.
+The figures below come from the clean-clone sign-off run of commit 80404a5 (``README.md``).
+Its int1 configuration extracts the layout with Magic's capacitance extraction, without wire
+resistance, and runs the int1 rows' benches on that netlist at the three corners. The
+schematic figures come from the barim configuration of the same run.
 
 ========================  ===================================================  =========
 Check                     Result                                               Run
 ========================  ===================================================  =========
-KLayout DRC (kit deck)    no marker, density and antenna rules aside           make drc
+KLayout DRC (kit deck)    no marker, density and antenna rules aside           signoff
 LVS (Magic and netgen)    circuits match uniquely                              signoff
-Wiring capacitance        6.2 pF in all, of which 1.9 pF on ``vddi``           signoff
-Area                      0.231 mm2 (bounding box)                             signoff
+Wiring capacitance        6.66 pF in all, of which 1.91 pF on ``vddi``         signoff
+Area                      0.2416 mm2 (bounding box)                            signoff
 ========================  ===================================================  =========
 
-=================  ==============  =========  =========  =========  =====================
-Row                Limit           Typical    Slow       Fast       Schematic (typical)
-=================  ==============  =========  =========  =========  =====================
-int1_gain          at least 60 dB  58.0 dB    46.6 dB    53.0 dB    57.6 dB
-int1_settle        at most 220 ns  131.1 ns   1026 ns    78.8 ns    102.2 ns
-=================  ==============  =========  =========  =========  =====================
+=============  ==============  ==========  ============  ==========  =====================
+Row            Limit           Typical     Slow          Fast        Schematic (typical,
+                                                                     slow, fast)
+=============  ==============  ==========  ============  ==========  =====================
+int1_gain      at least 60 dB  64.2 dB     no figure     62.1 dB     67.5, 74.0, 62.2 dB
+                                           (missed)
+int1_settle    at most 220 ns  119.7 ns    404.8 ns      69.0 ns     99.3, 185.2, 55.8 ns
+                                           (missed)
+=============  ==============  ==========  ============  ==========  =====================
 
-The run folders are ``build/lay5_gain_tt``, ``build/lay5_gain_ss``, ``build/lay5_gain_ff``,
-``build/lay5_settle_tt``, ``build/lay5_settle_ss`` and ``build/lay5_settle_ff``. The DRC line
-is the kit's own ``run_drc.py`` on one thread (``make drc``, maximal rule set), and
-``signoff run signoff/int1.toml --only drc,lvs`` gives the same. The schematic column is
-from the clean-clone run of commit 2d6907f (``README.md``). The schematic misses the gain row
-at every corner and the settling row at slow (766 ns there), and the extracted int1 misses
-the same ones. At slow, ``vddi`` droops 3.7 mV at the step and recovers in 670 ns, as on the
-schematic. The gain runs took 6.5 minutes each and the settling runs 2 to 3 minutes, on one
-ngspice thread with another run beside them.
+``make drc`` runs the kit's own ``run_drc.py`` on one thread and gives the same DRC result.
+At slow the extracted int1 settles late because ``vddi`` recovers slowly from the step, as in
+the settling mismatch row (``signoff/pending``).
 
-The whole ``signoff run signoff/int1.toml -j 2`` at commit f0df9dd took 15.7 minutes of wall
-time and ended ``SIGNOFF OPEN``: lock, DRC, LVS, extraction and the fault pass, and the two
-rows are open in ``signoff/pending``. Its figures agree with the table within 0.1 dB and 2 ns
-(``build/signoff/int1/spec/values.csv``). It notes that each bench's operating point
-converged only through ngspice's transient fallback, which the schematic runs show as well.
-
-The extracted wiring is about 210 to 220 fF on each summing node, 110 to 120 fF on each
-inverter input, 240 to 290 fF on each output, 47 to 64 fF on each cascode source, 14 to
-21 fF on each cascode gate and 22 to 34 fF on each booster gate. The schematic's estimated
-loads on the last three were 2 to 5 fF, so the boosters are slower on the layout.
+The extracted wiring is about 210 to 225 fF on each summing node, 150 to 155 fF on each
+inverter input, 290 to 305 fF on each output, 58 to 73 fF on each cascode source, 14 to 20 fF
+on each cascode gate, 18 to 36 fF on each booster gate and 130 to 138 fF on each input port,
+most of it to the ``vss`` shields.
 
 Where the extraction loss goes
 ------------------------------
 
-The drawn int1 read 56.0 dB at slow against 61.3 dB on the schematic with the gain bench of
-commit 04327f9. To find the cause, the deck that ``signoff sim signoff/int1.toml int1_gain
---corner slow --samples 0`` wrote for the extracted netlist was copied, wiring capacitors
-(Magic's ``Cw`` elements) were removed from the copy group by group, and each copy was run in
-ngspice with the kit's OSDI models (one thread each, folders under ``build/me/r27`` of the
-working tree, not kept). The device geometry is the extracted one in every copy.
+``int1_gain`` clocks int1 from the phase generator and reads each clock's inverter input
+against its own autozero level. On the drawn int1 that reading is lower than on the schematic
+at typical, and at slow it gives no figure, because half P's gate at its high step end ends
+on the output's side of its trip point. int1's extracted gain therefore fails at slow.
 
-=================================================  ==========  ========  ==============
-Copy of the extracted deck                         Removed     Worst     Quiet-clock
-                                                                         gate offset
-=================================================  ==========  ========  ==============
-as extracted                                       0 fF        56.0 dB   0.40, 0.51 mV
-every wiring capacitor removed                     6326 fF     61.4 dB   0.08, 0.08 mV
-wiring on the inverter inputs (gp, gn)             295 fF      58.5 dB   0.39, 0.53 mV
-wiring on cascode, booster and booster inner nets  459 fF      56.6 dB   0.43, 0.54 mV
-wiring on x1, Ci1 plates and summing nodes         1352 fF     61.4 dB   0.38, 0.52 mV
-couplings between the two halves' signal nets      215 fF      59.1 dB   0.39, 0.51 mV
-couplings within one half's signal nets            519 fF      56.2 dB   0.39, 0.51 mV
-=================================================  ==========  ========  ==============
+Copies of the extracted netlist show where this comes from. In each copy one group of Magic's
+coupling capacitors inside int1 was moved to ``vss``, so that every net kept its total, and
+the copy was run in ngspice at typical (layout of commit 381d51d, before the input port
+shields; ``doc/design_notes.rst``, "Coupling experiments on the extracted int1"):
 
-The schematic reads 61.3 dB, so the drawn devices' own junctions (every finger drawn with
-its own diffusion) cost nothing, and the whole loss comes from the wiring on the
-integrator's signal nets: the outputs, the Ci1 plates, the summing nodes and the inverter
-inputs. About 3 dB of it comes from 215 fF of coupling between the two halves' nets (x1p to
-x1n 52 fF, fp to x1n 23 fF, xp to x1n 19 fF, gp to xn 9 fF among them). The cascode sources
-and booster gates, which carry several times the schematic's estimate, cost about 0.6 dB. The
-gate offset of the quiet clock, which that bench subtracts from a deviation of about 0.15 mV,
-grows five times with the wiring.
+========================================  =========  ====================================
+Couplings moved to ``vss``                min_db     Gate readings
+========================================  =========  ====================================
+none                                      no figure  both step ends below the centre
+                                                     clocks, about 630 uV common offset
+every coupling between two signal nets    66.81 dB   as on the schematic, 70 uV offset
+the booster gates' (35 fF)                no figure  offset gone, ends still below
+the input ports' (157 fF)                 62.99 dB   ends on their correct sides
+the switched plates' to ``fp``, ``fn``,   no figure  unchanged
+``x1p``, ``x1n``, summing nodes, gates
+========================================  =========  ====================================
 
-With the gain bench that reads each step end against a centre clock in a stretched
-integration phase (the deck of commit 9fe830a), the same
-extracted int1 at slow reads 73.1 dB against 74.5 dB for the schematic
-(``signoff sim signoff/int1.toml int1_gain --corner slow --samples 0``). Most of the 5 dB
-was therefore the reading, and about 1.4 dB is left for the wiring. With that bench
-``signoff run signoff/int1.toml`` at commit 5e1eca9 read 65.5, 73.1 and 60.7 dB on the
-extracted int1 at typical, slow and fast, against 66.2, 74.5 and 60.9 dB on the schematic. Separating the halves'
-signal routes in the channel, or a grounded shield between them, is the layout change that
-this points to. It has not been drawn yet.
+Two groups of wiring account for the difference. Each booster gate had about 1 fF to ``p2``,
+which kicks it at the start of every integration phase while it floats and moves every gate
+reading by about 560 uV. The input ports had about 55 fF each to their own switched plates,
+and ``inn`` also 16 fF to ``refn`` and 9.5 fF to ``vcm``, which put both step ends of each half
+below its centre clocks. The drawn int1 now runs both input ports between ``vss`` shields
+(Floorplan), which brings those couplings under 1.6 fF and gives the figures above. A layout
+that kept the booster gates off the ``p2`` stubs removed the offset but left the reading
+without a figure at every corner, so it is kept as
+``design/next/int1_booster_gates_off_p2.patch`` and not drawn. The copy with every coupling
+moved reads about 4 dB above the copy with only the input ports' moved, so other wiring still
+costs gain at typical.
 
 The layout fault ``tests/faults/int1_top_plate_via.patch`` draws the via under each array
 column's top-plate strap on the wrong layer. ``signoff/int1.toml`` lists it as a

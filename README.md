@@ -31,18 +31,18 @@ the specification at the three sign-off corners (typical: tt, 27 C, 1.2 V; slow:
 1.08 V; fast: ff, 85 C, 1.32 V), with its source: the model, the schematic (transistors with
 junction areas; int1 without wire loads since it was drawn) or the extracted int1 layout.
 Every figure comes from one `signoff run` of each configuration by `bash .ci/run` in a clean
-clone of commit c1aa0de with an empty HOME (the clean-clone sign-off run), which ended
+clone of commit 80404a5 with an empty HOME (the clean-clone sign-off run), which ended
 `SIGNOFF OPEN` for both configurations. signoff leaves each report in
 `build/signoff/NAME/report.json` of the clone and each row's values in
 `build/signoff/NAME/spec/values.csv`.
 
 | Row | Limit | Typical | Slow | Fast | Worst | Source |
 |---|---|---|---|---|---|---|
-| int1_gain, worst half and step end | at least 60 dB | 66.2 dB | 74.5 dB | 60.9 dB | fast | schematic |
-| int1_gain on the drawn int1 | at least 60 dB | 65.5 dB | 73.1 dB | 60.7 dB | fast | extracted |
+| int1_gain, worst half and step end | at least 60 dB | 67.5 dB | 74.0 dB | 62.2 dB | fast | schematic |
+| int1_gain on the drawn int1 | at least 60 dB | 64.2 dB | no figure, missed | 62.1 dB | slow | extracted |
 | int1_settle, to 0.01% | at most 220 ns | 99.3 ns | 185.2 ns | 55.8 ns | slow | schematic |
-| int1_settle on the drawn int1 | at most 220 ns | 120.5 ns | 253.0 ns, missed | 68.8 ns | slow | extracted |
-| int1_gain_mismatch, 30 runs at slow | at least 60 dB | | 69.5 to 76.1 dB | | slow, sample 14 | schematic |
+| int1_settle on the drawn int1 | at most 220 ns | 119.7 ns | 404.8 ns, missed | 69.0 ns | slow | extracted |
+| int1_gain_mismatch, 30 runs at slow | at least 60 dB | | 70.5 to 75.0 dB | | slow, sample 11 | schematic |
 | int1_settle_mismatch, 30 runs at slow | at most 220 ns | | 133 to 900 ns, 15 above, missed | | slow, sample 14 | schematic |
 | int2_gain, worst half and step end | at least 60 dB | 68.1 dB | 74.1 dB | 62.1 dB | fast | schematic |
 | stability_main, worst main loop, both phases | at least 60 deg | 72.2 deg | 63.1 deg | 67.8 deg | slow | schematic |
@@ -52,19 +52,23 @@ clone of commit c1aa0de with an empty HOME (the clean-clone sign-off run), which
 | density and density_typical, half-scale DC | 0.73 to 0.77 | 0.75 | 0.75 | 0.75 | all | schematic |
 | power, typical | at most 200 uW | 125.4 uW | | | typical | schematic |
 | noise, in band, input-referred, 85 C (estimate) | at most 12 uVrms | 18.3 uVrms, missed | 17.4 uVrms, missed | 19.2 uVrms, missed | fast | schematic |
-| sndr, -6 dBFS, 4 kHz | at least 80 dB | 80.1 dB | 83.5 dB | 78.9 dB, missed | fast | model |
-| sndr_stretch (gates nothing) | at least 82 dB | 80.1 dB | 83.5 dB | 78.9 dB | fast | model |
+| sndr, -6 dBFS, 4 kHz | at least 80 dB | 80.0 dB | 83.3 dB | 79.1 dB, missed | fast | model |
+| sndr_stretch (gates nothing) | at least 82 dB | 80.0 dB | 83.3 dB | 79.1 dB | fast | model |
 | agreement, density of model against transistors | at most 0.02 | 0 | 0 | 0 | all | model and schematic |
 | decimator_bench, failed words of 40 | 0 | 0 | | | | logic, Icarus |
 | decimator_reset, unknown bits after reset | 0 | 0 | | | | logic, Icarus |
 | decimator_routed, routing violations | 0 | 0 | | | | stock flow |
 | decimator_slack_slow and _fast, 5% derate | at least 0 ns | | 0.41 ns (hold) | 0.16 ns (hold) | fast | stock flow |
 
-The gain benches read each step end against a centre clock at the end of an integration
-phase stretched by 4 us, so that the unregulated `vddi` has recovered from the steps before
-each reading (`doc/design_notes.rst`, Integrator gain reading). With that reading the
-extracted int1 is within 1.4 dB of its schematic, and the 5 dB that the drawn int1 seemed to
-lose before was mostly the old reading (`doc/layout.rst`, Where the extraction loss goes).
+`int1_gain` clocks int1 from the phase generator, as barim clocks it, and reads each clock's
+inverter input against its own autozero level at the end of an integration phase stretched
+by 0.5 us; `int2_gain` still reads each step end against a centre clock after a 4 us stretch
+(`doc/design_notes.rst`). int1's extracted gain fails at slow: there the reading gives no
+figure, because half P's gate at its high step end ends on the output's side of its trip
+point. At typical the drawn int1 reads 3.2 dB below its schematic. Copies of the extracted
+netlist trace the difference to the wiring on the input ports and on the booster gates, and
+three layout attempts are recorded; the drawn int1 has its input ports shielded
+(`doc/layout.rst`, Where the extraction loss goes).
 
 The noise row misses, and with it the model's SNDR at fast, since the model takes its noise
 from the noise bench at each corner's own temperature. The noise bench now counts each term
@@ -95,20 +99,17 @@ Planted faults, each a patch applied by signoff to a copy of the project:
 | `tests/faults/decimator_comb_delay_from_output.patch`, a comb delay fed from its output | decimator_bench (38 of 40 words wrong) |
 | `tests/faults/int1_top_plate_via.patch`, a missing via on a capacitor plate | int1's LVS |
 
-Run time: the clean-clone run took 64 minutes of wall time on 8 cores (3839 s, `.ci/run`'s
-own count), against the 90 minutes that CI aims at. Its `spec` check took 62 minutes and its
-`faults` check 1.5. Each whole-modulator run took, from its folder's file times on one ngspice
-thread beside the other runs: `modulator_dc` 16.4, 16.0 and 15.3 minutes at typical, slow and
-fast, `startup` 6.5, 6.2 and 6.4 minutes, and `agreement` (which simulates the block benches
-and the `modulator_dc` deck itself) 21.0, 20.4 and 20.5 minutes. `make modulator` therefore
-takes about 15 minutes. That run printed no CPU total, because `.ci/run` read `times` in a
-subshell, which has no children. A second clean-clone run of commit 3b95df1, which fixes that and changes
-nothing else that CI runs, gave the same schematic and model figures and extracted int1 figures within 0.4 ns and
-0.02 dB (253.0 against 252.7 ns at slow) in 55 minutes of wall time (3299 s), and
-printed 345.2 CPU-minutes of user and 1.3 of system time, the sum over every run that signoff
-made, against the 240 CPU-minutes that would keep CI within its 120-minute limit on two cores.
-The 31 `int1_gain` runs of the mismatch row at slow took 95.8 CPU-minutes in a `signoff sim`
-run of their own, so the gain bench's stretched phases make it the largest single cost.
+Run time: the clean-clone run took 117 minutes of wall time on 8 cores (7035 s, `.ci/run`'s
+own count) and printed 724.7 CPU-minutes of user time and 2.8 of system time, the sum over every run that signoff
+made. That is above the 90 minutes that CI aims at, close to its 120-minute limit, and three times
+the 240 CPU-minutes that would keep CI within that limit on two cores. Every bench ran about
+twice as long as in the clean-clone run of commit 3b95df1 (55 minutes of wall time, 345
+CPU-minutes), the unchanged `modulator_dc` deck included, so the machine was slower during
+this run. From its folders' file times, on one ngspice thread
+each beside the other runs, the 33 schematic `int1_gain` runs took 4 to 10 minutes, the `int1_settle` runs 2.8 to 6.3 minutes, each `modulator_dc` run about 32
+minutes, each `startup` run about 10 and each `agreement` run (which simulates the block
+benches and the `modulator_dc` deck itself) about 46 minutes. `int1_gain` clocks int1 from the phase generator,
+and its deck's tolerance stages are set for cost (`doc/bench_cost.rst`).
 
 int1 is drawn. `signoff/int1.toml` includes the locked `signoff/int1.limits.toml`, checks the
 layout with DRC and LVS and holds the int1_gain and int1_settle rows on its extracted netlist at
