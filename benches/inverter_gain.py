@@ -133,14 +133,26 @@ def gains(readings):
         # each end against the mean of the centre clocks, whose memories of the two ends cancel
         for half in HALVES:
             swing = level(readings, clock, "end", f"x1{half}") - mean(level(readings, centre, "end", f"x1{half}") for centre in CENTRES)
-            centre_error = mean(error(readings, centre, half, shifts[half]) for centre in CENTRES)
-            change = error(readings, clock, half, shifts[half]) - centre_error
-            # an inverter moves its gate against its output, so a change of the same sign is no gain
-            if swing * change >= 0:
-                raise GainError(f"half {half} at clock {clock} has its gate on the output's side of the trip point, so it gives no gain")
-            gain_db = 20 * math.log10(-swing / change)
+            if swing == 0:
+                raise GainError(f"half {half} at clock {clock} has its output at the centre, so it gives no gain")
+            centre_errors = [error(readings, centre, half, shifts[half]) for centre in CENTRES]
+            change = error(readings, clock, half, shifts[half]) - mean(centre_errors)
+            # the two centre clocks should agree but for their memories of the ends, so their difference is the least
+            # gate change that the reading resolves
+            resolution = abs(centre_errors[0] - centre_errors[1])
+            if abs(change) < resolution:
+                # an unresolved change gives no sign, and the gate moved by at most its size and the resolution together
+                gain_db = 20 * math.log10(abs(swing) / (abs(change) + resolution))
+            else:
+                # an inverter moves its gate against its output, so a resolved change of the same sign is no gain
+                if swing * change >= 0:
+                    raise GainError(f"half {half} at clock {clock} has its gate on the output's side of the trip point, "
+                                    f"by {abs(change) * 1e6:.1f} uV against a resolution of {resolution * 1e6:.1f} uV, so it gives no gain")
+                gain_db = 20 * math.log10(-swing / change)
             lowest = min(lowest, gain_db)
             figures[f"gain_{clock}_{half}_db"] = gain_db
+            figures[f"resolved_{clock}_{half}"] = int(abs(change) >= resolution)
+            figures[f"resolution_{clock}_{half}_uv"] = resolution * 1e6
             figures[f"swing_{clock}_{half}"] = swing
             figures[f"input_{clock}_{half}_uv"] = change * 1e6
             figures[f"supply_term_{clock}_{half}_uv"] = shifts[half] * corrected * 1e6

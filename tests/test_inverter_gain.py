@@ -181,6 +181,54 @@ def test_gate_on_the_outputs_side_gives_no_gain():
         inverter_gain.gains(readings(errors))
 
 
+def test_unresolved_change_gives_a_lower_bound():
+    # the centre clocks of half P differ by 40 uV, more than its change at the high step end, on either side
+    for end_error in (10e-6, -10e-6, 30e-6):
+        bound = 20 * math.log10(0.15 / (abs(end_error) + 40e-6))
+        errors = uniform(100e-6)
+        errors[(LOW_CENTRE, "p")] += 20e-6
+        errors[(HIGH_CENTRE, "p")] -= 20e-6
+        errors[(HIGH, "p")] = end_error
+        figures = inverter_gain.gains(readings(errors))
+        assert figures[f"resolution_{HIGH}_p_uv"] == pytest.approx(40.0)
+        assert figures[f"resolved_{HIGH}_p"] == 0
+        assert figures[f"gain_{HIGH}_p_db"] == pytest.approx(bound, abs=1e-6)
+        assert figures[f"resolved_{LOW}_p"] == 1
+        assert figures[f"gain_{LOW}_p_db"] == pytest.approx(20 * math.log10(0.15 / 100e-6), abs=1e-6)
+        assert figures["min_db"] == pytest.approx(20 * math.log10(0.15 / 100e-6), abs=1e-6)
+
+
+def test_unresolved_bound_is_the_worst_in_both_orders():
+    # a bound below every resolved gain sets the figure, and a resolved gain below the bound sets it
+    for resolved_input, worst in ((100e-6, "bound"), (400e-6, "resolved")):
+        errors = uniform(resolved_input)
+        errors[(LOW_CENTRE, "n")] += 50e-6
+        errors[(HIGH_CENTRE, "n")] -= 50e-6
+        errors[(LOW, "n")] = 20e-6
+        figures = inverter_gain.gains(readings(errors))
+        bound = 20 * math.log10(0.15 / (20e-6 + 100e-6))
+        assert figures[f"gain_{LOW}_n_db"] == pytest.approx(bound, abs=1e-6)
+        expected = bound if worst == "bound" else 20 * math.log10(0.15 / resolved_input)
+        assert figures["min_db"] == pytest.approx(expected, abs=1e-6)
+
+
+def test_resolved_change_on_the_outputs_side_gives_no_gain():
+    # the centre clocks differ by 20 uV, and the end's gate moves 150 uV with its output
+    errors = uniform(150e-6)
+    errors[(LOW_CENTRE, "p")] += 10e-6
+    errors[(HIGH_CENTRE, "p")] -= 10e-6
+    errors[(HIGH, "p")] = -errors[(HIGH, "p")]
+    with pytest.raises(inverter_gain.GainError, match=f"half p at clock {HIGH} .* 150.0 uV against a resolution of 20.0 uV"):
+        inverter_gain.gains(readings(errors))
+
+
+def test_output_at_the_centre_fails():
+    table = readings(uniform(150e-6))
+    table[(LOW, "end", "x1p")] = TRIP
+    with pytest.raises(inverter_gain.GainError, match=f"half p at clock {LOW} has its output at the centre"):
+        inverter_gain.gains(table)
+
+
 def test_swapped_instants_fail():
     for clock in (HIGH_CENTRE, HIGH):
         table = readings(uniform(150e-6))
