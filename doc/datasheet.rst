@@ -132,12 +132,12 @@ column and in ``README.md``.
      - 0.3 Vpp per side, worst half
      - 67.5 dB typical, 74.0 dB slow, 62.2 dB fast (limit 60 dB)
      - schematic
-     - clean-clone sign-off run of 80404a5
+     - int1_gain runs of 1079f77
    * - int1 inverter DC gain, drawn int1
      - 0.3 Vpp per side, worst half
-     - 64.2 dB typical, no figure at slow (missed), 62.1 dB fast (limit 60 dB)
+     - at least 63.2 dB typical, 70.9 dB slow, 62.1 dB fast (limit 60 dB)
      - extracted layout
-     - clean-clone sign-off run of 80404a5
+     - int1_gain runs of 1079f77
    * - int1 settling to 0.01%
      - full-scale step
      - 99.3 ns typical, 185.2 ns slow, 55.8 ns fast (limit 220 ns)
@@ -150,11 +150,12 @@ column and in ``README.md``.
      - clean-clone sign-off run of 80404a5
 
 int1's settling on the extracted layout is not met at slow (404.8 ns), the noise estimate
-misses its limit at every corner, and the SNDR misses at fast. int1's extracted gain fails at
-slow, where the gain reading gives no figure because half P's gate at its high step end ends
-on the output's side of its trip point. ``int1_gain`` clocks int1 from the phase generator
-and reads each clock's inverter input against its own autozero level, and ``int2_gain`` reads
-each step end against a centre clock at the end of an integration phase stretched by 4 us.
+misses its limit at every corner, and the SNDR misses at fast. ``int1_gain`` clocks int1 from
+the phase generator and reads each clock's inverter input against its own autozero level; a
+gate change smaller than the difference between its two reference clocks gives a lower bound
+on the gain, which is why the drawn int1's typical figure reads "at least". ``int2_gain``
+reads each step end against a centre clock at the end of an integration phase stretched by
+4 us.
 ``signoff/pending`` lists every figure that is not met, with its best value.
 
 The plots below are drawn by ``model/plots.py`` (``make plots``) from the model with the
@@ -201,15 +202,15 @@ Connecting the decimator
 ``rtl/decimator.sv`` holds the sinc3 decimator, module ``decimator`` (decimation by 250, 24-bit
 output). It runs on the modulator clock and takes ``dout`` at each rising edge.
 
-=========  =========  ==================================================================
-Port       Direction  Function
-=========  =========  ==================================================================
-``clk``    input      the modulator clock
-``rst_n``  input      asynchronous reset, active low, clears every register
-``bit_in`` input      ``dout``
-``data``   output     24-bit unsigned word, registered
-``valid``  output     high for one clock with each new word, every 250 clocks (8 kHz)
-=========  =========  ==================================================================
+==========  =========  ==================================================================
+Port        Direction  Function
+==========  =========  ==================================================================
+``clk``     input      the modulator clock
+``rst_n``   input      asynchronous reset, active low, clears every register
+``bit_in``  input      ``dout``
+``data``    output     24-bit unsigned word, registered
+``valid``   output     high for one clock with each new word, every 250 clocks (8 kHz)
+==========  =========  ==================================================================
 
 A word is the sum of the last 748 bits weighted by the sinc3 kernel (three boxcars of 250),
 so a stream of ones gives 250^3 = 15,625,000 and a zero input gives 7,812,500. The input is

@@ -118,7 +118,9 @@ int1's schematic has no estimated wire loads since it was drawn. The block bench
 discharged supply ramp and hold 16 to 32 clocks before they measure. ``int1_gain`` clocks int1
 through the phase generator, stretches the integration phase of each read clock by 0.5 us and
 reads each gate against its own autozero, and ``int2_gain`` stretches each read clock by 4 us
-and reads against a centre clock (``doc/design_notes.rst``).
+and reads against a centre clock (``doc/design_notes.rst``). The int1_gain runs of commit
+1079f77, whose reading bounds a gate change that it cannot resolve, read the same
+``int1_gain`` figures, with every step end resolved.
 
 =====================================  =========  =========  =========  ===============
 Figure                                 typical    slow       fast       Limit

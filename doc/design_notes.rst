@@ -1428,8 +1428,8 @@ fast     62.08      62.08      63.39      62.18      63.98      69.02
 slow     no figure                                              not run
 =======  =========  =========  =========  =========  =========  ===========
 
-At slow the reading prints no figure, because half P at clock 22 has its gate on the output's
-side of the trip point.
+At slow the reading of that time printed no figure, because half P at clock 22 had its gate
+on the output's side of the trip point ("Unresolved gate changes in the int1 gain reading").
 
 int1 gain bench with the phase generator
 ----------------------------------------
@@ -1564,7 +1564,50 @@ Three layout attempts were made at the row: the ``vss`` shields around the boost
 tracks, the booster gates kept clear of the ``p2`` stubs (kept as a patch, see "Booster gates
 and the p2 clock") and the ``vss`` shields around the input ports ("Input port coupling in
 int1's channel"). int1 is drawn with the first and the third. In the clean-clone sign-off run
-of commit 80404a5 the extracted int1 reads 64.2 dB at typical and 62.1 dB at fast, and gives
-no figure at slow, where half P's gate at its high step end ends on the output's side of its
-trip point. The schematic reads 67.5, 74.0 and 62.2 dB in the same run. int1's extracted gain
-therefore fails at slow, and the row stays in ``signoff/pending``.
+of commit 80404a5 the extracted int1 read 64.2 dB at typical and 62.1 dB at fast, and gave
+no figure at slow, where half P's gate at its high step end ended on the output's side of its
+trip point. The schematic read 67.5, 74.0 and 62.2 dB in the same run. The next section shows
+that the slow reading was the reading's fault, not the circuit's.
+
+Unresolved gate changes in the int1 gain reading
+------------------------------------------------
+
+Failure: on the extracted int1 at slow, ``int1_gain`` printed no figure, so the row stood as
+missed. ``benches/inverter_gain.py`` refused any step end whose gate change, after the supply
+term, had the sign of its output change.
+
+Cause: half P's changes at slow are a few microvolts, smaller than the reading can resolve.
+Within each read clock the unregulated ``vddi`` rises by 0.8 to 1.3 mV, and the trip point
+follows it at 0.465 V/V, so the supply term is 350 to 610 uV. After it is taken out, the two
+centre clocks that form the reference still differ by 25.9 uV on half P and 33.5 uV on half N.
+Half P's changes were +3.4 uV at clock 18 and +7.3 uV at clock 22, the second on the output's
+side, so their sign was set by the reference and the supply term, not by the inverter.
+
+Fix: the difference between the two centre clocks of a half, after the supply term, is taken
+as the least change that the reading resolves. A smaller change, on either side, gives a lower
+bound on the gain: the output swing over the change's size and that difference together, the
+largest gate change that the readings allow. A resolved change on the output's side still
+gives no figure. Each end prints ``resolved_CLOCK_HALF`` and ``resolution_CLOCK_HALF_uv``, and
+``tests/test_inverter_gain.py`` holds a change on the output's side within the resolution, the
+bound against a resolved gain in both orders, and a resolved change on the output's side.
+
+Runs: ``signoff sim signoff/int1.toml int1_gain --corner CORNER`` on the extracted int1 and
+``signoff sim signoff/barim.toml int1_gain --corner CORNER --samples 0`` on the schematic, at
+commit 1079f77 (the int1_gain runs of 1079f77). Gains in dB; "bound" marks an unresolved end.
+
+=========  =========  ============  ============  ============  ============  =========
+Corner     min_db     P, 18         N, 18         P, 22         N, 22         schematic
+=========  =========  ============  ============  ============  ============  =========
+typical    63.20      63.20 bound   65.74         65.25 bound   64.22         67.48
+slow       70.94      74.16 bound   70.94         73.04 bound   70.97         74.01
+fast       62.08      62.08         63.39         62.18         63.98         62.25
+=========  =========  ============  ============  ============  ============  =========
+
+At typical the figure falls from 64.22 to 63.20 dB: half P's changes (40.1 and 18.3 uV) lie
+within its centre clocks' 63.2 uV difference. The larger part of that difference is the supply
+term's: at typical the regulated ``vddi`` moves by only 52 uV under the 40 uA pulse pair, the
+fitted sensitivity is -1.3 V/V, and the raw gates of the two centre clocks differ by 15.4 uV.
+Every end on the schematic is resolved (resolution under 3 uV), and the schematic figures did
+not move. The 30 mismatch runs at slow (``--samples 30``, same commit) read 70.46 to 75.02 dB
+with all 120 step ends resolved (resolution at most 8.8 uV), as before. The row is met on the extracted int1 at every corner and leaves
+``signoff/pending``.

@@ -339,8 +339,8 @@ sign-off run named in the README.
      - major
      - Every such device at least 16 times the minimum gate area. Built in the patch.
      - ``int1_gain`` prints ``vtn``, ``vtp``, ``vbb_n``, ``vbb_p``, ``vgn`` and ``vgp`` in
-       every mismatch run (CI, on the cells without the patch: 30 runs at slow, 69.5 to 76.1
-       dB, row met).
+       every mismatch run (int1_gain runs of 1079f77, on the cells without the patch: 30 runs
+       at slow, 70.5 to 75.0 dB, row met).
    * - R25
      - The noise estimate counted the CMFB reset and the inverter's gate capacitance nowhere
        and the autozero-phase inverter noise twice.
@@ -367,8 +367,9 @@ sign-off run named in the README.
      - The cause found node by node.
      - ``doc/layout.rst``, "Where the extraction loss goes" (made): with the own-autozero
        reading the loss is traced to the wiring on the input ports and the booster gates. The
-       extracted int1 misses its gain row at slow (CI, ``signoff/pending``). The 50 mV headroom
-       is not closed.
+       extracted int1 reads at least 63.2, 70.9 and 62.1 dB (int1_gain runs of 1079f77), 3.3 dB
+       below the schematic at typical on its lowest resolved end. The 50 mV headroom is not
+       closed.
    * - R28
      - An NMOS-input amplifier loaded from vdd has no room for inputs at 0.89 to 1.02 V.
      - major
@@ -399,4 +400,10 @@ sign-off run named in the README.
      - Ideal phases and a centre-clock gate hid half N's booster-gate coupling on the drawn int1.
      - major
      - Phases from ``phases``, own-autozero reading, booster gates and input ports shielded.
-     - ``int1_gain`` (CI); the extracted int1 gives no figure at slow (``signoff/pending``).
+     - ``int1_gain`` (int1_gain runs of 1079f77): the extracted int1 meets the row at every
+       corner.
+   * - R33
+     - A gate change within the reference's resolution, on the output's side, voided slow.
+     - major
+     - Such a change gives a lower bound on the gain.
+     - ``tests/test_inverter_gain.py``; extracted slow reads 70.9 dB (int1_gain runs of 1079f77).

@@ -84,10 +84,11 @@ one unit.
 Results
 -------
 
-The figures below come from the clean-clone sign-off run of commit 80404a5 (``README.md``).
-Its int1 configuration extracts the layout with Magic's capacitance extraction, without wire
-resistance, and runs the int1 rows' benches on that netlist at the three corners. The
-schematic figures come from the barim configuration of the same run.
+The figures below come from the clean-clone sign-off run of commit 80404a5 (``README.md``),
+except those of ``int1_gain``, which come from the int1_gain runs of commit 1079f77 on the
+same circuit and layout. The int1 configuration extracts the layout with Magic's capacitance
+extraction, without wire resistance, and runs the int1 rows' benches on that netlist at the
+three corners. The schematic figures come from the barim configuration.
 
 ========================  ===================================================  =========
 Check                     Result                                               Run
@@ -102,8 +103,8 @@ Area                      0.2416 mm2 (bounding box)                            s
 Row            Limit           Typical     Slow          Fast        Schematic (typical,
                                                                      slow, fast)
 =============  ==============  ==========  ============  ==========  =====================
-int1_gain      at least 60 dB  64.2 dB     no figure     62.1 dB     67.5, 74.0, 62.2 dB
-                                           (missed)
+int1_gain      at least 60 dB  at least    70.9 dB       62.1 dB     67.5, 74.0, 62.2 dB
+                               63.2 dB
 int1_settle    at most 220 ns  119.7 ns    404.8 ns      69.0 ns     99.3, 185.2, 55.8 ns
                                            (missed)
 =============  ==============  ==========  ============  ==========  =====================
@@ -121,14 +122,18 @@ Where the extraction loss goes
 ------------------------------
 
 ``int1_gain`` clocks int1 from the phase generator and reads each clock's inverter input
-against its own autozero level. On the drawn int1 that reading is lower than on the schematic
-at typical, and at slow it gives no figure, because half P's gate at its high step end ends
-on the output's side of its trip point. int1's extracted gain therefore fails at slow.
+against its own autozero level. A gate change smaller than the difference between the two
+centre clocks that form its reference gives a lower bound on the gain. On the drawn int1 the
+lowest resolved step end reads 64.2 dB at typical, 3.3 dB below the schematic, and half P's
+changes lie within the resolution (63 uV at typical, 26 uV at slow), so its figures there are
+bounds. The row is met at every corner.
 
 Copies of the extracted netlist show where this comes from. In each copy one group of Magic's
 coupling capacitors inside int1 was moved to ``vss``, so that every net kept its total, and
 the copy was run in ngspice at typical (layout of commit 381d51d, before the input port
-shields; ``doc/design_notes.rst``, "Coupling experiments on the extracted int1"):
+shields; ``doc/design_notes.rst``, "Coupling experiments on the extracted int1"). "No
+figure" is what the reading of that time gave: it refused every step end whose gate change
+had its output's sign, however small the change:
 
 ========================================  =========  ====================================
 Couplings moved to ``vss``                min_db     Gate readings
@@ -148,7 +153,7 @@ reading by about 560 uV. The input ports had about 55 fF each to their own switc
 and ``inn`` also 16 fF to ``refn`` and 9.5 fF to ``vcm``, which put both step ends of each half
 below its centre clocks. The drawn int1 now runs both input ports between ``vss`` shields
 (Floorplan), which brings those couplings under 1.6 fF and gives the figures above. A layout
-that kept the booster gates off the ``p2`` stubs removed the offset but left the reading
+that kept the booster gates off the ``p2`` stubs removed the offset but left that reading
 without a figure at every corner, so it is kept as
 ``design/next/int1_booster_gates_off_p2.patch`` and not drawn. The copy with every coupling
 moved reads about 4 dB above the copy with only the input ports' moved, so other wiring still
