@@ -63,7 +63,9 @@ Cc1, per side       1.50 pF      10     1.52 pF    1
 Every value grows by 1.3% or less, and every ratio is exact. The summing node now takes the
 top plate of each Cs1 unit as it does for the other capacitors, so each array column has one
 top-plate net (``xp`` or ``xn``) on one TopMetal1 strap, and the bottom plates (Metal5) reach
-Metal4 tracks in the gap beside the column.
+Metal4 tracks in the gap beside the column. The tracks run, from the column outwards, the
+outputs ``x1p`` and ``x1n`` (the column's own half's first), the switched plate, the
+integrating plate and the inverter input, in the same order in every column of either half.
 
 The array has 16 columns of 10 units. The columns belong to the halves in the pattern
 ``PNNPPNNPPNNPPNNP``, so both halves have their centroid at the array's centre. Within each

@@ -544,7 +544,10 @@ def draw_array(layout, x0, y0):
         top_net = "xp" if letter == "P" else "xn"
         # The inverter input's track keeps 2 um from the others, because every fF from it to the output or to fp bypasses Cc1.
         # The switched plate's track sits between the outputs' and fp's, where it shields fp while fp floats.
-        nets = sorted({net for (row, col), net in plates.items() if col == column}, key=lambda net: "xafg".index(net[0]))
+        # The outputs' tracks come first, the column's own output before the other, in every column of either half and under any
+        # hash seed; with the own output second int1 settled in 439 ns at slow extracted, against 251 ns.
+        own = "x1p" if letter == "P" else "x1n"
+        nets = sorted({net for (row, col), net in plates.items() if col == column}, key=lambda net: ("xafg".index(net[0]), net != own))
         left = x0 + (column + 1) * column_pitch
         track = {net: left + plate + 0.5 + k * 0.8 + (1.2 if net[0] == "g" else 0) for k, net in enumerate(nets)}
         lowest = {}

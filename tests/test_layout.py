@@ -1,6 +1,8 @@
 """int1 layout plan tests"""
 
+import os
 import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -79,6 +81,20 @@ def test_input_ports_run_between_shields():
             assert any(slot == slots[net] + side and start < left and end > right for slot, start, end in shields), (net, side)
         assert not [other for other, slot in slots.items() if abs(slot - slots[net]) == 1], net
     assert slots["inn"] - slots["inp"] == 2
+
+
+def test_layout_does_not_depend_on_the_hash_seed(tmp_path):
+    # set and dict orders of strings change with PYTHONHASHSEED, so two seeds must draw the same cell
+    import klayout.db as db
+    layouts = []
+    for seed in ("1", "2"):
+        out = tmp_path / f"int1_{seed}.gds"
+        subprocess.run([sys.executable, str(ROOT / "layout" / "int1.py"), "--out", str(out)], check=True, capture_output=True,
+                       env={**os.environ, "PYTHONHASHSEED": seed})
+        layout = db.Layout()
+        layout.read(str(out))
+        layouts.append(layout)
+    assert db.LayoutDiff().compare(layouts[0], layouts[1], 0)
 
 
 def test_unknown_size_fails():
