@@ -135,9 +135,9 @@ column and in ``README.md``.
      - int1_gain runs of 1079f77
    * - int1 inverter DC gain, drawn int1
      - 0.3 Vpp per side, worst half
-     - at least 63.2 dB typical, 70.9 dB slow, 62.1 dB fast (limit 60 dB)
+     - at least 63.3 dB typical, 70.9 dB slow, 62.1 dB fast (limit 60 dB)
      - extracted layout
-     - int1_gain runs of 1079f77
+     - int1 runs of f758047
    * - int1 settling to 0.01%
      - full-scale step
      - 99.3 ns typical, 185.2 ns slow, 55.8 ns fast (limit 220 ns)
@@ -149,13 +149,13 @@ column and in ``README.md``.
      - schematic
      - clean-clone sign-off run of 80404a5
 
-int1's settling on the extracted layout is not met at slow (404.8 ns), the noise estimate
-misses its limit at every corner, and the SNDR misses at fast. ``int1_gain`` clocks int1 from
-the phase generator and reads each clock's inverter input against its own autozero level; a
-gate change smaller than the difference between its two reference clocks gives a lower bound
-on the gain, which is why the drawn int1's typical figure reads "at least". ``int2_gain``
-reads each step end against a centre clock at the end of an integration phase stretched by
-4 us.
+int1's settling on the extracted layout is not met at slow (251.1 ns, int1 runs of f758047),
+the noise estimate misses its limit at every corner, and the SNDR misses at fast.
+``int1_gain`` clocks int1 from the phase generator and reads each clock's inverter input
+against its own autozero level; a gate change smaller than the difference between its two
+reference clocks gives a lower bound on the gain, which is why the drawn int1's typical
+figure reads "at least". ``int2_gain`` reads each step end against a centre clock at the end
+of an integration phase stretched by 4 us.
 ``signoff/pending`` lists every figure that is not met, with its best value.
 
 The plots below are drawn by ``model/plots.py`` (``make plots``) from the model with the

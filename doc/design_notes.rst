@@ -1594,6 +1594,8 @@ bound against a resolved gain in both orders, and a resolved change on the outpu
 Runs: ``signoff sim signoff/int1.toml int1_gain --corner CORNER`` on the extracted int1 and
 ``signoff sim signoff/barim.toml int1_gain --corner CORNER --samples 0`` on the schematic, at
 commit 1079f77 (the int1_gain runs of 1079f77). Gains in dB; "bound" marks an unresolved end.
+That build of the layout drew one of the array track orders of the next section; the drawn
+int1 of commit f758047 reads 63.25, 70.95 and 62.08 dB.
 
 =========  =========  ============  ============  ============  ============  =========
 Corner     min_db     P, 18         N, 18         P, 22         N, 22         schematic
@@ -1609,5 +1611,40 @@ term's: at typical the regulated ``vddi`` moves by only 52 uV under the 40 uA pu
 fitted sensitivity is -1.3 V/V, and the raw gates of the two centre clocks differ by 15.4 uV.
 Every end on the schematic is resolved (resolution under 3 uV), and the schematic figures did
 not move. The 30 mismatch runs at slow (``--samples 30``, same commit) read 70.46 to 75.02 dB
-with all 120 step ends resolved (resolution at most 8.8 uV), as before. The row is met on the extracted int1 at every corner and leaves
-``signoff/pending``.
+with all 120 step ends resolved (resolution at most 8.8 uV), as before. The row is met on the
+extracted int1 at every corner and leaves ``signoff/pending``.
+
+Array track order and the hash seed
+-----------------------------------
+
+Failure: builds of the same layout code extracted to different netlists. The clean-clone
+sign-off run of 80404a5 read int1_settle at slow as 404.8 ns on the drawn int1, and the int1
+configuration of a clean-clone run of 3660a8a, with the same circuit, deck and layout code,
+read 251.09 ns. The netlist of that run and that of the int1_gain runs of 1079f77 differed in
+25 coupling capacitors, the largest ``an`` to ``x1n`` (28.8 against 13.9 fF) and ``an`` to
+``x1p`` (14.0 against 27.1 fF).
+
+Cause: ``draw_array`` in ``layout/int1.py`` sorted each column's bottom-plate nets by their
+first letter only. ``x1p`` and ``x1n`` tie, so in the four columns that hold both they kept the
+order of a Python set of strings, which follows the per-process hash seed. Drawn under twelve
+seeds, int1 came out as four different layouts.
+
+Fix: the outputs' tracks now run with the column's own half's output first, in every column of
+either half, and ``tests/test_layout.py`` draws int1 under two hash seeds and compares the two
+layouts. Of the four layouts that the seeds gave, two follow a rule of this kind: the own
+output first or the own output second in every column. Both were extracted and run with
+``signoff sim signoff/int1.toml BENCH --corner CORNER``:
+
+==========================  =================  =====================  ===================
+Order in each column        int1_gain, dB      int1_settle at slow    taken
+                            (typ, slow, fast)
+==========================  =================  =====================  ===================
+own output first            63.25, 70.95,      251.09 ns              yes (f758047)
+                            62.08
+own output second           63.16, 70.92,      438.89 ns              no
+                            62.08
+==========================  =================  =====================  ===================
+
+The first order is drawn. With it int1_settle reads 119.47 ns at typical and 68.92 ns at fast
+(the int1 runs of f758047). DRC and LVS pass on it, and the wiring is 6.66 pF in all.
+Earlier extracted figures in these notes come from whichever order the build drew.

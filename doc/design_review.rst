@@ -367,7 +367,7 @@ sign-off run named in the README.
      - The cause found node by node.
      - ``doc/layout.rst``, "Where the extraction loss goes" (made): with the own-autozero
        reading the loss is traced to the wiring on the input ports and the booster gates. The
-       extracted int1 reads at least 63.2, 70.9 and 62.1 dB (int1_gain runs of 1079f77), 3.3 dB
+       extracted int1 reads at least 63.3, 70.9 and 62.1 dB (int1 runs of f758047), 3.1 dB
        below the schematic at typical on its lowest resolved end. The 50 mV headroom is not
        closed.
    * - R28
@@ -381,8 +381,8 @@ sign-off run named in the README.
      - The settling budget started from the schematic, not the extracted figure.
      - major
      - Budget from the extracted figure, about 1.6 times the gm at slow.
-     - ``int1_settle`` on the extracted int1 at slow (CI, 252 ns, in ``signoff/pending``). The
-       pair current has not been raised.
+     - ``int1_settle`` on the extracted int1 at slow (int1 runs of f758047, 251.1 ns, in
+       ``signoff/pending``). The pair current has not been raised.
    * - R30
      - The sampling term was labelled as both phases, and the extracted summing-node wiring
        raises the noise gain.
@@ -400,10 +400,10 @@ sign-off run named in the README.
      - Ideal phases and a centre-clock gate hid half N's booster-gate coupling on the drawn int1.
      - major
      - Phases from ``phases``, own-autozero reading, booster gates and input ports shielded.
-     - ``int1_gain`` (int1_gain runs of 1079f77): the extracted int1 meets the row at every
+     - ``int1_gain`` (int1 runs of f758047): the extracted int1 meets the row at every
        corner.
    * - R33
      - A gate change within the reference's resolution, on the output's side, voided slow.
      - major
      - Such a change gives a lower bound on the gain.
-     - ``tests/test_inverter_gain.py``; extracted slow reads 70.9 dB (int1_gain runs of 1079f77).
+     - ``tests/test_inverter_gain.py``; extracted slow reads 70.9 dB (int1 runs of f758047).

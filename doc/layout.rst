@@ -86,11 +86,14 @@ one unit.
 Results
 -------
 
-The figures below come from the clean-clone sign-off run of commit 80404a5 (``README.md``),
-except those of ``int1_gain``, which come from the int1_gain runs of commit 1079f77 on the
-same circuit and layout. The int1 configuration extracts the layout with Magic's capacitance
-extraction, without wire resistance, and runs the int1 rows' benches on that netlist at the
-three corners. The schematic figures come from the barim configuration.
+The extracted figures below come from the int1 runs of commit f758047 (``README.md``):
+``signoff sim signoff/int1.toml BENCH --corner CORNER`` for ``int1_gain`` and
+``int1_settle``, and ``signoff run signoff/int1.toml --only drc,lvs,pex`` for the checks, the
+wiring and the area. That configuration extracts the layout with Magic's capacitance extraction,
+without wire resistance, and runs the int1 rows' benches on that netlist at the three
+corners. The schematic figures come from the barim configuration: ``int1_gain`` from the
+int1_gain runs of commit 1079f77, ``int1_settle`` from the clean-clone sign-off run of
+commit 80404a5.
 
 ========================  ===================================================  =========
 Check                     Result                                               Run
@@ -106,8 +109,8 @@ Row            Limit           Typical     Slow          Fast        Schematic (
                                                                      slow, fast)
 =============  ==============  ==========  ============  ==========  =====================
 int1_gain      at least 60 dB  at least    70.9 dB       62.1 dB     67.5, 74.0, 62.2 dB
-                               63.2 dB
-int1_settle    at most 220 ns  119.7 ns    404.8 ns      69.0 ns     99.3, 185.2, 55.8 ns
+                               63.3 dB
+int1_settle    at most 220 ns  119.5 ns    251.1 ns      68.9 ns     99.3, 185.2, 55.8 ns
                                            (missed)
 =============  ==============  ==========  ============  ==========  =====================
 
@@ -116,7 +119,7 @@ At slow the extracted int1 settles late because ``vddi`` recovers slowly from th
 the settling mismatch row (``signoff/pending``).
 
 The extracted wiring is about 210 to 225 fF on each summing node, 150 to 155 fF on each
-inverter input, 290 to 305 fF on each output, 58 to 73 fF on each cascode source, 14 to 20 fF
+inverter input, 283 to 309 fF on each output, 58 to 73 fF on each cascode source, 14 to 20 fF
 on each cascode gate, 18 to 36 fF on each booster gate and 130 to 138 fF on each input port,
 most of it to the ``vss`` shields.
 
@@ -126,8 +129,8 @@ Where the extraction loss goes
 ``int1_gain`` clocks int1 from the phase generator and reads each clock's inverter input
 against its own autozero level. A gate change smaller than the difference between the two
 centre clocks that form its reference gives a lower bound on the gain. On the drawn int1 the
-lowest resolved step end reads 64.2 dB at typical, 3.3 dB below the schematic, and half P's
-changes lie within the resolution (63 uV at typical, 26 uV at slow), so its figures there are
+lowest resolved step end reads 64.4 dB at typical, 3.1 dB below the schematic, and half P's
+changes lie within the resolution (64 uV at typical, 26 uV at slow), so its figures there are
 bounds. The row is met at every corner.
 
 Copies of the extracted netlist show where this comes from. In each copy one group of Magic's

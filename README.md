@@ -32,20 +32,22 @@ the specification at the three sign-off corners (typical: tt, 27 C, 1.2 V; slow:
 junction areas; int1 without wire loads since it was drawn) or the extracted int1 layout.
 Every figure comes from one `signoff run` of each configuration by `bash .ci/run` in a clean
 clone of commit 80404a5 with an empty HOME (the clean-clone sign-off run), which ended
-`SIGNOFF OPEN` for both configurations, except the three int1_gain rows. Those come from
-`signoff sim signoff/int1.toml int1_gain --corner CORNER` and `signoff sim signoff/barim.toml
-int1_gain --corner CORNER --samples 0` (and `--samples 30` at slow) on commit 1079f77, whose
-reading bounds a gate change that it cannot resolve (the int1_gain runs of 1079f77); the
-circuit and the deck are those of 80404a5. signoff leaves each report in
+`SIGNOFF OPEN` for both configurations, except the int1_gain and drawn int1 rows. The
+int1_gain rows on the schematic come from `signoff sim signoff/barim.toml int1_gain --corner
+CORNER --samples 0` (and `--samples 30` at slow) on commit 1079f77, whose reading bounds a
+gate change that it cannot resolve (the int1_gain runs of 1079f77); the circuit and the deck
+are those of 80404a5. The drawn int1 rows come from `signoff sim signoff/int1.toml BENCH
+--corner CORNER` for each of int1_gain and int1_settle on commit f758047 (the int1 runs of
+f758047), whose layout no longer depends on Python's hash seed. signoff leaves each report in
 `build/signoff/NAME/report.json` of the clone and each row's values in
 `build/signoff/NAME/spec/values.csv`.
 
 | Row | Limit | Typical | Slow | Fast | Worst | Source |
 |---|---|---|---|---|---|---|
 | int1_gain, worst half and step end | at least 60 dB | 67.5 dB | 74.0 dB | 62.2 dB | fast | schematic |
-| int1_gain on the drawn int1 | at least 60 dB | 63.2 dB | 70.9 dB | 62.1 dB | fast | extracted |
+| int1_gain on the drawn int1 | at least 60 dB | 63.3 dB | 70.9 dB | 62.1 dB | fast | extracted |
 | int1_settle, to 0.01% | at most 220 ns | 99.3 ns | 185.2 ns | 55.8 ns | slow | schematic |
-| int1_settle on the drawn int1 | at most 220 ns | 119.7 ns | 404.8 ns, missed | 69.0 ns | slow | extracted |
+| int1_settle on the drawn int1 | at most 220 ns | 119.5 ns | 251.1 ns, missed | 68.9 ns | slow | extracted |
 | int1_gain_mismatch, 30 runs at slow | at least 60 dB | | 70.5 to 75.0 dB | | slow, sample 11 | schematic |
 | int1_settle_mismatch, 30 runs at slow | at most 220 ns | | 133 to 900 ns, 15 above, missed | | slow, sample 14 | schematic |
 | int2_gain, worst half and step end | at least 60 dB | 68.1 dB | 74.1 dB | 62.1 dB | fast | schematic |
@@ -72,7 +74,7 @@ bound on the gain, from its size and that difference together. `int2_gain` still
 step end against a centre clock after a 4 us stretch (`doc/design_notes.rst`). The drawn int1
 meets its gain row at every corner. At slow half N sets the figure, and half P's changes (3 and
 7 uV) lie within its centre clocks' 26 uV difference. At typical the figure is half P's bound,
-whose centre clocks differ by 63 uV there; the lowest resolved end reads 64.2 dB, 3.3 dB below
+whose centre clocks differ by 64 uV there; the lowest resolved end reads 64.4 dB, 3.1 dB below
 the schematic. Copies of the extracted netlist trace that difference to the wiring on the
 input ports and on the booster gates, and three layout attempts are recorded; the drawn int1
 has its input ports shielded (`doc/layout.rst`, Where the extraction loss goes).
