@@ -140,18 +140,19 @@ def gains(readings):
             # the two centre clocks should agree but for their memories of the ends, so their difference is the least
             # gate change that the reading resolves
             resolution = abs(centre_errors[0] - centre_errors[1])
-            if abs(change) < resolution:
+            resolved = abs(change) >= resolution
+            # an inverter moves its gate against its output, so a resolved change of the same sign is no gain
+            if resolved and swing * change >= 0:
+                raise GainError(f"half {half} at clock {clock} has its gate on the output's side of the trip point, "
+                                f"by {abs(change) * 1e6:.1f} uV against a resolution of {resolution * 1e6:.1f} uV, so it gives no gain")
+            if resolved:
+                gain_db = 20 * math.log10(-swing / change)
+            else:
                 # an unresolved change gives no sign, and the gate moved by at most its size and the resolution together
                 gain_db = 20 * math.log10(abs(swing) / (abs(change) + resolution))
-            else:
-                # an inverter moves its gate against its output, so a resolved change of the same sign is no gain
-                if swing * change >= 0:
-                    raise GainError(f"half {half} at clock {clock} has its gate on the output's side of the trip point, "
-                                    f"by {abs(change) * 1e6:.1f} uV against a resolution of {resolution * 1e6:.1f} uV, so it gives no gain")
-                gain_db = 20 * math.log10(-swing / change)
             lowest = min(lowest, gain_db)
             figures[f"gain_{clock}_{half}_db"] = gain_db
-            figures[f"resolved_{clock}_{half}"] = int(abs(change) >= resolution)
+            figures[f"resolved_{clock}_{half}"] = int(resolved)
             figures[f"resolution_{clock}_{half}_uv"] = resolution * 1e6
             figures[f"swing_{clock}_{half}"] = swing
             figures[f"input_{clock}_{half}_uv"] = change * 1e6
